@@ -1,0 +1,52 @@
+halic_core delay for an 8 to 12 to 8 uA sense step
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+
+* SENSE SOURCE
+isns 0 a pwl(0 8u 100n 8u 101n 12u 400n 12u 401n 8u)
+rsns a 0 10meg
+csns a 0 0.2p
+
+* THRESHOLD SOURCE
+ith 0 b dc 10u
+rth b 0 50meg
+cth b 0 0.2p
+
+xcore vdd 0 a b cmp halic_core
+
+* OUTPUT LOAD
+xload load cmp vdd 0 sg13g2_inv_1
+cload cmp 0 10f
+
+.control
+save v(cmp) v(vsup) v(a) v(xcore.c) v(xcore.d) v(xcore.s)
+tran 10p 700n
+write delay.raw v(cmp) v(a) v(xcore.c) v(xcore.d) v(xcore.s)
+
+* EDGES
+let mid = v(cmp) - v(vsup)/2
+let t_rise = -1
+let t_fall = -1
+meas tran t_rise when mid=0 rise=1 from=100.5n
+meas tran t_fall when mid=0 fall=1 from=400.5n
+
+* FIGURES
+let ok_up = t_rise > 100.5n
+let ok_down = t_fall > 400.5n
+if ok_up
+  let up_ns = (t_rise - 100.5n) * 1e9
+  echo "up_ns = $&up_ns"
+end
+if ok_down
+  let down_ns = (t_fall - 400.5n) * 1e9
+  echo "down_ns = $&down_ns"
+end
+if ok_up & ok_down
+  let worst_ns = up_ns
+  if down_ns > up_ns
+    let worst_ns = down_ns
+  end
+  echo "worst_ns = $&worst_ns"
+end
+.endc
+.end

@@ -1,0 +1,16 @@
+HALIC delay for a 2 uA overdrive step each way
+.include $ROOT/cells/halic.spice
+.include $ROOT/benches/environment.inc
+
+vsupply supply 0 {vdd}
+viwave iwave 0 pwl(0 8 100n 8 101n 12 300n 12 301n 8)
+bisns 0 isns i=v(iwave)*1u
+iiref iref_sink 0 2.5u
+vtm tm_drive 0 0
+
+.control
+save v(out) v(iwave)
+tran 0.1n 500n 0 0.2n
+write delay.raw v(out) v(iwave)
+.endc
+.end

@@ -1,0 +1,11 @@
+.subckt halic vdd vss isns itest iref tm out tout
+xthr vdd vss iref ith halic_thr
+xtsw vdd vss isns itest tm a halic_tsw
+xcore vdd vss a ith cmp halic_core
+xobuf vdd vss cmp tm out tout halic_obuf
+
+* ROUTING ESTIMATES
+xwire_a a vss cparasitic c=20f
+xwire_ith ith vss cparasitic c=20f
+xwire_cmp cmp vss cparasitic c=10f
+.ends

@@ -1,0 +1,257 @@
+"""Stimulus and expected decisions of the zcd bench.
+
+One schedule gives both the PWL sources of benches/zcd_stimulus.inc and the list of events
+that the run must show, so a run that stops early still owes every later event.
+
+    python3 -m halic.zcd stimulus > benches/zcd_stimulus.inc
+    python3 -m halic.zcd check                 (post script, in $SIGNOFF_DIR)
+"""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from halic import raw, waves
+
+US = 1e-6
+NS = 1e-9
+THRESHOLD_UA = 10.0
+
+# TIMING
+POWER_RAMP = 10 * US
+BIAS_SETTLE = 30 * US            # allowance for ith's filter and the bias-good release
+FIRST_CYCLE = 45 * US
+CYCLE_RISE, CYCLE_FALL, CYCLE_REST = 300 * NS, 500 * NS, 200 * NS
+PEAK_UA = 100.0
+CYCLES = 4
+TEST_WAIT = 2 * US
+TEST_STEP = 1 * US
+LATE_BIAS = 5 * US
+OUT_LOW_AFTER = 5 * US
+
+# WINDOWS
+NORMAL_WINDOW = 50 * NS
+# In test mode node a carries the tester's 5 pF, whose pole with Mn1 is near 50 ns, and tout
+# may take 100 ns into its own 5 pF.
+TEST_WINDOW = 250 * NS
+
+# SOURCE COMPLIANCE
+HEADROOM = 0.1                   # the sense mirror's output needs this much below vdd
+SETTLED_SUPPLY = 0.95             # share of vdd above which the headroom is judged
+
+
+@dataclass
+class Event:
+    signal: str
+    sense: int
+    time: float
+    window: float
+
+    def describe(self):
+        edge = "rising" if self.sense > 0 else "falling"
+        return f"{edge} {self.signal} due {self.time / US:.4f} us"
+
+
+class Schedule:
+    """Piecewise-linear programme of every source, with the spans in which bias is good."""
+
+    def __init__(self):
+        self.supply = [(0.0, 0.0)]          # share of vdd
+        self.iref = [(0.0, 0.0)]            # uA sunk from the iref pin
+        self.isns = [(0.0, 0.0)]            # uA
+        self.itest = [(0.0, 0.0)]           # uA
+        self.tm = [(0.0, 0.0)]              # share of vdd at the buffer input
+        self.checks = []                    # times at which out must be low
+        self.biased = []                    # (start, stop) spans of settled bias
+        self.test_spans = []
+        self.stop = 0.0
+        self._build()
+
+    @staticmethod
+    def _to(points, time, value, edge=1 * NS):
+        last_time, last_value = points[-1]
+        if time < last_time:
+            raise ValueError("the schedule goes back in time")
+        if value != last_value:
+            if time - edge > last_time:
+                points.append((time - edge, last_value))
+            points.append((time, value))
+
+    def _cycle(self, start):
+        self._to(self.isns, start + CYCLE_RISE, PEAK_UA, edge=CYCLE_RISE)
+        self._to(self.isns, start + CYCLE_RISE + CYCLE_FALL, 0.0, edge=CYCLE_FALL)
+        return start + CYCLE_RISE + CYCLE_FALL + CYCLE_REST
+
+    def _build(self):
+        # first power-up, iref rising with vdd
+        self._to(self.supply, POWER_RAMP, 1.0, edge=POWER_RAMP)
+        self._to(self.iref, POWER_RAMP, 2.5, edge=POWER_RAMP)
+        self.checks.append(OUT_LOW_AFTER)
+        settled = POWER_RAMP + BIAS_SETTLE
+        time = max(FIRST_CYCLE, settled)
+
+        for _ in range(CYCLES):
+            time = self._cycle(time)
+
+        # test mode, itest across the threshold, then out again
+        time += 1 * US
+        self._to(self.tm, time, 1.0)
+        test_start = time
+        time += TEST_WAIT
+        for level in (8.0, 12.0, 8.0, 0.0):
+            self._to(self.itest, time, level)
+            time += TEST_STEP
+        self._to(self.tm, time, 0.0)
+        self.test_spans.append((test_start, time))
+        time += 1 * US
+        time = self._cycle(time)
+        time += 1 * US
+        self.biased.append((settled, time))
+
+        # power down, then power up with iref late and isns already high
+        self._to(self.supply, time + 1 * US, 0.0, edge=1 * US)
+        self._to(self.iref, time + 1 * US, 0.0, edge=1 * US)
+        time += 3 * US
+        self._to(self.isns, time, PEAK_UA)
+        start = time
+        self._to(self.supply, start + POWER_RAMP, 1.0, edge=POWER_RAMP)
+        self.checks.append(start + OUT_LOW_AFTER)
+        bias_on = start + POWER_RAMP + LATE_BIAS
+        self._to(self.isns, bias_on, 8.0)
+        self._to(self.iref, bias_on + 100 * NS, 2.5, edge=100 * NS)
+        settled = bias_on + BIAS_SETTLE
+        self.checks.append(settled - 1 * US)
+        self._to(self.isns, settled + 500 * NS, 12.0)
+        self._to(self.isns, settled + 1500 * NS, 8.0)
+        self.stop = settled + 3 * US
+        self.biased.append((settled, self.stop))
+
+    def level(self, name, time):
+        times, values = zip(*getattr(self, name))
+        return float(np.interp(time, times, values))
+
+    def _crossings(self, name):
+        points = getattr(self, name)
+        found = []
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if (v0 - THRESHOLD_UA) * (v1 - THRESHOLD_UA) < 0:
+                found.append((t0 + (THRESHOLD_UA - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+        return found
+
+    def _within(self, spans, time):
+        return any(start <= time < stop for start, stop in spans)
+
+    def events(self):
+        expected = []
+        for time, sense in self._crossings("isns"):
+            if self._within(self.biased, time) and not self._within(self.test_spans, time):
+                expected.append(Event("out", sense, time, NORMAL_WINDOW))
+        for time, sense in self._crossings("itest"):
+            if self._within(self.biased, time) and self._within(self.test_spans, time):
+                expected.append(Event("out", sense, time, TEST_WINDOW))
+                expected.append(Event("tout", sense, time, TEST_WINDOW))
+        return sorted(expected, key=lambda event: event.time)
+
+
+def pwl(points, scale):
+    body = " ".join(f"{time:.9g} {scale(value)}" for time, value in points)
+    return f"pwl({body})"
+
+
+def stimulus(schedule):
+    return "\n".join([
+        "* generated by halic/zcd.py (python3 -m halic.zcd stimulus); edit the schedule there",
+        f"vsupply supply 0 {pwl(schedule.supply, lambda share: '{%g*vdd}' % share)}",
+        f"iiref iref_sink 0 {pwl(schedule.iref, lambda value: '%gu' % value)}",
+        f"viwave iwave 0 {pwl(schedule.isns, lambda value: '%g' % value)}",
+        f"iitest 0 itest {pwl(schedule.itest, lambda value: '%gu' % value)}",
+        f"vtm tm_drive 0 {pwl(schedule.tm, lambda share: '{%g*vdd}' % share)}",
+        f".tran 1n {schedule.stop:.9g} 0 20n",
+        "",
+    ])
+
+
+def check(plot, schedule, vdd):
+    """Count missed, extra and late decisions; return (edges seen, errors, notes)."""
+    time = np.real(plot.scale)
+    level = vdd / 2
+    end = time[-1]
+    edges = {name: waves.crossings(time, plot[f"v({name})"], level) for name in ("out", "tout")}
+    seen = sum(len(found) for found in edges.values())
+    unmatched = {name: list(found) for name, found in edges.items()}
+    errors = 0
+    notes = []
+
+    for event in schedule.events():
+        match = None
+        for edge in unmatched[event.signal]:
+            where, sense = edge
+            if sense == event.sense and event.time <= where <= event.time + event.window:
+                match = edge
+                break
+        if match is None:
+            errors += 1
+            late = "after the run ended" if event.time + event.window > end else "missing or late"
+            notes.append(f"{event.describe()}: {late}")
+        else:
+            unmatched[event.signal].remove(match)
+
+    for name, left in unmatched.items():
+        for where, sense in left:
+            errors += 1
+            notes.append(f"extra {'rising' if sense > 0 else 'falling'} {name} at {where / US:.4f} us")
+
+    for when in schedule.checks:
+        if when > end:
+            errors += 1
+            notes.append(f"out not seen at {when / US:.2f} us: the run ended at {end / US:.2f} us")
+        elif np.interp(when, time, plot["v(out)"]) > level:
+            errors += 1
+            notes.append(f"out high at {when / US:.2f} us")
+
+    # the sense source runs out of headroom where the pin nears vdd
+    above = (plot["v(isns)"] > plot["v(vdd)"] - HEADROOM) & (plot["v(vdd)"] > SETTLED_SUPPLY * vdd)
+    excursions = int(np.count_nonzero(above[1:] & ~above[:-1]) + (1 if above[0] else 0))
+    if excursions:
+        errors += excursions
+        notes.append(f"isns within {HEADROOM} V of vdd {excursions} times")
+
+    if end < schedule.stop * (1 - 1e-9):
+        notes.append(f"run ended at {end / US:.3f} us of {schedule.stop / US:.3f} us")
+    return seen, errors, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="zcd bench stimulus and check")
+    parser.add_argument("action", choices=("stimulus", "check", "events"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+    schedule = Schedule()
+    if args.action == "stimulus":
+        sys.stdout.write(stimulus(schedule))
+        return 0
+    if args.action == "events":
+        for event in schedule.events():
+            print(event.describe())
+        return 0
+    vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    try:
+        plot = raw.read_one(Path(args.dir) / "zcd.raw")
+        seen, errors, notes = check(plot, schedule, vdd)
+    except (raw.RawError, waves.WaveError) as error:
+        print(f"zcd: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"zcd: {note}", file=sys.stderr)
+    print(f"edges = {seen}")
+    print(f"errors = {errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

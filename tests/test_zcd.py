@@ -1,0 +1,112 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from halic import raw, zcd
+from tests import rawfile
+
+VDD = 1.2
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def response(schedule, delay=10e-9, stop=None, drop=None, glitch=None):
+    """out and tout as a working HALIC would drive them, with chosen faults."""
+    stop = schedule.stop if stop is None else stop
+    time = np.arange(0, stop, 2e-9)
+    levels = {"out": np.zeros(len(time)), "tout": np.zeros(len(time))}
+    for index, event in enumerate(schedule.events()):
+        if drop is not None and index == drop:
+            continue
+        after = time >= event.time + delay
+        levels[event.signal][after] = VDD if event.sense > 0 else 0.0
+    if glitch is not None:
+        levels["out"][(time > glitch) & (time < glitch + 20e-9)] = VDD
+    vdd = np.array([schedule.level("supply", when) * VDD for when in time])
+    return {"time": time, "v(out)": levels["out"], "v(tout)": levels["tout"],
+            "v(isns)": 0.5 * vdd, "v(vdd)": vdd}
+
+
+def checked(tmp_path, columns):
+    rawfile.write(tmp_path / "zcd.raw", columns, plotname="Transient Analysis",
+                  kinds=["time"] + ["voltage"] * 4)
+    return zcd.check(raw.read_one(tmp_path / "zcd.raw"), zcd.Schedule(), VDD)
+
+
+def test_expected_events_follow_the_stimulus():
+    events = zcd.Schedule().events()
+    normal = [event for event in events if event.window == zcd.NORMAL_WINDOW]
+    test = [event for event in events if event.window == zcd.TEST_WINDOW]
+    assert len(normal) == 2 * (zcd.CYCLES + 1) + 2
+    assert sorted(event.signal for event in test) == ["out", "out", "tout", "tout"]
+    first = normal[0]
+    assert first.sense == 1
+    assert first.time == pytest.approx(zcd.FIRST_CYCLE + zcd.CYCLE_RISE * 0.1)
+    assert normal[1].sense == -1
+    assert normal[1].time - first.time == pytest.approx(0.9 * (zcd.CYCLE_RISE + zcd.CYCLE_FALL))
+
+
+def test_no_decision_expected_without_bias():
+    schedule = zcd.Schedule()
+    late_fall = [time for time, sense in schedule._crossings("isns") if sense < 0][-2]
+    assert not any(abs(event.time - late_fall) < 1e-9 for event in schedule.events())
+
+
+def test_clean_run(tmp_path):
+    seen, errors, notes = checked(tmp_path, response(zcd.Schedule()))
+    assert errors == 0, notes
+    assert seen == len(zcd.Schedule().events())
+
+
+def test_missing_decision(tmp_path):
+    seen, errors, notes = checked(tmp_path, response(zcd.Schedule(), drop=2))
+    assert errors >= 1
+    assert any("missing or late" in note for note in notes)
+
+
+def test_late_decision(tmp_path):
+    _, errors, _ = checked(tmp_path, response(zcd.Schedule(), delay=60e-9))
+    normal = sum(1 for event in zcd.Schedule().events() if event.window == zcd.NORMAL_WINDOW)
+    assert errors == 2 * normal
+
+
+def test_extra_pulse(tmp_path):
+    _, errors, notes = checked(tmp_path, response(zcd.Schedule(), glitch=30e-6))
+    assert errors == 2
+    assert any("extra rising out" in note for note in notes)
+
+
+def test_run_cut_short_counts_every_missing_event(tmp_path):
+    schedule = zcd.Schedule()
+    cut = 50e-6
+    owed = sum(1 for event in schedule.events() if event.time + event.window > cut)
+    owed += sum(1 for when in schedule.checks if when > cut)
+    _, errors, notes = checked(tmp_path, response(schedule, stop=cut))
+    assert errors >= owed > 5
+    assert any("ended" in note for note in notes)
+
+
+def test_out_high_at_power_up(tmp_path):
+    columns = response(zcd.Schedule())
+    columns["v(out)"] = np.where(columns["time"] < 6e-6, VDD, columns["v(out)"])
+    _, errors, notes = checked(tmp_path, columns)
+    assert any("out high at 5.00 us" in note for note in notes)
+    assert errors >= 2
+
+
+def test_sense_pin_near_vdd(tmp_path):
+    columns = response(zcd.Schedule())
+    columns["v(isns)"] = np.where((columns["time"] > 45.1e-6) & (columns["time"] < 45.2e-6),
+                                  columns["v(vdd)"], columns["v(isns)"])
+    _, errors, notes = checked(tmp_path, columns)
+    assert errors == 1
+    assert any("isns within" in note for note in notes)
+
+
+def test_check_fails_on_missing_raw(tmp_path):
+    assert zcd.main(["check", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+
+
+def test_committed_stimulus_is_current():
+    committed = (ROOT / "benches" / "zcd_stimulus.inc").read_text()
+    assert committed == zcd.stimulus(zcd.Schedule())
