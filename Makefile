@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
 
-.PHONY: all check test signoff tables stimulus deps clean
+.PHONY: all check test signoff tables stimulus plots deps clean
 
 all: signoff
 
@@ -33,6 +33,13 @@ tables: $(STAMP)
 
 stimulus:
 	$(PYTHON) -m halic.zcd stimulus > benches/zcd_stimulus.inc
+
+# Main curves at tt on the schematic, into docs/figures.
+plots: $(STAMP)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/halic.toml dc_trip --corner tt --samples 0 --out build/plots/dc_trip
+	signoff sim signoff/halic.toml zcd --corner tt --samples 0 --out build/plots/zcd
+	$(PYTHON) -m halic.plots --dc build/plots/dc_trip/spec/dc_trip/tt --zcd build/plots/zcd/spec/zcd/tt
 
 clean:
 	rm -rf build

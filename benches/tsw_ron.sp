@@ -55,7 +55,7 @@ xmnt dt dt 0 0 sg13_lv_nmos w=4u l=2u
 * junctions), and goes negative where the n-well junctions inject more than the clamp draws.
 .control
 save v(isns10) v(a10) i(vmn10) v(isns100) v(a100) i(vmn100) v(itestt_pin) v(at) i(vmnt)
-+ i(vpin10) i(vdd10) i(vddt) @n.xsw10.xtest_n.nsg13_lv_nmos[ids] @n.xsw10.xtest_p.nsg13_lv_pmos[ids]
++ i(vpin10) i(vdd10) i(vddt) v(vdd) @n.xsw10.xtest_n.nsg13_lv_nmos[ids] @n.xsw10.xtest_p.nsg13_lv_pmos[ids]
 tran 10n 5u
 let last = length(time) - 1
 if time[last] > 4.99e-6
@@ -66,6 +66,7 @@ if time[last] > 4.99e-6
   let loss = (i(vpin10)[last] - i(vmn10)[last]) * 1e9
   let clamp_leak = loss - leak
   let pin100 = v(isns100)[last]
+  let headroom = v(vdd)[last] - pin100
   let a10 = v(a10)[last]
   let idd = max(abs(i(vdd10)[last]), abs(i(vddt)[last])) * 1e9
   echo "ron_10u_kohm = $&ron10"
@@ -75,6 +76,7 @@ if time[last] > 4.99e-6
   echo "clamp_leak_na = $&clamp_leak"
   echo "loss_na = $&loss"
   echo "isns_pin_100u_v = $&pin100"
+  echo "isns_headroom_100u_v = $&headroom"
   echo "idd_na = $&idd"
   echo "a_10u_v = $&a10"
 end

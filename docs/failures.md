@@ -1,0 +1,90 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix. Figures are from the schematic, in the block
+benches named (`signoff sim signoff/halic.toml BENCH --corner CORNER`) unless stated.
+
+## Core (halic_core)
+
+**Bias-good never released.** The pull-up of the absence detector (0.15/4 um, gate at vss) sourced
+more than the 1 uA replica of the threshold, so the detector node stayed high and cmp was held low
+for good (core_bias, tt). Fix: the pull-up was lengthened to L = 20 um, about 0.3 uA.
+
+**Hysteresis too narrow at alpha = 1.08.** core_dc gave 0.836 uA at tt where the ideal latch gives
+1.54 uA. The output conductance of the mirrors and cross devices at the fold moved both trips inward
+by about 0.7 uA. Fix: alpha = 1.09 (cross devices 6.54 um against 6 um loads), 1.004 uA at tt.
+
+**Delay of 26 ns at tt (open, delay row pending).** core_delay gave 26.2 ns at tt and 29.5 ns at
+ss_hot; the whole circuit gives 27.8 ns (tt) to 34.8 ns (ss_cold) in the delay bench. Node a
+reaches the trip about 3 ns after the step, so the latch is the slow part. The off latch node sits
+near 1.07 V and must fall about 0.4 V to the stage's switching point on 1 to 3 uA of overdrive,
+into about 100 fF, because the latch pairs (6 um by 1 um) are sized for the hysteresis mismatch.
+Three attempts were recorded:
+1. Latch pairs of 3.3/0.5 um: 15 ns at tt, but the hysteresis sigma grows to 0.24 uA, so mean
+   plus and minus three sigma (plus or minus 0.72 uA) leaves the 0.6 to 1.4 uA window. The latch
+   delay table shows the same trade (14.8 ns against 4.8 ns at k = 2 and 1 uA overdrive).
+2. An NMOS diode between c and d to clamp the off node: no effect, because its threshold with body
+   effect exceeds the c to d difference at the fold.
+3. A PMOS clamp on the off node gated from b: 23.7 ns at tt, but it conducts in the held state
+   and the hysteresis at ff_hot fell to zero. It was removed.
+Reaching 15 ns needs an off-node clamp that tracks the switching point, or a low-impedance input,
+without giving up the latch matching.
+
+**Power-up glitch after a short power-down.** In zcd at tt, out followed vdd high for vdd between
+0.36 and 0.59 V during the second power-up (isns programmed at 100 uA, iref absent). The release
+node r of bias-good is held on a 1 pF MOS capacitor. During the 2 us power-down it drained only
+to about 0.35 V through the PMOS that charges it, and at low vdd 0.35 V reads as released, so the
+output NOR followed the stage. Fix: a supply-loss reset in the core. Node m keeps the last supply
+level through a PMOS diode when vdd collapses, so a PMOS (gate at vdd) lifts x and an NMOS empties
+r to vss. zcd then gives 0 errors at all four corners, and out stays below 0.11 V during both
+power-ups at tt.
+
+## Threshold mirror (halic_thr)
+
+**Slow settling at ss_cold with rhigh.** The first gate filter (rhigh, 0.5/150 um, with an 8 by 8 um
+MOS capacitor) settled in 5.79 us at ss_cold. rhigh moves from 290 kOhm (ff_hot) to 707 kOhm
+(ss_cold), so sizing for one corner starves the other. Fix: rppd, which moves about 9 %.
+
+**Filter time constant underestimated.** With rppd at 207 kOhm and a 36 by 9 um capacitor the ith
+settling took 5.7 us at tt. The capacitor had been sized from the saturation Cgg of the gm/ID table
+(7.7 fF/um2), but at Vds = 0 it gives about 11 fF/um2, and the input device's 1/gm (about 45 kOhm)
+adds to R while the filter charges. Fix: capacitor 30 by 6 um, tau 0.72 us, settling 3.7 to 4.0 us.
+
+**thr_dc printed nothing.** Vectors made with `let` after one analysis were lost in the next plot.
+Fix: each group of figures is printed right after its own analysis.
+
+## Test switches and output buffer (halic_tsw, halic_obuf)
+
+**Sense gate too weak.** N 4 um and P 8 um gave 3.2 kOhm at ss_cold, close to the 5 kOhm budget:
+at a = 0.44 V the NMOS suffers body effect and the PMOS has only 0.44 V of Vsg. Fix: 8 and 12 um,
+1.04 kOhm.
+
+**Test gate too weak, then too leaky.** N 2 um and P 2 um gave 18.3 kOhm at ss_cold. A gate large
+enough for Ron (2.5 and 16 um) leaked 11.5 nA into a at ff_hot with itest parked straight to vss.
+Fix: the test gate matches the sense gate and itest is parked through a minimum NMOS diode, which
+lifts itest about 0.1 V above vss and keeps the off gate's NMOS below its source. Leakage 4.2 nA
+at ff_hot.
+
+**No clamp to vss alone.** A PMOS diode and a stack of two NMOS diodes from isns to vss were tried.
+Their current ratio between 0.35 V (trip, ff_hot) and 0.95 V (100 uA, ss_hot) was 36 to 200 where
+about 10^4 is needed. Fix: a detector that compares isns with vdd drives a PMOS clamp, and its foot
+is a PMOS diode (3.5 nA idle at ff_hot).
+
+**obuf_delay measures failed.** `{vdd}` is not expanded inside `.control`, so every crossing level
+was wrong. The failed-measure guard printed nothing stale. Fix: the level is read from v(supply).
+
+## Benches
+
+**zcd expected edges too early for a slow ramp.** The last isns ramp (8 to 12 uA in 500 ns) crossed
+10 uA 74 ns before it reached the rising trip of 10.59 uA, so a correct decision counted as late.
+Fix: that segment steps the source with 1 ns edges, as the delay bench does.
+
+**Post scripts did not start.** signoff runs each post through bash, which refused the parentheses
+of `--vector v(out)`. Fix: the vector names are quoted in signoff/halic.toml.
+
+## Tables
+
+**gm/ID rows folded into leakage at ss_hot.** Five rows at gm/ID 21 to 23 for L = 0.13 and 0.26 um
+at ss_hot came from the bottom of the Vgs sweep, where leakage makes gm/ID rise again as Vgs falls
+(for example Vgs = 8 mV and 0.2 nA/um for the PMOS at gm/ID 21). The interpolation sorted both
+branches together. Fix: only the part of the sweep above the peak of gm/ID is used. No device is
+sized from those rows.
