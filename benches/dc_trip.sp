@@ -7,6 +7,8 @@ isweep 0 isns 6u
 iiref iref_sink 0 2.5u
 vtm tm_drive 0 0
 
+* The point just past each fold has no DC path from the state before it, so ngspice may reach
+* it through its transient fallback. Only one latch state is left there, so the fallback settles.
 .control
 save v(out)
 dc isweep 6u 14u 2n

@@ -9,6 +9,8 @@ iiref iref_sink 0 2.5u
 vmode mode 0 0
 etm tm_drive 0 mode 0 {vdd}
 
+* The point just past each fold has no DC path from the state before it, so ngspice may reach
+* it through its transient fallback. Only one latch state is left there, so the fallback settles.
 .control
 save v(out) v(tout)
 dc isweep 6u 14u 2n

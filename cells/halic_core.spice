@@ -1,59 +1,72 @@
 .subckt halic_core vdd vss a b cmp
 
 * INPUT MIRRORS
-* gm/ID 10 at L 2u: 2.73 uA/um, so about 2.2 uA/um at L 2.5u, 10 uA in two 2.2 um units
-* Unit sigma: 10 x 3.9 mV um / sqrt(5.5 um2) = 1.66 %, with mobility 0.5 % um / 2.35 um = 0.21 %, 1.67 %
-* Two units into four: 1.67 % x sqrt(1/2 + 1/4) = 1.45 %, so 0.145 uA on the centre for each mirror
+* 10 uA in two 2.2u/2.5u units, 2.27 uA/um: gm/ID 10 at tt, 12 at ss_cold, 7.5 at ss_hot
+* (75 uS at 10 uA), between the L 2u and 4u rows
+* unit sigma 10 x 3.9 mV um / sqrt(5.5 um2) = 1.66 %, with mobility 0.21 %, 1.67 %
+* two units into five (k = 2.5): 1.67 % x sqrt(1/2 + 1/5) = 1.40 %, 0.14 uA on the centre
 xmn1a a a vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn1b a a vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn3a sa a vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn3b sa a vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn3c sa a vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn3d sa a vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn3e sa a vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn2a b b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn2b b b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn4a sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn4b sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn4c sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn4d sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn4e sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 
 * OUTPUT CASCODES
-xmc3 c vcas sa vss sg13_lv_nmos w=2u l=0.5u      ; gm/ID 12 at L 0.5u: 6.0 uA/um, 20 uA
-xmc4 d vcas sb vss sg13_lv_nmos w=2u l=0.5u
+* Wide to lift sa and sb. At 2u they sat at 0.12 V at ss_cold, where the mirrors lose output
+* resistance and the hysteresis sigma rose by a fifth.
+* gm/ID 13 at L 0.5u: 5.0 uA/um at 25 uA
+xmc3 c vcas sa vss sg13_lv_nmos w=5u l=0.5u
+xmc4 d vcas sb vss sg13_lv_nmos w=5u l=0.5u
 
 * LATCH
-* gm/ID 7 at L 1u: 3.16 uA/um, 20 uA in 6 um, Vsg 0.62 V leaves the cascodes headroom at ss_cold
-* Pair sigma, cross against the opposite load: sqrt((7 x 2.2 mV)^2 + 0.33 %^2) um = 1.58 % um,
-* times sqrt(1/6 + 1/6.54) um-1 = 0.89 %, so 0.09 uA on one trip and 0.13 uA on the hysteresis
-* (1.0 +- 0.38 uA at 3 sigma). At L 0.5u in 3.3 um the pair would be 1.7 % and +- 0.72 uA.
-* Cost: tables/latch_delay.csv gives 14.8 ns at k 2, 1 uA overdrive, against 4.8 ns at L 0.5u.
-* alpha = 1.09 rather than 1.051 because gds narrows the window (1.004 uA at tt)
-xmpc c c vdd vdd sg13_lv_pmos w=6u l=1u
-xmpd d d vdd vdd sg13_lv_pmos w=6u l=1u
-xmxc c d vdd vdd sg13_lv_pmos w=6.54u l=1u
-xmxd d c vdd vdd sg13_lv_pmos w=6.54u l=1u
+* gm/ID 7 at L 1u: 3.16 uA/um, so 25 uA at W/L 7.5, Vsg 0.62 V (0.67 V at ss_cold)
+* Vsg can't rise further because at ss_hot the on node must leave the cascode and mirror about
+* 0.4 V. At gm/ID 5.4 (5u/1.2u) the ss_hot hysteresis fell to 0.4 uA. Matching is bought with L.
+* Pair sigma, cross against the opposite load, 9.1 and 9.8 um2:
+*   tt: sqrt((7 x 2.2 mV)^2 + 0.33 %^2) um = 1.58 % um, times sqrt(1/9.1 + 1/9.8) um-1 = 0.73 %,
+*   so 0.073 uA on one trip and 0.10 uA on the hysteresis
+*   ss_cold (gm/ID 7.8): 1.75 % um x 0.46 um-1 = 0.80 %, 0.11 uA on the hysteresis,
+*   which leaves 1.0 +- 0.34 uA at 3 sigma
+* Cost: tables/latch_delay.csv gives 12.7 ns at k 2.5 for 6u/1u at 1 uA overdrive, and these
+* pairs carry 1.5 times that gate area, so the latch is the slow part of the delay.
+* alpha = 1.083 sets the hysteresis between 0.62 uA (ff_hot) and 1.02 uA (ss_cold)
+xmpc c c vdd vdd sg13_lv_pmos w=8.25u l=1.1u
+xmpd d d vdd vdd sg13_lv_pmos w=8.25u l=1.1u
+xmxc c d vdd vdd sg13_lv_pmos w=8.935u l=1.1u
+xmxd d c vdd vdd sg13_lv_pmos w=8.935u l=1.1u
 
 * CURRENT-STEERING STAGE
-* Copies at W/L 1.5 against 6 for the loads, about 5 uA, with small gates on c and d
+* Copies at W/L 1.5 against 7.5 for the loads, about 5 uA, with small gates on c and d
 xmsc f c vdd vdd sg13_lv_pmos w=0.75u l=0.5u
 xmsd s d vdd vdd sg13_lv_pmos w=0.75u l=0.5u
 xmfa f f vss vss sg13_lv_nmos w=1u l=0.5u
 xmfb s f vss vss sg13_lv_nmos w=1u l=0.5u
 
 * CASCODE BIAS
-xmgb p b vss vss sg13_lv_nmos w=0.44u l=2.5u     ; Mn2 density, 1 uA
+* 1 uA replica at the Mn2 density, folded into a long diode (gm/ID 5) that puts Mn3 at Vds 0.2 V
+xmgb p b vss vss sg13_lv_nmos w=0.44u l=2.5u
 xmgp p p vdd vdd sg13_lv_pmos w=1u l=1u
 xmkp vcas p vdd vdd sg13_lv_pmos w=1u l=1u
-xmkn vcas vcas vss vss sg13_lv_nmos w=0.3u l=12u  ; gm/ID 5, Mn3 at Vds 0.2 V
+xmkn vcas vcas vss vss sg13_lv_nmos w=0.3u l=12u
 
 * BIAS-GOOD
-* A replica of the threshold at 1 uA overpowers a pull-up of about 0.3 uA
+* 1 uA replica of the threshold against a pull-up of about 0.3 uA
 xmab n b vss vss sg13_lv_nmos w=0.44u l=2.5u
 xmau n vss vdd vdd sg13_lv_pmos w=0.15u l=20u
 
+* RELEASE TIMER
 * The hold is released by 40 nA from the replica into 1 pF, several microseconds after the
 * threshold appears, so a threshold still settling behind its filter is never compared.
-* The detector discharges r within tens of nanoseconds when the threshold is lost.
+* The detector empties r within tens of nanoseconds when the threshold is lost.
 xmrc r p vdd vdd sg13_lv_pmos w=0.15u l=4u
 xmrd r n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmcr vss r vss vss sg13_lv_nmos w=10u l=10u
@@ -68,6 +81,7 @@ xmpx x vdd m m sg13_lv_pmos w=0.3u l=0.13u
 xmnx x vdd vss vss sg13_lv_nmos w=0.15u l=1u
 xmrz r x vss vss sg13_lv_nmos w=0.3u l=0.13u
 
+* HOLD INVERTER
 xmhp h r vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xmhn h r vss vss sg13_lv_nmos w=0.3u l=0.5u
 

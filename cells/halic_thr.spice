@@ -19,7 +19,8 @@ xm_cas_out ith  iref drain_out vdd sg13_lv_pmos w=40u l=1u ng=8
 * CASCODE BIAS
 * The input current drops about 0.1 V here, which holds the mirror Vsd near 0.2 V and leaves
 * the output its 0.35 V of headroom. No separate bias branch is used, so nothing flows without iref.
-xr_cas gate iref vdd rhigh w=0.5u l=13u                              ; 42 kOhm at tt
+* 42 kOhm at tt
+xr_cas gate iref vdd rhigh w=0.5u l=13u
 
 * GATE FILTER
 * The capacitor returns to vdd so the output gates follow the supply. Ripple current injected
@@ -27,8 +28,9 @@ xr_cas gate iref vdd rhigh w=0.5u l=13u                              ; 42 kOhm a
 * Settling after a late iref is set by (207 kOhm + 1/gm of xm_in) * 2.8 pF, about 0.72 us.
 * rppd is used because rhigh spans 0.6x to 1.45x over the corners, which stretches settling at ss_cold.
 * Both resistors sit over the n-well, so their parasitics also go to vdd.
-xr_filt gate gate_filt vdd rppd w=0.5u l=40u b=9                      ; 207 kOhm at tt
-xc_filt vdd gate_filt vdd vdd sg13_lv_pmos w=30u l=6u ng=4            ; 180 um^2 at 11 fF/um^2, 2 pF
+* 207 kOhm at tt, then 180 um2 at 11 fF/um2 (2 pF)
+xr_filt gate gate_filt vdd rppd w=0.5u l=40u b=9
+xc_filt vdd gate_filt vdd vdd sg13_lv_pmos w=30u l=6u ng=4
 
 * ROUTING ESTIMATES
 xwire_gate gate_filt vss cparasitic c=5f

@@ -13,21 +13,46 @@ for good (core_bias, tt). Fix: the pull-up was lengthened to L = 20 um, about 0.
 1.54 uA. The output conductance of the mirrors and cross devices at the fold moved both trips inward
 by about 0.7 uA. Fix: alpha = 1.09 (cross devices 6.54 um against 6 um loads), 1.004 uA at tt.
 
-**Delay of 26 ns at tt (open, delay row pending).** core_delay gave 26.2 ns at tt and 29.5 ns at
-ss_hot; the whole circuit gives 27.8 ns (tt) to 34.8 ns (ss_cold) in the delay bench. Node a
-reaches the trip about 3 ns after the step, so the latch is the slow part. The off latch node sits
-near 1.07 V and must fall about 0.4 V to the stage's switching point on 1 to 3 uA of overdrive,
-into about 100 fF, because the latch pairs (6 um by 1 um) are sized for the hysteresis mismatch.
-Three attempts were recorded:
+**Delay above 15 ns at every corner (open, delay row pending).** The first cut gave 26.2 ns at tt
+and 29.5 ns at ss_hot in core_delay, and 27.8 ns (tt) to 34.8 ns (ss_cold) in the delay bench. Node
+a reaches the trip about 3 to 5 ns after the step, so the latch is the slow part. The off latch
+node sits 0.12 to 0.15 V below vdd, is ramped down by k (Isns - Isns_up) to the stage's switching
+point, and then drifts to the c = d crossing, slowly because alpha squared minus one is only about
+0.19. The latch pairs are sized for the hysteresis mismatch, so each node carries about 100 fF.
+Attempts recorded:
 1. Latch pairs of 3.3/0.5 um: 15 ns at tt, but the hysteresis sigma grows to 0.24 uA, so mean
    plus and minus three sigma (plus or minus 0.72 uA) leaves the 0.6 to 1.4 uA window. The latch
    delay table shows the same trade (14.8 ns against 4.8 ns at k = 2 and 1 uA overdrive).
 2. An NMOS diode between c and d to clamp the off node: no effect, because its threshold with body
-   effect exceeds the c to d difference at the fold.
+   effect exceeds the c to d difference at the fold. PMOS diode clamps (0.3/2, 1/1 and 0.15/4 um)
+   on the present core moved the delay by less than 0.3 ns.
 3. A PMOS clamp on the off node gated from b: 23.7 ns at tt, but it conducts in the held state
    and the hysteresis at ff_hot fell to zero. It was removed.
-Reaching 15 ns needs an off-node clamp that tracks the switching point, or a low-impedance input,
-without giving up the latch matching.
+4. Capacitive feedback, 20 fF from s to c and from cmp to d, or 30 fF from f to d: the feedback
+   arrives after the latch has done most of its travel, so the delay moved by about 2 ns either
+   way. Smaller stage copies (0.4 um) were 1 ns slower.
+The trade is set by the pairs. Each pair's sigma varies as gm/ID over the square root of its area
+and the delay as its area over gm/ID times the current, so sigma squared times delay varies as
+gm/ID over the current. gm/ID cannot fall much below 7, because at ss_hot the on node must leave
+about 0.4 V for the cascode and mirror (at gm/ID 5.4 the ss_hot hysteresis fell to 0.39 uA), and
+k = 2.5 is the most the supply row allows. A clamp that tracks the switching point through a
+replica was analysed and not simulated: in subthreshold it needs about four thermal voltages
+between carrying the held excess (about 3 uA) and carrying under 0.05 uA at the fold, which is
+0.10 V at ss_cold and 0.18 V at ss_hot, while the held level is only 0.17 to 0.3 V above the
+switching point. Reaching 15 ns needs about 2.3 times less node charge per unit of charging
+current, which this latch-ratio topology does not give. The best delay now is 30.4 ns at tt and
+34.6 ns at ss_hot (delay bench, schematic).
+
+**Hysteresis mismatch at ss_cold.** With k = 2, 6/1 um loads and alpha = 1.09, 30 samples of
+dc_trip gave a hysteresis sigma of 0.155 uA at ss_cold, so mean plus three sigma reached 1.53 uA.
+The pairs had 6 to 6.5 um2 at gm/ID 7.8 (ss_cold), and the 2 um cascodes left sa and sb at 0.12 V
+at ss_cold, where the mirrors lose output resistance and the sigma rose by a fifth. Fix: k = 2.5,
+loads 8.25/1.1 um, cross devices 8.935/1.1 um (alpha = 1.083) and 5 um cascodes. The sigma is now
+0.093 uA at tt and 0.114 uA at ss_cold (30 samples each). Tried and dropped on the way: latch
+pairs at gm/ID 5.4 (the ss_hot hysteresis fell to 0.39 uA), a low-voltage cascode bias (it
+narrowed the hysteresis at every corner), and larger pairs at k = 2.5 (9/1.2 um, 36.8 ns at
+ss_cold). The cost is about 2.5 ns of delay at tt, ss_hot and ff_hot and a hysteresis of
+0.622 uA at ff_hot, close to the 0.6 uA limit.
 
 **Power-up glitch after a short power-down.** In zcd at tt, out followed vdd high for vdd between
 0.36 and 0.59 V during the second power-up (isns programmed at 100 uA, iref absent). The release
@@ -77,6 +102,11 @@ was wrong. The failed-measure guard printed nothing stale. Fix: the level is rea
 **zcd expected edges too early for a slow ramp.** The last isns ramp (8 to 12 uA in 500 ns) crossed
 10 uA 74 ns before it reached the rising trip of 10.59 uA, so a correct decision counted as late.
 Fix: that segment steps the source with 1 ns edges, as the delay bench does.
+
+**Chatter in a mismatch sample.** In two latch variants (k = 2.5, 8.25/1.1 um at alpha 1.09, and
+9/1.2 um at alpha 1.082), sample 9 of dc_trip at ss_cold returned to the old state one point after
+the fold, and trip.py refused the sweep as chatter, so every mismatch row read not measured. The
+chosen core gave clean sweeps in all 60 samples, but the hazard remains for any new netlist.
 
 **Post scripts did not start.** signoff runs each post through bash, which refused the parentheses
 of `--vector v(out)`. Fix: the vector names are quoted in signoff/halic.toml.
