@@ -1,4 +1,4 @@
-halic_core bias-good hold, release and overload recovery
+halic_hold and halic_core bias-good hold, release and overload recovery
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
@@ -13,26 +13,27 @@ ith 0 b exp(0 10u 1u 1u 30u 10n)
 rth b 0 50meg
 cth b 0 0.2p
 
-xcore vdd 0 a b cmp halic_core
+xhold vdd 0 b hold halic_hold
+xcore vdd 0 a b hold cmp halic_core
 
 * OUTPUT LOAD
 xload load cmp vdd 0 sg13g2_inv_1
 cload cmp 0 10f
 
 .control
-save v(cmp) v(vsup) v(a) v(b) v(xcore.r) v(xcore.h)
+save v(cmp) v(vsup) v(a) v(b) v(xhold.r) v(hold)
 
 * LATE THRESHOLD
 tran 5n 36u
-write bias.raw v(cmp) v(a) v(b) v(xcore.r) v(xcore.h)
+write bias.raw v(cmp) v(a) v(b) v(xhold.r) v(hold)
 let mid = v(cmp) - v(vsup)/2
-let hold = v(xcore.h) - v(vsup)/2
+let held = v(hold) - v(vsup)/2
 let early_v = -1
 let t_release = -1
 let t_rise = -1
 let t_fall = -1
 meas tran early_v max v(cmp) from=0 to=20u
-meas tran t_release when hold=0 fall=1
+meas tran t_release when held=0 fall=1
 meas tran t_rise when mid=0 rise=1 from=20u
 meas tran t_fall when mid=0 fall=1 from=30u
 if early_v > -1

@@ -12,7 +12,8 @@ ith 0 b dc 10u
 rth b 0 50meg
 cth b 0 0.2p
 
-xcore vdd 0 a b cmp halic_core
+* hold released
+xcore vdd 0 a b 0 cmp halic_core
 
 * OUTPUT LOAD
 xload load cmp vdd 0 sg13g2_inv_1

@@ -14,7 +14,8 @@ cref iref vss 0.2p
 * The top is split here only to put an ammeter on the threshold line.
 xthr vdd vss iref ith halic_thr
 vith ith b 0
-xcore vdd vss a b cmp halic_core
+xhold vdd vss b hold halic_hold
+xcore vdd vss a b hold cmp halic_core
 isns vss a 8u
 rsns a vss 10meg
 csns a vss 0.2p

@@ -1,7 +1,8 @@
 .subckt halic vdd vss isns itest iref tm out tout
 xthr vdd vss iref ith halic_thr
 xtsw vdd vss isns itest tm a halic_tsw
-xcore vdd vss a ith cmp halic_core
+xhold vdd vss ith hold halic_hold
+xcore vdd vss a ith hold cmp halic_core
 xobuf vdd vss cmp tm out tout halic_obuf
 
 * ROUTING ESTIMATES

@@ -1,4 +1,4 @@
-.subckt halic_core vdd vss a b cmp
+.subckt halic_core vdd vss a b hold cmp
 
 * INPUT MIRRORS
 * 10 uA in two 2.2u/2.5u units, 2.27 uA/um: gm/ID 10 at tt, 12 at ss_cold, 7.5 at ss_hot
@@ -58,38 +58,11 @@ xmgp p p vdd vdd sg13_lv_pmos w=1u l=1u
 xmkp vcas p vdd vdd sg13_lv_pmos w=1u l=1u
 xmkn vcas vcas vss vss sg13_lv_nmos w=0.3u l=12u
 
-* BIAS-GOOD
-* 1 uA replica of the threshold against a pull-up of about 0.3 uA
-xmab n b vss vss sg13_lv_nmos w=0.44u l=2.5u
-xmau n vss vdd vdd sg13_lv_pmos w=0.15u l=20u
-
-* RELEASE TIMER
-* The hold is released by 40 nA from the replica into 1 pF, several microseconds after the
-* threshold appears, so a threshold still settling behind its filter is never compared.
-* The detector empties r within tens of nanoseconds when the threshold is lost.
-xmrc r p vdd vdd sg13_lv_pmos w=0.15u l=4u
-xmrd r n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmcr vss r vss vss sg13_lv_nmos w=10u l=10u
-
-* SUPPLY-LOSS RESET
-* m keeps the last supply level when vdd collapses, so x rises and r is emptied to vss. Without
-* it r keeps about 0.35 V through a short power-down, which reads as released below 0.6 V.
-* The n-well of both PMOS sits on m to keep it from draining into a falling vdd.
-xmpm m m vdd m sg13_lv_pmos w=0.15u l=1u
-xmcm vss m vss vss sg13_lv_nmos w=2u l=2u
-xmpx x vdd m m sg13_lv_pmos w=0.3u l=0.13u
-xmnx x vdd vss vss sg13_lv_nmos w=0.15u l=1u
-xmrz r x vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* HOLD INVERTER
-xmhp h r vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xmhn h r vss vss sg13_lv_nmos w=0.3u l=0.5u
-
 * OUTPUT NOR
-xmop1 o h vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmop1 o hold vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmop2 cmp s o vdd sg13_lv_pmos w=1.5u l=0.13u
 xmon1 cmp s vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmon2 cmp h vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmon2 cmp hold vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ROUTING ESTIMATES
 xwc c vss cparasitic c=3f
