@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
 
-.PHONY: all check test signoff tables stimulus plots deps clean
+.PHONY: all check test signoff gds tables stimulus plots deps clean
 
 all: signoff
 
@@ -15,8 +15,12 @@ deps: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# Drawn core, not committed
+gds: $(STAMP)
+	$(PYTHON) layout/halic_core.py --out build/gds/halic_core.gds
+
 # Every configuration whole; SIGNOFF FAIL or ERROR stops the build.
-signoff: $(STAMP)
+signoff: gds
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -26,7 +30,7 @@ signoff: $(STAMP)
 	@echo "== pending (signoff/pending)"
 	@cat signoff/pending
 
-check: test signoff
+check: test gds signoff
 
 tables: $(STAMP)
 	$(PYTHON) -m halic.gmid
@@ -36,10 +40,11 @@ stimulus:
 
 # Main curves at tt on the schematic, into docs/figures.
 plots: $(STAMP)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib klayout
 	signoff sim signoff/halic.toml dc_trip --corner tt --samples 0 --out build/plots/dc_trip
 	signoff sim signoff/halic.toml zcd --corner tt --samples 0 --out build/plots/zcd
 	$(PYTHON) -m halic.plots --dc build/plots/dc_trip/spec/dc_trip/tt --zcd build/plots/zcd/spec/zcd/tt
+	$(PYTHON) layout/halic_core.py --out build/gds/halic_core.gds --png docs/figures/halic_core_layout.png
 
 clean:
 	rm -rf build
