@@ -18,6 +18,12 @@ class MeasureError(ValueError):
     pass
 
 
+# SUPPLY BENCH
+SOURCE_TOLERANCE_UA = 0.01       # iwave is 1 V per uA
+SETTLED_UA = 0.1                 # the two halves of a held window may differ by this
+SETTLED_SHARE = 0.005            # plus this share of the level's current
+
+
 def edge_delays(time, wave, out, wave_level, out_level):
     """Delay from each crossing of the source wave to the output edge of the same sense.
 
@@ -61,13 +67,57 @@ def delay_figures(plot, vdd):
     return {"up_ns": max(up) * 1e9, "down_ns": max(down) * 1e9, "worst_ns": max(up + down) * 1e9}
 
 
-def supply_figures(plot, windows):
-    """Mean supply current less the iref pin current over each named window, in uA."""
+def _source(time, wave, start, stop):
+    """The source copy at both ends of a window, then at every sample inside it."""
+    inside = (time > start) & (time < stop)
+    return np.concatenate((np.interp([start, stop], time, wave), wave[inside]))
+
+
+def _level_name(current):
+    return f"idd_{current:g}u_ua"
+
+
+def supply_figures(plot, levels, cycle):
+    """Supply current less the iref pin current, in uA, at each held sense current and over a cycle.
+
+    levels maps a sense current in uA to its averaging window (start, stop). cycle is (peak in
+    uA, start, stop) of one whole buck cycle. The source copy on iwave must sit at each level
+    through its window and go from zero to the peak and back over the cycle, so a window that
+    drifted from the stimulus is refused. idd_ua is the worst figure.
+    """
+    if not levels:
+        raise MeasureError("the supply bench needs at least one held sense current")
+    if cycle is None:
+        raise MeasureError("the supply bench needs a buck cycle")
     time = plot.scale
-    drawn = plot["i(vmeter_vdd)"] - plot["i(vmeter_iref)"]
+    wave = plot["v(iwave)"]
+    drawn = (plot["i(vmeter_vdd)"] - plot["i(vmeter_iref)"]) * 1e6
     figures = {}
-    for name, (start, stop) in windows.items():
-        figures[name] = waves.window_mean(time, drawn, start, stop) * 1e6
+
+    # HELD LEVELS
+    for current, (start, stop) in levels.items():
+        mean = waves.window_mean(time, drawn, start, stop)
+        if np.max(np.abs(_source(time, wave, start, stop) - current)) > SOURCE_TOLERANCE_UA:
+            raise MeasureError(f"the sense source is not held at {current:g} uA from "
+                               f"{start:.6g} to {stop:.6g} s")
+        middle = (start + stop) / 2
+        first = waves.window_mean(time, drawn, start, middle)
+        second = waves.window_mean(time, drawn, middle, stop)
+        if abs(second - first) > SETTLED_UA + SETTLED_SHARE * abs(second):
+            raise MeasureError(f"supply current at {current:g} uA still moving in its window "
+                               f"({first:.4g} then {second:.4g} uA)")
+        figures[_level_name(current)] = mean
+
+    # BUCK CYCLE
+    peak, start, stop = cycle
+    mean = waves.window_mean(time, drawn, start, stop)
+    source = _source(time, wave, start, stop)
+    if max(abs(source[0]), abs(source[1])) > SOURCE_TOLERANCE_UA or \
+            abs(np.max(source) - peak) > SOURCE_TOLERANCE_UA:
+        raise MeasureError(f"the sense source does not go from 0 to {peak:g} uA and back "
+                           f"from {start:.6g} to {stop:.6g} s")
+    figures["idd_cycle_ua"] = mean
+
     figures["idd_ua"] = max(figures.values())
     return figures
 
@@ -97,8 +147,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the transient benches")
     parser.add_argument("bench", choices=("delay", "supply", "ripple"))
     parser.add_argument("--stop", type=float, required=True, help="planned stop time of each run (s)")
-    parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "START", "STOP"),
-                        default=[], help="supply: a named averaging window")
+    parser.add_argument("--level", nargs=3, type=float, action="append", metavar=("UA", "START", "STOP"),
+                        default=[], help="supply: a held sense current and its averaging window")
+    parser.add_argument("--cycle", nargs=3, type=float, metavar=("PEAK_UA", "START", "STOP"),
+                        help="supply: the peak and the span of one buck cycle")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
@@ -108,10 +160,13 @@ def main(argv=None):
         if args.bench == "delay":
             figures = delay_figures(raw.read_one(folder / "delay.raw", stop=args.stop), vdd)
         elif args.bench == "supply":
-            if not args.window:
-                raise MeasureError("the supply bench needs at least one window")
-            windows = {name: (float(start), float(stop)) for name, start, stop in args.window}
-            figures = supply_figures(raw.read_one(folder / "supply.raw", stop=args.stop), windows)
+            levels = {}
+            for current, start, stop in args.level:
+                if current in levels:
+                    raise MeasureError(f"sense current {current:g} uA given twice")
+                levels[current] = (start, stop)
+            cycle = tuple(args.cycle) if args.cycle else None
+            figures = supply_figures(raw.read_one(folder / "supply.raw", stop=args.stop), levels, cycle)
         else:
             figures = ripple_figures(raw.read_one(folder / "quiet.raw", stop=args.stop),
                                      raw.read_one(folder / "rippled.raw", stop=args.stop), vdd)

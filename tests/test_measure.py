@@ -58,29 +58,141 @@ def test_extra_edge_refused():
         measure.edge_delays(time, wave, out, 10.0, VDD / 2)
 
 
-def supply_plot(tmp_path, first, second):
-    time = np.linspace(0, 4e-6, 4001)
-    drawn = np.where(time < 2e-6, first, second) * 1e-6
-    iref = np.full(len(time), 2.5e-6)
-    rawfile.write(tmp_path / "supply.raw",
-                  {"time": time, "i(vmeter_vdd)": drawn + iref, "i(vmeter_iref)": iref},
-                  plotname="Transient Analysis", kinds=["time", "current", "current"])
-    return raw.read_one(tmp_path / "supply.raw")
+# SUPPLY BENCH
+# The stimulus of benches/supply.sp: levels held for 2 us each, back to 0, then two buck cycles.
+SUPPLY_STIMULUS = [(0, 0), (2.5e-6, 0), (2.501e-6, 8), (4.5e-6, 8), (4.501e-6, 12), (6.5e-6, 12),
+                   (6.501e-6, 100), (8.5e-6, 100), (8.501e-6, 0), (9.5e-6, 0), (9.8e-6, 100),
+                   (10.3e-6, 0), (10.5e-6, 0), (10.8e-6, 100), (11.3e-6, 0), (11.6e-6, 0)]
+SUPPLY_LEVELS = {0.0: (1.5e-6, 2.5e-6), 8.0: (3.5e-6, 4.5e-6), 12.0: (5.5e-6, 6.5e-6),
+                 100.0: (7.5e-6, 8.5e-6)}
+SUPPLY_CYCLE = (100.0, 10.5e-6, 11.5e-6)
+IREF = 2.5e-6
 
 
-@pytest.mark.parametrize("first, second", [(27.5, 40.0), (40.0, 27.5)])
-def test_supply_worst_of_both(tmp_path, first, second):
-    plot = supply_plot(tmp_path, first, second)
-    figures = measure.supply_figures(plot, {"idd_low_ua": (1e-6, 1.9e-6), "idd_high_ua": (3e-6, 3.9e-6)})
-    assert figures["idd_low_ua"] == pytest.approx(first, rel=1e-6)
-    assert figures["idd_high_ua"] == pytest.approx(second, rel=1e-6)
-    assert figures["idd_ua"] == pytest.approx(40.0, rel=1e-6)
+def supply_plot(tmp_path, drawn_at, spike=0.0, drift=0.0, stimulus=SUPPLY_STIMULUS, columns=None):
+    """vdd current that follows the sense current through drawn_at (uA at 0, 8, 12 and 100 uA).
+
+    spike (uA at the peak) is added in proportion to the sense current in the second cycle only,
+    and drift (uA per us) from the start of the 12 uA level, so that a window on the wrong cycle
+    or an unsettled level shows.
+    """
+    time = np.linspace(0, 11.6e-6, 11601)
+    wave = pwl(time, stimulus)
+    drawn = np.interp(wave, [0, 8, 12, 100], drawn_at)
+    drawn = drawn + np.where((time > 10.5e-6) & (time < 11.5e-6), spike * wave / 100, 0.0)
+    drawn = drawn + np.where(time > 4.5e-6, drift * (time - 4.5e-6) * 1e6, 0.0)
+    iref = np.full(len(time), IREF)
+    data = {"time": time, "i(vmeter_vdd)": drawn * 1e-6 + iref, "i(vmeter_iref)": iref, "v(iwave)": wave}
+    if columns is not None:
+        data = {name: data[name] for name in ["time"] + columns}
+    kinds = ["time"] + ["current" if name.startswith("i(") else "voltage" for name in list(data)[1:]]
+    rawfile.write(tmp_path / "supply.raw", data, plotname="Transient Analysis", kinds=kinds)
+    return raw.read_one(tmp_path / "supply.raw", stop=11.6e-6)
+
+
+def cycle_mean(drawn_at, spike=0.0):
+    """Mean over one cycle: 0.8 us of ramps, uniform in the sense current, then 0.2 us at 0 uA."""
+    d0, d8, d12, d100 = drawn_at
+    ramp = ((d0 + d8) / 2 * 8 + (d8 + d12) / 2 * 4 + (d12 + d100) / 2 * 88) / 100
+    return 0.8 * ramp + 0.2 * d0 + 0.4 * spike
+
+
+def test_supply_known_answer(tmp_path):
+    drawn_at = (37.5, 57.0, 72.0, 158.0)
+    figures = measure.supply_figures(supply_plot(tmp_path, drawn_at), SUPPLY_LEVELS, SUPPLY_CYCLE)
+    assert figures["idd_0u_ua"] == pytest.approx(37.5, abs=1e-3)
+    assert figures["idd_8u_ua"] == pytest.approx(57.0, abs=1e-3)
+    assert figures["idd_12u_ua"] == pytest.approx(72.0, abs=1e-3)
+    assert figures["idd_100u_ua"] == pytest.approx(158.0, abs=1e-3)
+    assert figures["idd_cycle_ua"] == pytest.approx(93.548, abs=0.01)
+    assert figures["idd_cycle_ua"] == pytest.approx(cycle_mean(drawn_at), abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(158.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("drawn_at, spike, worst, name", [
+    ((90.0, 20.0, 30.0, 40.0), 0.0, 90.0, "idd_0u_ua"),
+    ((40.0, 30.0, 20.0, 90.0), 0.0, 90.0, "idd_100u_ua"),
+    ((30.0, 30.0, 30.0, 30.0), 150.0, 90.0, "idd_cycle_ua"),
+    ((30.0, 30.0, 90.0, 20.0), 0.0, 90.0, "idd_12u_ua"),
+], ids=["first level", "last level", "cycle", "middle level"])
+def test_supply_worst_in_any_place(tmp_path, drawn_at, spike, worst, name):
+    figures = measure.supply_figures(supply_plot(tmp_path, drawn_at, spike=spike), SUPPLY_LEVELS,
+                                     SUPPLY_CYCLE)
+    assert figures[name] == pytest.approx(worst, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(worst, abs=0.01)
+    assert figures["idd_cycle_ua"] == pytest.approx(cycle_mean(drawn_at, spike), abs=0.01)
+
+
+def test_supply_without_levels_or_cycle_refused(tmp_path):
+    plot = supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
+    with pytest.raises(measure.MeasureError, match="at least one held"):
+        measure.supply_figures(plot, {}, SUPPLY_CYCLE)
+    with pytest.raises(measure.MeasureError, match="needs a buck cycle"):
+        measure.supply_figures(plot, SUPPLY_LEVELS, None)
+
+
+def test_supply_window_off_its_level_refused(tmp_path):
+    plot = supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
+    with pytest.raises(measure.MeasureError, match="not held at 8 uA"):
+        measure.supply_figures(plot, {8.0: (2.0e-6, 3.0e-6)}, SUPPLY_CYCLE)
+    with pytest.raises(measure.MeasureError, match="not held at 12 uA"):
+        measure.supply_figures(plot, {12.0: (3.5e-6, 4.5e-6)}, SUPPLY_CYCLE)
+    with pytest.raises(measure.MeasureError, match="does not go from 0 to 100 uA"):
+        measure.supply_figures(plot, SUPPLY_LEVELS, (100.0, 10.0e-6, 11.0e-6))
+    with pytest.raises(measure.MeasureError, match="does not go from 0 to 100 uA"):
+        measure.supply_figures(plot, SUPPLY_LEVELS, (100.0, 8.6e-6, 9.5e-6))
+
+
+def test_supply_unsettled_level_refused(tmp_path):
+    plot = supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0), drift=1.0)
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        measure.supply_figures(plot, {12.0: (5.5e-6, 6.5e-6)}, SUPPLY_CYCLE)
 
 
 def test_supply_window_past_the_run(tmp_path):
-    plot = supply_plot(tmp_path, 30.0, 30.0)
+    plot = supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
     with pytest.raises(waves.WaveError, match="outside the data"):
-        measure.supply_figures(plot, {"idd_low_ua": (3e-6, 5e-6)})
+        measure.supply_figures(plot, SUPPLY_LEVELS, (100.0, 11.0e-6, 12.0e-6))
+
+
+def test_supply_without_source_copy_refused(tmp_path):
+    plot = supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0), columns=["i(vmeter_vdd)", "i(vmeter_iref)"])
+    with pytest.raises(raw.RawError, match="no vector v"):
+        measure.supply_figures(plot, SUPPLY_LEVELS, SUPPLY_CYCLE)
+
+
+SUPPLY_ARGUMENTS = ["supply", "--stop", "11.6e-6", "--level", "0", "1.5e-6", "2.5e-6",
+                    "--level", "100", "7.5e-6", "8.5e-6", "--cycle", "100", "10.5e-6", "11.5e-6"]
+
+
+def test_supply_command(tmp_path, capsys):
+    supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
+    assert measure.main(SUPPLY_ARGUMENTS + ["--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert "idd_0u_ua = 37.50000" in printed
+    assert "idd_100u_ua = 158.00000" in printed
+    assert "idd_ua = 158.00000" in printed
+
+
+def test_supply_command_fails_on_bad_input(tmp_path, capsys):
+    arguments = SUPPLY_ARGUMENTS + ["--dir", str(tmp_path), "--vdd", "1.2"]
+    assert measure.main(arguments) == 1
+    assert "no such file" in capsys.readouterr().err
+    (tmp_path / "supply.raw").write_bytes(b"")
+    assert measure.main(arguments) == 1
+    assert "empty file" in capsys.readouterr().err
+    supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
+    blob = (tmp_path / "supply.raw").read_bytes()
+    (tmp_path / "supply.raw").write_bytes(blob[: len(blob) // 2])
+    assert measure.main(arguments) == 1
+    assert "cut short" in capsys.readouterr().err
+    supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
+    assert measure.main(arguments + ["--level", "100", "7.6e-6", "8.4e-6"]) == 1
+    assert "given twice" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stopped:
+        measure.main(["supply", "--stop", "11.6e-6", "--level", "eight", "3.5e-6", "4.5e-6",
+                      "--dir", str(tmp_path), "--vdd", "1.2"])
+    assert stopped.value.code != 0
 
 
 def ramp_plot(tmp_path, name, up_trip, down_trip):
