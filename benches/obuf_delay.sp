@@ -59,6 +59,21 @@ if tout_fall > 0
   let value = tout_fall * 1e9
   echo "tout_fall_ns = $&value"
 end
+
+* WORST EDGES
+* Printed only when both edges were measured, so a lost edge leaves the row without a figure.
+if out_rise > 0
+  if out_fall > 0
+    let value = max(out_rise, out_fall) * 1e9
+    echo "out_delay_ns = $&value"
+  end
+end
+if tout_rise > 0
+  if tout_fall > 0
+    let value = max(tout_rise, tout_fall) * 1e9
+    echo "tout_delay_ns = $&value"
+  end
+end
 if tout_low > -1
   echo "tout_low_v = $&tout_low"
 end

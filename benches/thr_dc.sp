@@ -18,7 +18,7 @@ xthr vdd vss iref ith halic_thr
 vith ith out 0
 vout out vss 0
 vdiode out b 0
-xmn2 b b vss vss sg13_lv_nmos w=4u l=2u
+xmn2 b b vss vss sg13_lv_nmos w=4.4u l=2.5u
 
 * LATE-BIAS COPY
 iref_late ref_late vss pwl(0 0 1u 0 1.001u 2.5u)
@@ -26,7 +26,7 @@ rref_late ref_late vss 50meg
 cref_late ref_late vss 0.2p
 xthr_late vdd_late vss ref_late ith_late halic_thr
 vith_late ith_late b_late 0
-xmn2_late b_late b_late vss vss sg13_lv_nmos w=4u l=2u
+xmn2_late b_late b_late vss vss sg13_lv_nmos w=4.4u l=2.5u
 
 .control
 save i(vith) i(vdiode) i(vpin) i(vsupply) v(supply) i(vith_late)
@@ -46,9 +46,11 @@ meas dc ith_b find i(vith) at=vb
 meas dc ipin_b find i(vpin) at=vb
 meas dc ith_max max i(vith)
 meas dc ith_min min i(vith)
-let ratio_err_pct = 100 * (ith_b / 10u - 1)
-let mirror_err_pct = 100 * (ith_b / (4 * ipin_b) - 1)
-let compliance_err_pct = 100 * max(ith_max - ith_b, ith_b - ith_min) / ith_b
+* The ratio error is ith against four times the pin current, so the bench reference's own
+* loading is left out. Compliance is the whole spread of ith over the output sweep.
+let ratio_err_pct = 100 * (ith_b / (4 * ipin_b) - 1)
+let ith_err_pct = 100 * (ith_b / 10u - 1)
+let compliance_err_pct = 100 * (ith_max - ith_min) / ith_b
 let vb_mv = vb * 1e3
 let ith_ua = ith_b * 1e6
 let ipin_ua = ipin_b * 1e6
@@ -57,7 +59,7 @@ if vb > 0
   echo "ith_ua = $&ith_ua"
   echo "ipin_ua = $&ipin_ua"
   echo "ratio_err_pct = $&ratio_err_pct"
-  echo "mirror_err_pct = $&mirror_err_pct"
+  echo "ith_err_pct = $&ith_err_pct"
   echo "compliance_err_pct = $&compliance_err_pct"
 end
 

@@ -23,6 +23,11 @@ SOURCE_TOLERANCE_UA = 0.01       # iwave is 1 V per uA
 SETTLED_UA = 0.1                 # the two halves of a held window may differ by this
 SETTLED_SHARE = 0.005            # plus this share of the level's current
 
+# PIN STEP BENCH
+SETTLE_BAND = 0.02               # share of the pin's step
+FINAL_SPAN = 100e-9              # the pin's final level is its mean over this span before the fall
+EDGE_GUARD = 5e-9                # kept clear of each source edge
+
 
 def edge_delays(time, wave, out, wave_level, out_level):
     """Delay from each crossing of the source wave to the output edge of the same sense.
@@ -122,6 +127,50 @@ def supply_figures(plot, levels, cycle):
     return figures
 
 
+def pin_step_figures(plot):
+    """Headroom, overshoot and settling of the isns pin after a rising step of the source.
+
+    The source copy on iwave must step up once and then down once. The pin's final level is its
+    mean over the last FINAL_SPAN before the fall, and settling is the time from the 50 % point
+    of the rising step until the pin last leaves a band of SETTLE_BAND of its step around that
+    level. The headroom is the least distance from the pin up to vdd over the whole run.
+    """
+    time = plot.scale
+    pin = np.real(plot["v(isns)"])
+    supply = np.real(plot["v(vdd)"])
+    wave = plot["v(iwave)"]
+    steps = waves.crossings(time, wave, (np.max(wave) + np.min(wave)) / 2)
+    if [sense for _, sense in steps] != [1, -1]:
+        raise MeasureError(f"the pin step bench needs one rising and then one falling source step, "
+                           f"found {len(steps)} steps")
+    rise, fall = steps[0][0], steps[1][0]
+    held = fall - EDGE_GUARD
+    if held - FINAL_SPAN <= rise or rise - EDGE_GUARD < time[0]:
+        raise MeasureError("the source levels are too short to find the pin's levels")
+
+    # STEP OF THE PIN
+    initial = float(np.interp(rise - EDGE_GUARD, time, pin))
+    final = waves.window_mean(time, pin, held - FINAL_SPAN, held)
+    step = final - initial
+    if step <= 0:
+        raise MeasureError(f"the pin did not rise with the source ({initial:.4g} to {final:.4g} V)")
+
+    # OVERSHOOT AND SETTLING
+    high = (time >= rise) & (time <= held)
+    peak = float(np.max(pin[high]))
+    outside = high & (np.abs(pin - final) > SETTLE_BAND * step)
+    settled = time[outside][-1] if np.any(outside) else rise
+
+    return {
+        "pin_initial_v": initial,
+        "pin_final_v": final,
+        "pin_peak_v": peak,
+        "pin_overshoot_pct": max(peak - final, 0.0) / step * 100,
+        "pin_settle_ns": (settled - rise) * 1e9,
+        "pin_headroom_v": float(np.min(supply - pin)),
+    }
+
+
 def ripple_figures(quiet, rippled, vdd):
     """Largest shift of either trip between a quiet and a rippled ramp, in uA."""
     found = []
@@ -145,7 +194,7 @@ def ripple_figures(quiet, rippled, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the transient benches")
-    parser.add_argument("bench", choices=("delay", "supply", "ripple"))
+    parser.add_argument("bench", choices=("delay", "supply", "ripple", "pin_step"))
     parser.add_argument("--stop", type=float, required=True, help="planned stop time of each run (s)")
     parser.add_argument("--level", nargs=3, type=float, action="append", metavar=("UA", "START", "STOP"),
                         default=[], help="supply: a held sense current and its averaging window")
@@ -167,6 +216,8 @@ def main(argv=None):
                 levels[current] = (start, stop)
             cycle = tuple(args.cycle) if args.cycle else None
             figures = supply_figures(raw.read_one(folder / "supply.raw", stop=args.stop), levels, cycle)
+        elif args.bench == "pin_step":
+            figures = pin_step_figures(raw.read_one(folder / "pin_step.raw", stop=args.stop))
         else:
             figures = ripple_figures(raw.read_one(folder / "quiet.raw", stop=args.stop),
                                      raw.read_one(folder / "rippled.raw", stop=args.stop), vdd)

@@ -240,3 +240,98 @@ def test_command_fails_on_short_run(tmp_path, capsys):
     assert "short of its planned end" in capsys.readouterr().err
     assert measure.main(["delay", "--stop", "400e-9", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
     assert "worst_ns = 15.0" in capsys.readouterr().out
+
+
+# PIN STEP BENCH
+RISE = 1.0005e-6                 # 50 % point of the source's rising edge
+PIN_SOURCE = [(0, 0), (1e-6, 0), (1.001e-6, 100), (2e-6, 100), (2.001e-6, 0), (3e-6, 0)]
+
+
+def pin_plot(tmp_path, pin_after_rise, supply=None, source=PIN_SOURCE, columns=None):
+    """Pin at 0 V until the rising step, then pin_after_rise(seconds after the step) until the
+    fall, and back to 0 V in 10 ns. vdd is 1.08 V unless supply(time) is given."""
+    time = np.linspace(0, 3e-6, 30001)
+    after = time - RISE
+    pin = np.where(after > 0, pin_after_rise(np.maximum(after, 0)), 0.0)
+    falling = time > 2.0005e-6
+    pin = np.where(falling, pin * np.clip(1 - (time - 2.0005e-6) / 10e-9, 0, 1), pin)
+    vdd = np.full(len(time), 1.08) if supply is None else supply(time)
+    data = {"time": time, "v(isns)": pin, "v(vdd)": vdd, "v(iwave)": pwl(time, source)}
+    if columns is not None:
+        data = {name: data[name] for name in ["time"] + columns}
+    rawfile.write(tmp_path / "pin_step.raw", data, plotname="Transient Analysis",
+                  kinds=["time"] + ["voltage"] * (len(data) - 1))
+    return raw.read_one(tmp_path / "pin_step.raw", stop=3e-6)
+
+
+def clamped(after):
+    """Up to 0.99 V in 10 ns, back to 0.9 V over the next 20 ns."""
+    return np.interp(after, [0, 10e-9, 30e-9, 1], [0.0, 0.99, 0.9, 0.9])
+
+
+def ringing(after):
+    """0.9 V, with a 50 mV ring of 20 ns period decaying in 50 ns, from 2 ns after the step."""
+    settled = after - 2e-9
+    ring = 0.05 * np.exp(-settled / 50e-9) * np.cos(2 * np.pi * settled / 20e-9)
+    return np.where(settled > 0, 0.9 + ring, np.interp(after, [0, 2e-9], [0.0, 0.95]))
+
+
+def test_pin_step_known_answer(tmp_path):
+    figures = measure.pin_step_figures(pin_plot(tmp_path, clamped))
+    assert figures["pin_initial_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["pin_final_v"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["pin_peak_v"] == pytest.approx(0.99, abs=1e-3)
+    assert figures["pin_overshoot_pct"] == pytest.approx(10.0, abs=0.1)
+    # 2 % of the 0.9 V step is 18 mV, reached 16 ns into the 20 ns decay
+    assert figures["pin_settle_ns"] == pytest.approx(26.0, abs=0.15)
+    assert figures["pin_headroom_v"] == pytest.approx(0.09, abs=1e-3)
+
+
+def test_pin_step_settles_at_the_last_excursion(tmp_path):
+    figures = measure.pin_step_figures(pin_plot(tmp_path, ringing))
+    # The ring's last excursion beyond 18 mV is its peak at 50 ns, and it ends 50.4 ns into the ring.
+    assert figures["pin_settle_ns"] == pytest.approx(52.4, abs=0.15)
+    assert figures["pin_final_v"] == pytest.approx(0.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("sag_time, headroom", [(1.5e-6, 0.05), (2.5e-6, 0.09)],
+                         ids=["sag after the peak", "sag after the fall"])
+def test_pin_step_least_headroom_anywhere(tmp_path, sag_time, headroom):
+    def supply(time):
+        return np.where(np.abs(time - sag_time) < 10e-9, 0.95, 1.08)
+    figures = measure.pin_step_figures(pin_plot(tmp_path, clamped, supply=supply))
+    assert figures["pin_headroom_v"] == pytest.approx(headroom, abs=1e-3)
+
+
+def test_pin_step_without_its_steps_refused(tmp_path):
+    flat = [(0, 0), (3e-6, 0.0)]
+    with pytest.raises(measure.MeasureError, match="found 0 steps"):
+        measure.pin_step_figures(pin_plot(tmp_path, clamped, source=flat))
+    twice = PIN_SOURCE[:4] + [(2.001e-6, 0), (2.5e-6, 0), (2.501e-6, 100), (3e-6, 100)]
+    with pytest.raises(measure.MeasureError, match="found 3 steps"):
+        measure.pin_step_figures(pin_plot(tmp_path, clamped, source=twice))
+    falling_first = [(0, 100), (1e-6, 100), (1.001e-6, 0), (2e-6, 0), (2.001e-6, 100), (3e-6, 100)]
+    with pytest.raises(measure.MeasureError, match="one rising and then one falling"):
+        measure.pin_step_figures(pin_plot(tmp_path, clamped, source=falling_first))
+
+
+def test_pin_step_dead_pin_refused(tmp_path):
+    with pytest.raises(measure.MeasureError, match="did not rise"):
+        measure.pin_step_figures(pin_plot(tmp_path, lambda after: np.zeros(len(after))))
+
+
+def test_pin_step_without_supply_refused(tmp_path):
+    plot = pin_plot(tmp_path, clamped, columns=["v(isns)", "v(iwave)"])
+    with pytest.raises(raw.RawError, match="no vector v"):
+        measure.pin_step_figures(plot)
+
+
+def test_pin_step_command(tmp_path, capsys):
+    arguments = ["pin_step", "--stop", "3e-6", "--dir", str(tmp_path), "--vdd", "1.08"]
+    assert measure.main(arguments) == 1
+    assert "no such file" in capsys.readouterr().err
+    pin_plot(tmp_path, clamped)
+    assert measure.main(arguments) == 0
+    assert "pin_headroom_v = 0.09000" in capsys.readouterr().out
+    assert measure.main(["pin_step", "--stop", "4e-6", "--dir", str(tmp_path), "--vdd", "1.08"]) == 1
+    assert "short of its planned end" in capsys.readouterr().err
