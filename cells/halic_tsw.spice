@@ -33,11 +33,14 @@ xground_diode ground ground vss vss sg13_lv_nmos w=0.15u l=0.13u
 * PIN CLAMP
 * The detector compares isns with vdd rather than with vss. A clamp to vss alone cannot leak only
 * nA at 0.33 V at ff_hot and still conduct at 0.9 V at ss_hot. guard falls near vdd - 0.3 V
-* (0.8 V at ss_hot, 0.95 V at ff_hot) and draws at most 5 nA from vdd at the trip (ff_hot).
-xdetect_p guard isns vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xdetect_n guard isns foot vss sg13_lv_nmos w=0.15u l=0.13u
+* (0.8 V at ss_hot, 0.95 V at ff_hot), and the cell draws about 50 nA from vdd at 10 uA (tsw_ron
+* at ff_hot, schematic). The detector is 1.5 um wide so that guard reaches the clamp's threshold
+* while a 1 ns step to 100 uA is still lifting the pin. At 0.15 um the pin came within 87 mV of
+* vdd (pin_step at ss_hot, schematic).
+xdetect_p guard isns vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xdetect_n guard isns foot vss sg13_lv_nmos w=1.5u l=0.13u
 * PMOS diode in the foot sets the high trip point and the low idle current
-xfoot foot vss vss vdd sg13_lv_pmos w=0.15u l=0.13u
+xfoot foot vss vss vdd sg13_lv_pmos w=1.5u l=0.13u
 * about 17 uA at a pin of 0.9 V (ss_hot), gate at vdd and under 1 nA while idle
 xclamp isns guard vss vdd sg13_lv_pmos w=2u l=0.13u
 

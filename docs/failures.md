@@ -77,6 +77,15 @@ adds to R while the filter charges. Fix: capacitor 30 by 6 um, tau 0.72 us, sett
 **thr_dc printed nothing.** Vectors made with `let` after one analysis were lost in the next plot.
 Fix: each group of figures is printed right after its own analysis.
 
+**Compliance above 0.3 % at hot corners (open).** With the output swept from 0 V to vdd - 0.35 V,
+ith spreads by 0.53 % at ff_hot, 0.47 % at ff_hot_low and 0.37 % at ss_hot, against 0.18 % at tt
+and 0.08 % at ss_cold (thr_dc, schematic). Most of the spread is a steady slope, not the knee at
+the top of the range. At ff_hot the four output units alone fall by 45 nA over the sweep while
+their drain moves only 4 mV, so the resistor-biased cascode leaves them at the edge of saturation
+with little output resistance. A larger cascode bias would cost the output its 0.35 V of headroom,
+so the fix belongs with the mirror's bias and has not been tried. The ratio at the core's input
+level is within 0.17 % at every corner.
+
 ## Test switches and output buffer (halic_tsw, halic_obuf)
 
 **Sense gate too weak.** N 4 um and P 8 um gave 3.2 kOhm at ss_cold, close to the 5 kOhm budget:
@@ -94,6 +103,20 @@ Their current ratio between 0.35 V (trip, ff_hot) and 0.95 V (100 uA, ss_hot) wa
 about 10^4 is needed. Fix: a detector that compares isns with vdd drives a PMOS clamp, and its foot
 is a PMOS diode (3.5 nA idle at ff_hot).
 
+**Pin clamp late on a fast step.** With a 1 ns step of the sense current from 0 to 100 uA, the pin
+peaked at 0.993 V at ss_hot, 87 mV below vdd, and took 106 ns to settle to 2 % of its step
+(pin_step, schematic). The clamp was not unstable but late. The 0.15 um detector pulled guard down
+with only about 0.2 uA, and guard had to fall about 0.6 V before the clamp conducted, which took
+about 20 ns while the pin kept rising on Mn1 alone. Attempts at ss_hot, same bench:
+1. Detector NMOS and foot at 0.6 um: 0.105 V of headroom, but settling took 84 ns because the
+   detector's trip moved down and the clamp drew more at the end.
+2. Clamp at 4 um: 0.086 V and 134 ns, since its gate loads guard further.
+3. The whole detector at 0.6 um: 0.103 V and 28 ns. At 1 um: 0.116 V and 22 ns.
+Fix: the whole detector at 1.5 um, which keeps its trip. The pin now stays 0.125 V below vdd,
+settles in 19 ns and overshoots by 5.1 % at ss_hot. The cell's draw from vdd at 10 uA rose from 23
+to 49 nA at ff_hot (tsw_ron, schematic), the supply at 100 uA by 0.25 uA at tt (supply,
+schematic), and zcd still gives 0 errors at ss_hot and ff_hot.
+
 **obuf_delay measures failed.** `{vdd}` is not expanded inside `.control`, so every crossing level
 was wrong. The failed-measure guard printed nothing stale. Fix: the level is read from v(supply).
 
@@ -110,6 +133,13 @@ chosen core gave clean sweeps in all 60 samples, but the hazard remains for any 
 
 **Post scripts did not start.** signoff runs each post through bash, which refused the parentheses
 of `--vector v(out)`. Fix: the vector names are quoted in signoff/halic.toml.
+
+**Supply read only where it passes.** The supply bench held the sense current at 8 and 12 uA only
+and gave 71.1 uA at tt. The core draws its k = 2.5 copy of isns from vdd, so it draws far more
+at the top of a buck cycle. The bench now holds isns at 0, 8, 12 and 100 uA and averages one zcd
+buck cycle, and the row takes the worst. On the present core this gives 37.5, 56.9, 72.1 and
+158.8 uA at 0, 8, 12 and 100 uA and 106.3 uA over the cycle (supply at tt, schematic), so the row
+is missed until the sense-side copy in the core is capped.
 
 ## Tables
 
