@@ -21,7 +21,7 @@ class MeasureError(ValueError):
 # SUPPLY BENCH
 SOURCE_TOLERANCE_UA = 0.01       # iwave is 1 V per uA
 SETTLED_UA = 0.1                 # the two halves of a held window may differ by this
-SETTLED_SHARE = 0.005            # plus this share of the level's current
+SETTLED_SHARE = 0.005            # plus this share of the supply current
 
 # PIN STEP BENCH
 SETTLE_BAND = 0.02               # share of the pin's step
