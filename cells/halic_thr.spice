@@ -19,8 +19,9 @@ xm_cas_in  gate iref drain_in  vdd sg13_lv_pmos w=10u l=1u ng=2
 xm_cas_out ith  iref drain_out vdd sg13_lv_pmos w=40u l=1u ng=8
 
 * CASCODE BIAS
-* The input current drops about 0.19 V here, which holds the mirror Vsd near 0.22 V and leaves
-* the output its 0.35 V of headroom. No separate bias branch is used, so nothing flows without iref.
+* The input current drops about 0.19 V here, which holds the mirror Vsd at 0.22 to 0.25 V and
+* leaves the output its 0.35 V of headroom. No separate bias branch is used, so nothing flows
+* without iref.
 * rppd is used because rhigh falls to 0.6x at ff_hot, where the units need the most Vsd.
 * 75 kOhm at tt
 xr_cas gate iref vdd rppd w=0.5u l=14u b=9

@@ -86,6 +86,30 @@ with little output resistance. A larger cascode bias would cost the output its 0
 so the fix belongs with the mirror's bias and has not been tried. The ratio at the core's input
 level is within 0.17 % at every corner.
 
+**Compliance at hot corners, fixed.** The mirror Vsd is Vsg of the input unit plus the drop on the
+cascode bias resistor minus Vsg of the cascode, and at ff_hot it was 0.197 V. The 6/4 um units sat
+at gm/ID 8.5 there, so 0.2 V did not saturate them. rhigh also falls to 0.6x at ff_hot, which took
+the drop down to 64 mV where the units needed the most. Attempts (thr_dc on probe copies of the
+cell, schematic, ff_hot unless stated):
+1. Wider or shorter units with the rhigh bias kept (12/4, 24/4, 12/2 and 6/2 um): 0.73 to 1.13 %.
+   The input unit's lower Vsg took Vsd away from all five units.
+2. Longer units (6/6 um): 0.60 % and 0.61 % at ss_hot, because Vdsat rose with Vsg.
+3. Cascodes at L = 2 or 3 um, same current density: 0.40 to 0.41 %. The top of the sweep is the
+   cascode's own knee, and its drain leakage (about 9 nA over the sweep for 80 um) adds a slope.
+4. Cascodes twice as wide with a longer rhigh (19 um), or an rppd bias of any length with the 6 um
+   units: no better than 0.275 % at ff_hot and 0.29 % at ss_hot. The ratio fell to -0.28 % at
+   ff_hot_low, which exposed the next fault.
+The MOS filter capacitor (180 um2 of thin oxide) leaked about 1.5 nA at 125 C through the 207 kOhm
+filter resistor. The output gates sat 0.3 mV above the input gate, which lowered ith by about
+0.25 %. Until the cascodes were improved, the units' own Vds difference had hidden it.
+Fix: 12/4 um units (gm/ID 12.5 at tt), an rppd cascode bias of 75 kOhm that holds the mirror Vsd
+at 0.22 to 0.25 V over the corners, and a 28 by 28 um MIM filter capacitor. thr_dc gives a
+compliance error of 0.072 % (tt), 0.062 % (ss_cold), 0.158 % (ss_hot), 0.190 % (ff_hot) and
+0.167 % (ff_hot_low), a ratio error within 0.021 % and settling of 3.2 to 4.1 us (schematic).
+The iref pin sits at 0.769 V at ff_hot (0.797 V before). thr_step still shows no overshoot at any
+corner, and dc_trip gives a centre error of 0.090 uA at tt and 0.106 uA at ff_hot (0.084 and
+0.098 uA before, schematic).
+
 ## Test switches and output buffer (halic_tsw, halic_obuf)
 
 **Sense gate too weak.** N 4 um and P 8 um gave 3.2 kOhm at ss_cold, close to the 5 kOhm budget:
