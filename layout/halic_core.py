@@ -268,11 +268,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     ports, devices = read_devices(ROOT / "cells/halic_core.spice", "halic_core")
     rows = [
-        Row("pmos", "vdd", [DUMMY, "xmpc", "xmxc", "xmxd", "xmpd", DUMMY]),
-        Row("pmos", "vdd", ["xmsc", "xmsd", "xmgp", "xmkp", "xmop1", "xmop2"]),
-        Row("nmos", "vss", [DUMMY, "xmn3a", "xmn4a", "xmn1a", "xmn2a", "xmn3b", "xmn4b", "xmn3c",
-                            "xmn4c", "xmn2b", "xmn1b", "xmn4d", "xmn3d", "xmn4e", "xmn3e", DUMMY]),
-        Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmgb", "xmkn", "xmon1", "xmon2"]),
+        Row("pmos", "vdd", [DUMMY, "xmpca", "xmxda", "xmxca", "xmpda", "xmxcb", "xmxdb", "xmpdb",
+                            "xmpcb", "xmxcc", "xmxdc", "xmpcc", "xmpdc", "xmxdd", "xmxcd", "xmpdd",
+                            "xmxce", "xmxde", "xmpcd", DUMMY]),
+        Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
+                            DUMMY]),
+        Row("pmos", "vdd", ["xmcg", "xmrl", "xmsc", "xmsd", "xmgp", "xmkp", "xmop1", "xmop2"]),
+        Row("nmos", "vss", [DUMMY, "xmn3a", "xmn4a", "xmn1a", "xmn2a", "xmn4b", "xmn3b", DUMMY]),
+        Row("nmos", "vss", [DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d", "xmn4d", "xmn5",
+                            DUMMY]),
+        Row("nmos", "vss", ["xmc3", "xmc4", "xmc5", "xmra", "xmfa", "xmfb", "xmon1", "xmon2"]),
+        Row("nmos", "vss", ["xmgb", "xmkn"]),
     ]
     placed = [unit for row in rows for unit in row.units if unit != DUMMY]
     missing = sorted(set(devices) - set(placed))
