@@ -32,12 +32,19 @@ TEST_WAIT = 2 * US
 TEST_STEP = 1 * US
 LATE_BIAS = 5 * US
 OUT_LOW_AFTER = 5 * US
+FAST_POWER_DOWN = 1 * US
+# A hold that keeps its state as charge survives a fast power-down and fails a slow one.
+SLOW_POWER_DOWN = 20 * US
+POWER_OFF = 2 * US
 
 # WINDOWS
 NORMAL_WINDOW = 50 * NS
 # In test mode node a carries the tester's 5 pF, whose pole with Mn1 is near 50 ns, and tout
 # may take 100 ns into its own 5 pF.
 TEST_WINDOW = 250 * NS
+
+# SUPPLY RAMPS
+RAMP_FLOOR = 0.3                 # V; below it no output level is judged
 
 # SOURCE COMPLIANCE
 HEADROOM = 0.1                   # the sense mirror's output needs this much below vdd
@@ -112,10 +119,19 @@ class Schedule:
         time += 1 * US
         self.biased.append((settled, time))
 
-        # power down, then power up with iref late and isns already high
-        self._to(self.supply, time + 1 * US, 0.0, edge=1 * US)
-        self._to(self.iref, time + 1 * US, 0.0, edge=1 * US)
-        time += 3 * US
+        # fast, then slow power-down, each followed by a power-up with iref late and isns high
+        time, settled = self._power_cycle(time, FAST_POWER_DOWN)
+        self._to(self.isns, settled + 3 * US, 0.0)
+        time = settled + 4 * US
+        self.biased.append((settled, time))
+        time, settled = self._power_cycle(time, SLOW_POWER_DOWN)
+        self.stop = time
+        self.biased.append((settled, self.stop))
+
+    def _power_cycle(self, time, fall):
+        self._to(self.supply, time + fall, 0.0, edge=fall)
+        self._to(self.iref, time + fall, 0.0, edge=fall)
+        time += fall + POWER_OFF
         self._to(self.isns, time, PEAK_UA)
         start = time
         self._to(self.supply, start + POWER_RAMP, 1.0, edge=POWER_RAMP)
@@ -127,8 +143,7 @@ class Schedule:
         self.checks.append(settled - 1 * US)
         self._to(self.isns, settled + 500 * NS, 12.0)
         self._to(self.isns, settled + 1500 * NS, 8.0)
-        self.stop = settled + 3 * US
-        self.biased.append((settled, self.stop))
+        return settled + 3 * US, settled
 
     def level(self, name, time):
         times, values = zip(*getattr(self, name))
@@ -212,6 +227,21 @@ def check(plot, schedule, vdd):
         elif np.interp(when, time, plot["v(out)"]) > level:
             errors += 1
             notes.append(f"out high at {when / US:.2f} us")
+
+    # out must stay below the live half supply from 0.3 V until bias is good
+    supply = np.real(plot["v(vdd)"])
+    unbiased = np.ones(len(time), dtype=bool)
+    for start, stop in schedule.biased:
+        unbiased &= (time < start) | (time >= stop)
+    wrong = unbiased & (supply >= RAMP_FLOOR) & (np.real(plot["v(out)"]) > supply / 2)
+    if np.any(wrong):
+        errors += int(np.count_nonzero(wrong))
+        starts = np.nonzero(wrong & ~np.concatenate(([False], wrong[:-1])))[0]
+        stops = np.nonzero(wrong & ~np.concatenate((wrong[1:], [False])))[0]
+        for first, last in zip(starts, stops):
+            notes.append(f"out above v(vdd)/2 without bias from {time[first] / US:.3f} to "
+                         f"{time[last] / US:.3f} us, vdd {supply[first]:.2f} to {supply[last]:.2f} V, "
+                         f"{last - first + 1} samples")
 
     # the sense source runs out of headroom where the pin nears vdd
     above = (plot["v(isns)"] > plot["v(vdd)"] - HEADROOM) & (plot["v(vdd)"] > SETTLED_SUPPLY * vdd)

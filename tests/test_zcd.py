@@ -37,7 +37,7 @@ def test_expected_events_follow_the_stimulus():
     events = zcd.Schedule().events()
     normal = [event for event in events if event.window == zcd.NORMAL_WINDOW]
     test = [event for event in events if event.window == zcd.TEST_WINDOW]
-    assert len(normal) == 2 * (zcd.CYCLES + 1) + 2
+    assert len(normal) == 2 * (zcd.CYCLES + 1) + 4
     assert sorted(event.signal for event in test) == ["out", "out", "tout", "tout"]
     first = normal[0]
     assert first.sense == 1
@@ -71,7 +71,7 @@ def test_late_decision(tmp_path):
 
 
 def test_extra_pulse(tmp_path):
-    _, errors, notes = checked(tmp_path, response(zcd.Schedule(), glitch=30e-6))
+    _, errors, notes = checked(tmp_path, response(zcd.Schedule(), glitch=42e-6))
     assert errors == 2
     assert any("extra rising out" in note for note in notes)
 
@@ -101,6 +101,84 @@ def test_sense_pin_near_vdd(tmp_path):
     _, errors, notes = checked(tmp_path, columns)
     assert errors == 1
     assert any("isns within" in note for note in notes)
+
+
+def power_up_start(schedule, which):
+    """Start of the which-th power-up ramp after the first."""
+    rises = [t0 for (t0, v0), (t1, v1) in zip(schedule.supply, schedule.supply[1:]) if v1 > v0]
+    return rises[which]
+
+
+def follow_supply(columns, start, stop, share=1.0, floor=None):
+    """out follows share of vdd from start to stop, and below floor only if one is given."""
+    time, vdd = columns["time"], columns["v(vdd)"]
+    span = (time >= start) & (time <= stop)
+    if floor is not None:
+        span &= vdd < floor
+    columns["v(out)"] = np.where(span, share * vdd, columns["v(out)"])
+    return columns
+
+
+def test_slow_power_down_is_in_the_stimulus():
+    supply = zcd.Schedule().supply
+    falls = [t1 - t0 for (t0, v0), (t1, v1) in zip(supply, supply[1:]) if v1 < v0]
+    assert falls == pytest.approx([zcd.FAST_POWER_DOWN, zcd.SLOW_POWER_DOWN])
+
+
+def test_out_following_vdd_at_power_up(tmp_path):
+    # the second power-up as it failed: out with vdd from 0.20 to 0.57 V, iref absent
+    schedule = zcd.Schedule()
+    start = power_up_start(schedule, 1)
+    low, high = start + 0.20 / VDD * zcd.POWER_RAMP, start + 0.57 / VDD * zcd.POWER_RAMP
+    columns = follow_supply(response(schedule), low, high)
+    seen, errors, notes = checked(tmp_path, columns)
+    time = columns["time"]
+    owed = np.count_nonzero((time >= start + 0.3 / VDD * zcd.POWER_RAMP) & (time <= high))
+    assert owed > 1000
+    assert errors == pytest.approx(owed, abs=1)
+    assert seen == len(schedule.events())
+    assert any("out above v(vdd)/2 without bias" in note for note in notes)
+
+
+def test_out_following_vdd_in_slow_power_down(tmp_path):
+    schedule = zcd.Schedule()
+    falls = [t0 for (t0, v0), (t1, v1) in zip(schedule.supply, schedule.supply[1:]) if v1 < v0]
+    start = falls[1]
+    columns = follow_supply(response(schedule), start, start + zcd.SLOW_POWER_DOWN)
+    _, errors, notes = checked(tmp_path, columns)
+    owed = np.count_nonzero((columns["time"] >= start) & (columns["v(vdd)"] >= 0.3)
+                            & (columns["time"] <= start + zcd.SLOW_POWER_DOWN))
+    # the edge check also sees out pass half the nominal supply on the way down
+    assert errors == pytest.approx(owed + 2, abs=1)
+    assert any("vdd 1.20 to 0.30 V" in note for note in notes)
+    assert any("extra falling out" in note for note in notes)
+
+
+def test_out_following_vdd_below_the_floor(tmp_path):
+    schedule = zcd.Schedule()
+    start = power_up_start(schedule, 1)
+    columns = follow_supply(response(schedule), start, start + zcd.POWER_RAMP, floor=0.29)
+    _, errors, notes = checked(tmp_path, columns)
+    assert errors == 0, notes
+
+
+def test_out_judged_against_half_the_live_supply(tmp_path):
+    schedule = zcd.Schedule()
+    start = power_up_start(schedule, 2)
+    stop = start + zcd.POWER_RAMP
+    _, errors, _ = checked(tmp_path, follow_supply(response(schedule), start, stop, share=0.45))
+    assert errors == 0
+    _, errors, notes = checked(tmp_path, follow_supply(response(schedule), start, stop, share=0.55))
+    assert errors > 3000
+    assert any("vdd 0.30 to 1.20 V" in note for note in notes)
+
+
+def test_check_fails_without_supply(tmp_path):
+    columns = response(zcd.Schedule())
+    del columns["v(vdd)"]
+    rawfile.write(tmp_path / "zcd.raw", columns, plotname="Transient Analysis",
+                  kinds=["time"] + ["voltage"] * 3)
+    assert zcd.main(["check", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
 
 
 def test_check_fails_on_missing_raw(tmp_path):
