@@ -58,29 +58,141 @@ def test_extra_edge_refused():
         measure.edge_delays(time, wave, out, 10.0, VDD / 2)
 
 
-def supply_plot(tmp_path, first, second):
-    time = np.linspace(0, 4e-6, 4001)
-    drawn = np.where(time < 2e-6, first, second) * 1e-6
-    iref = np.full(len(time), 2.5e-6)
-    rawfile.write(tmp_path / "supply.raw",
-                  {"time": time, "i(vmeter_vdd)": drawn + iref, "i(vmeter_iref)": iref},
-                  plotname="Transient Analysis", kinds=["time", "current", "current"])
-    return raw.read_one(tmp_path / "supply.raw")
+# SUPPLY BENCH
+# The stimulus of benches/supply.sp: levels held for 2 us each, back to 0, then two buck cycles.
+SUPPLY_STIMULUS = [(0, 0), (2.5e-6, 0), (2.501e-6, 8), (4.5e-6, 8), (4.501e-6, 12), (6.5e-6, 12),
+                   (6.501e-6, 100), (8.5e-6, 100), (8.501e-6, 0), (9.5e-6, 0), (9.8e-6, 100),
+                   (10.3e-6, 0), (10.5e-6, 0), (10.8e-6, 100), (11.3e-6, 0), (11.6e-6, 0)]
+SUPPLY_LEVELS = {0.0: (1.5e-6, 2.5e-6), 8.0: (3.5e-6, 4.5e-6), 12.0: (5.5e-6, 6.5e-6),
+                 100.0: (7.5e-6, 8.5e-6)}
+SUPPLY_CYCLE = (100.0, 10.5e-6, 11.5e-6)
+IREF = 2.5e-6
 
 
-@pytest.mark.parametrize("first, second", [(27.5, 40.0), (40.0, 27.5)])
-def test_supply_worst_of_both(tmp_path, first, second):
-    plot = supply_plot(tmp_path, first, second)
-    figures = measure.supply_figures(plot, {"idd_low_ua": (1e-6, 1.9e-6), "idd_high_ua": (3e-6, 3.9e-6)})
-    assert figures["idd_low_ua"] == pytest.approx(first, rel=1e-6)
-    assert figures["idd_high_ua"] == pytest.approx(second, rel=1e-6)
-    assert figures["idd_ua"] == pytest.approx(40.0, rel=1e-6)
+def supply_plot(tmp_path, drawn_at, spike=0.0, drift=0.0, stimulus=SUPPLY_STIMULUS, columns=None):
+    """vdd current that follows the sense current through drawn_at (uA at 0, 8, 12 and 100 uA).
+
+    spike (uA at the peak) is added in proportion to the sense current in the second cycle only,
+    and drift (uA per us) from the start of the 12 uA level, so that a window on the wrong cycle
+    or an unsettled level shows.
+    """
+    time = np.linspace(0, 11.6e-6, 11601)
+    wave = pwl(time, stimulus)
+    drawn = np.interp(wave, [0, 8, 12, 100], drawn_at)
+    drawn = drawn + np.where((time > 10.5e-6) & (time < 11.5e-6), spike * wave / 100, 0.0)
+    drawn = drawn + np.where(time > 4.5e-6, drift * (time - 4.5e-6) * 1e6, 0.0)
+    iref = np.full(len(time), IREF)
+    data = {"time": time, "i(vmeter_vdd)": drawn * 1e-6 + iref, "i(vmeter_iref)": iref, "v(iwave)": wave}
+    if columns is not None:
+        data = {name: data[name] for name in ["time"] + columns}
+    kinds = ["time"] + ["current" if name.startswith("i(") else "voltage" for name in list(data)[1:]]
+    rawfile.write(tmp_path / "supply.raw", data, plotname="Transient Analysis", kinds=kinds)
+    return raw.read_one(tmp_path / "supply.raw", stop=11.6e-6)
+
+
+def cycle_mean(drawn_at, spike=0.0):
+    """Mean over one cycle: 0.8 us of ramps, uniform in the sense current, then 0.2 us at 0 uA."""
+    d0, d8, d12, d100 = drawn_at
+    ramp = ((d0 + d8) / 2 * 8 + (d8 + d12) / 2 * 4 + (d12 + d100) / 2 * 88) / 100
+    return 0.8 * ramp + 0.2 * d0 + 0.4 * spike
+
+
+def test_supply_known_answer(tmp_path):
+    drawn_at = (37.5, 57.0, 72.0, 158.0)
+    figures = measure.supply_figures(supply_plot(tmp_path, drawn_at), SUPPLY_LEVELS, SUPPLY_CYCLE)
+    assert figures["idd_0u_ua"] == pytest.approx(37.5, abs=1e-3)
+    assert figures["idd_8u_ua"] == pytest.approx(57.0, abs=1e-3)
+    assert figures["idd_12u_ua"] == pytest.approx(72.0, abs=1e-3)
+    assert figures["idd_100u_ua"] == pytest.approx(158.0, abs=1e-3)
+    assert figures["idd_cycle_ua"] == pytest.approx(93.548, abs=0.01)
+    assert figures["idd_cycle_ua"] == pytest.approx(cycle_mean(drawn_at), abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(158.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("drawn_at, spike, worst, name", [
+    ((90.0, 20.0, 30.0, 40.0), 0.0, 90.0, "idd_0u_ua"),
+    ((40.0, 30.0, 20.0, 90.0), 0.0, 90.0, "idd_100u_ua"),
+    ((30.0, 30.0, 30.0, 30.0), 150.0, 90.0, "idd_cycle_ua"),
+    ((30.0, 30.0, 90.0, 20.0), 0.0, 90.0, "idd_12u_ua"),
+], ids=["first level", "last level", "cycle", "middle level"])
+def test_supply_worst_in_any_place(tmp_path, drawn_at, spike, worst, name):
+    figures = measure.supply_figures(supply_plot(tmp_path, drawn_at, spike=spike), SUPPLY_LEVELS,
+                                     SUPPLY_CYCLE)
+    assert figures[name] == pytest.approx(worst, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(worst, abs=0.01)
+    assert figures["idd_cycle_ua"] == pytest.approx(cycle_mean(drawn_at, spike), abs=0.01)
+
+
+def test_supply_without_levels_or_cycle_refused(tmp_path):
+    plot = supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
+    with pytest.raises(measure.MeasureError, match="at least one held"):
+        measure.supply_figures(plot, {}, SUPPLY_CYCLE)
+    with pytest.raises(measure.MeasureError, match="needs a buck cycle"):
+        measure.supply_figures(plot, SUPPLY_LEVELS, None)
+
+
+def test_supply_window_off_its_level_refused(tmp_path):
+    plot = supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
+    with pytest.raises(measure.MeasureError, match="not held at 8 uA"):
+        measure.supply_figures(plot, {8.0: (2.0e-6, 3.0e-6)}, SUPPLY_CYCLE)
+    with pytest.raises(measure.MeasureError, match="not held at 12 uA"):
+        measure.supply_figures(plot, {12.0: (3.5e-6, 4.5e-6)}, SUPPLY_CYCLE)
+    with pytest.raises(measure.MeasureError, match="does not go from 0 to 100 uA"):
+        measure.supply_figures(plot, SUPPLY_LEVELS, (100.0, 10.0e-6, 11.0e-6))
+    with pytest.raises(measure.MeasureError, match="does not go from 0 to 100 uA"):
+        measure.supply_figures(plot, SUPPLY_LEVELS, (100.0, 8.6e-6, 9.5e-6))
+
+
+def test_supply_unsettled_level_refused(tmp_path):
+    plot = supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0), drift=1.0)
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        measure.supply_figures(plot, {12.0: (5.5e-6, 6.5e-6)}, SUPPLY_CYCLE)
 
 
 def test_supply_window_past_the_run(tmp_path):
-    plot = supply_plot(tmp_path, 30.0, 30.0)
+    plot = supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
     with pytest.raises(waves.WaveError, match="outside the data"):
-        measure.supply_figures(plot, {"idd_low_ua": (3e-6, 5e-6)})
+        measure.supply_figures(plot, SUPPLY_LEVELS, (100.0, 11.0e-6, 12.0e-6))
+
+
+def test_supply_without_source_copy_refused(tmp_path):
+    plot = supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0), columns=["i(vmeter_vdd)", "i(vmeter_iref)"])
+    with pytest.raises(raw.RawError, match="no vector v"):
+        measure.supply_figures(plot, SUPPLY_LEVELS, SUPPLY_CYCLE)
+
+
+SUPPLY_ARGUMENTS = ["supply", "--stop", "11.6e-6", "--level", "0", "1.5e-6", "2.5e-6",
+                    "--level", "100", "7.5e-6", "8.5e-6", "--cycle", "100", "10.5e-6", "11.5e-6"]
+
+
+def test_supply_command(tmp_path, capsys):
+    supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
+    assert measure.main(SUPPLY_ARGUMENTS + ["--dir", str(tmp_path), "--vdd", "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert "idd_0u_ua = 37.50000" in printed
+    assert "idd_100u_ua = 158.00000" in printed
+    assert "idd_ua = 158.00000" in printed
+
+
+def test_supply_command_fails_on_bad_input(tmp_path, capsys):
+    arguments = SUPPLY_ARGUMENTS + ["--dir", str(tmp_path), "--vdd", "1.2"]
+    assert measure.main(arguments) == 1
+    assert "no such file" in capsys.readouterr().err
+    (tmp_path / "supply.raw").write_bytes(b"")
+    assert measure.main(arguments) == 1
+    assert "empty file" in capsys.readouterr().err
+    supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
+    blob = (tmp_path / "supply.raw").read_bytes()
+    (tmp_path / "supply.raw").write_bytes(blob[: len(blob) // 2])
+    assert measure.main(arguments) == 1
+    assert "cut short" in capsys.readouterr().err
+    supply_plot(tmp_path, (37.5, 57.0, 72.0, 158.0))
+    assert measure.main(arguments + ["--level", "100", "7.6e-6", "8.4e-6"]) == 1
+    assert "given twice" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stopped:
+        measure.main(["supply", "--stop", "11.6e-6", "--level", "eight", "3.5e-6", "4.5e-6",
+                      "--dir", str(tmp_path), "--vdd", "1.2"])
+    assert stopped.value.code != 0
 
 
 def ramp_plot(tmp_path, name, up_trip, down_trip):
@@ -128,3 +240,98 @@ def test_command_fails_on_short_run(tmp_path, capsys):
     assert "short of its planned end" in capsys.readouterr().err
     assert measure.main(["delay", "--stop", "400e-9", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
     assert "worst_ns = 15.0" in capsys.readouterr().out
+
+
+# PIN STEP BENCH
+RISE = 1.0005e-6                 # 50 % point of the source's rising edge
+PIN_SOURCE = [(0, 0), (1e-6, 0), (1.001e-6, 100), (2e-6, 100), (2.001e-6, 0), (3e-6, 0)]
+
+
+def pin_plot(tmp_path, pin_after_rise, supply=None, source=PIN_SOURCE, columns=None):
+    """Pin at 0 V until the rising step, then pin_after_rise(seconds after the step) until the
+    fall, and back to 0 V in 10 ns. vdd is 1.08 V unless supply(time) is given."""
+    time = np.linspace(0, 3e-6, 30001)
+    after = time - RISE
+    pin = np.where(after > 0, pin_after_rise(np.maximum(after, 0)), 0.0)
+    falling = time > 2.0005e-6
+    pin = np.where(falling, pin * np.clip(1 - (time - 2.0005e-6) / 10e-9, 0, 1), pin)
+    vdd = np.full(len(time), 1.08) if supply is None else supply(time)
+    data = {"time": time, "v(isns)": pin, "v(vdd)": vdd, "v(iwave)": pwl(time, source)}
+    if columns is not None:
+        data = {name: data[name] for name in ["time"] + columns}
+    rawfile.write(tmp_path / "pin_step.raw", data, plotname="Transient Analysis",
+                  kinds=["time"] + ["voltage"] * (len(data) - 1))
+    return raw.read_one(tmp_path / "pin_step.raw", stop=3e-6)
+
+
+def clamped(after):
+    """Up to 0.99 V in 10 ns, back to 0.9 V over the next 20 ns."""
+    return np.interp(after, [0, 10e-9, 30e-9, 1], [0.0, 0.99, 0.9, 0.9])
+
+
+def ringing(after):
+    """0.9 V, with a 50 mV ring of 20 ns period decaying in 50 ns, from 2 ns after the step."""
+    settled = after - 2e-9
+    ring = 0.05 * np.exp(-settled / 50e-9) * np.cos(2 * np.pi * settled / 20e-9)
+    return np.where(settled > 0, 0.9 + ring, np.interp(after, [0, 2e-9], [0.0, 0.95]))
+
+
+def test_pin_step_known_answer(tmp_path):
+    figures = measure.pin_step_figures(pin_plot(tmp_path, clamped))
+    assert figures["pin_initial_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["pin_final_v"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["pin_peak_v"] == pytest.approx(0.99, abs=1e-3)
+    assert figures["pin_overshoot_pct"] == pytest.approx(10.0, abs=0.1)
+    # 2 % of the 0.9 V step is 18 mV, reached 16 ns into the 20 ns decay
+    assert figures["pin_settle_ns"] == pytest.approx(26.0, abs=0.15)
+    assert figures["pin_headroom_v"] == pytest.approx(0.09, abs=1e-3)
+
+
+def test_pin_step_settles_at_the_last_excursion(tmp_path):
+    figures = measure.pin_step_figures(pin_plot(tmp_path, ringing))
+    # The ring's last excursion beyond 18 mV is its peak at 50 ns, and it ends 50.4 ns into the ring.
+    assert figures["pin_settle_ns"] == pytest.approx(52.4, abs=0.15)
+    assert figures["pin_final_v"] == pytest.approx(0.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("sag_time, headroom", [(1.5e-6, 0.05), (2.5e-6, 0.09)],
+                         ids=["sag after the peak", "sag after the fall"])
+def test_pin_step_least_headroom_anywhere(tmp_path, sag_time, headroom):
+    def supply(time):
+        return np.where(np.abs(time - sag_time) < 10e-9, 0.95, 1.08)
+    figures = measure.pin_step_figures(pin_plot(tmp_path, clamped, supply=supply))
+    assert figures["pin_headroom_v"] == pytest.approx(headroom, abs=1e-3)
+
+
+def test_pin_step_without_its_steps_refused(tmp_path):
+    flat = [(0, 0), (3e-6, 0.0)]
+    with pytest.raises(measure.MeasureError, match="found 0 steps"):
+        measure.pin_step_figures(pin_plot(tmp_path, clamped, source=flat))
+    twice = PIN_SOURCE[:4] + [(2.001e-6, 0), (2.5e-6, 0), (2.501e-6, 100), (3e-6, 100)]
+    with pytest.raises(measure.MeasureError, match="found 3 steps"):
+        measure.pin_step_figures(pin_plot(tmp_path, clamped, source=twice))
+    falling_first = [(0, 100), (1e-6, 100), (1.001e-6, 0), (2e-6, 0), (2.001e-6, 100), (3e-6, 100)]
+    with pytest.raises(measure.MeasureError, match="one rising and then one falling"):
+        measure.pin_step_figures(pin_plot(tmp_path, clamped, source=falling_first))
+
+
+def test_pin_step_dead_pin_refused(tmp_path):
+    with pytest.raises(measure.MeasureError, match="did not rise"):
+        measure.pin_step_figures(pin_plot(tmp_path, lambda after: np.zeros(len(after))))
+
+
+def test_pin_step_without_supply_refused(tmp_path):
+    plot = pin_plot(tmp_path, clamped, columns=["v(isns)", "v(iwave)"])
+    with pytest.raises(raw.RawError, match="no vector v"):
+        measure.pin_step_figures(plot)
+
+
+def test_pin_step_command(tmp_path, capsys):
+    arguments = ["pin_step", "--stop", "3e-6", "--dir", str(tmp_path), "--vdd", "1.08"]
+    assert measure.main(arguments) == 1
+    assert "no such file" in capsys.readouterr().err
+    pin_plot(tmp_path, clamped)
+    assert measure.main(arguments) == 0
+    assert "pin_headroom_v = 0.09000" in capsys.readouterr().out
+    assert measure.main(["pin_step", "--stop", "4e-6", "--dir", str(tmp_path), "--vdd", "1.08"]) == 1
+    assert "short of its planned end" in capsys.readouterr().err
