@@ -63,6 +63,32 @@ level through a PMOS diode when vdd collapses, so a PMOS (gate at vdd) lifts x a
 r to vss. zcd then gives 0 errors at all four corners, and out stays below 0.11 V during both
 power-ups at tt.
 
+## Holds (halic_hold)
+
+**Supply-loss reset failed after a slow power-down.** The reset of the entry above kept node m at
+the last supply level and lifted x to empty r. With the 20 us power-down in zcd and out judged
+against v(vdd)/2, the old cell gave 97 errors at tt (out above v(vdd)/2 from 136.05 to 137.69 us,
+vdd 0.37 to 0.56 V) and 212 at ff_hot (64.28 to 66.34 us, vdd 0.30 to 0.57 V, after the fast
+power-down, and 135.29 to 137.06 us, vdd 0.30 to 0.54 V, after the slow one). m drains through the
+reset's own inverter as vdd falls, so in the slow power-down at tt x reached only 0.33 V and r kept
+0.26 V into the next power-up (zcd deck probed). The n-well on m could also forward-bias a PMOS
+source junction as vdd rises. Fix: a static supply-level detector, a PMOS diode on rhigh against a
+half copy into a long NMOS, which holds cmp low and empties r below 0.54 V (ff_hot) to 0.81 V
+(ss_cold) in a DC sweep of the cell (hold_dc). Every PMOS bulk is on vdd. zcd now gives 0 errors at
+all five corners.
+
+**Timer capacitor leaked at ff_hot.** The release timer charged a 10 by 10 um NMOS gate. At ff_hot
+its gate current stopped r at 0.84 V with vdd at 1.32 V, so the hold gate sat at 0.025 V with a
+through current and the cell drew 2.57 uA (hold_dc, ff_hot). Fix: a 17 by 17 um MIM capacitor
+(0.44 pF), charged at 25 nA by a PMOS lengthened to 8 um (tt). r now reaches vdd, the cell draws
+1.46 uA at ff_hot, and the release takes 4.8 to 9.9 us after the threshold reaches 90 % (core_bias,
+all five corners).
+
+**Hold cell above its share of the supply.** The first supply-level detector drew 1.72 uA at tt
+(hold_dc), mostly the 1 uA threshold replica and the 0.3 uA bias-good pull-up. Fix: replicas at a
+third and half of their size, a 0.14 uA pull-up and a half copy in the detector, 0.89 uA at tt. A
+detector L of 30 um instead of 20 um raised the ff_hot release from 0.46 to 0.54 V.
+
 ## Threshold mirror (halic_thr)
 
 **Slow settling at ss_cold with rhigh.** The first gate filter (rhigh, 0.5/150 um, with an 8 by 8 um
