@@ -33,6 +33,8 @@ xrl v vss vss rhigh w=0.5u l=100u b=9
 * The detector's strength sets the release level most at ff_hot (0.46 V at L 20u, 0.54 V at L 30u).
 xmlu low v vdd vdd sg13_lv_pmos w=0.4u l=2u
 xmln low v vss vss sg13_lv_nmos w=0.6u l=30u
+
+* good and reset
 xmkp good low vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xmkn good low vss vss sg13_lv_nmos w=0.3u l=0.5u
 xmtp reset good vdd vdd sg13_lv_pmos w=0.3u l=0.5u
