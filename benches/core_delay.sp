@@ -20,9 +20,9 @@ xload load cmp vdd 0 sg13g2_inv_1
 cload cmp 0 10f
 
 .control
-save v(cmp) v(vsup) v(a) v(xcore.c) v(xcore.d) v(xcore.s)
+save v(cmp) v(vsup) v(a) v(xcore.a1) v(xcore.c) v(xcore.d) v(xcore.s)
 tran 10p 700n
-write delay.raw v(cmp) v(a) v(xcore.c) v(xcore.d) v(xcore.s)
+write delay.raw v(cmp) v(a) v(xcore.a1) v(xcore.c) v(xcore.d) v(xcore.s)
 
 * EDGES
 let mid = v(cmp) - v(vsup)/2
@@ -30,6 +30,20 @@ let t_rise = -1
 let t_fall = -1
 meas tran t_rise when mid=0 rise=1 from=100.5n
 meas tran t_fall when mid=0 fall=1 from=400.5n
+
+* INPUT LOOP
+* Step response of the regulated input on the mirror node a1, read before the latch flips, whose
+* edge couples into a1 through the wiring
+let a1_start = -1
+let a1_end = -1
+let a1_peak = -1
+meas tran a1_start find v(xcore.a1) at=100n
+meas tran a1_end find v(xcore.a1) at=390n
+meas tran a1_peak max v(xcore.a1) from=100n to=112n
+if a1_start > 0 & a1_end > a1_start
+  let input_overshoot_pct = (a1_peak - a1_end) / (a1_end - a1_start) * 100
+  echo "input_overshoot_pct = $&input_overshoot_pct"
+end
 
 * FIGURES
 let ok_up = t_rise > 100.5n

@@ -2,12 +2,14 @@
 
 * REGULATED INPUT
 * The common-gate PMOS keeps the source's 0.2 pF off the mirror node a1. The loop holds a one
-* amplifier Vgs above vss, about 0.15 V above a1, so isns and itest see the same low impedance.
-* common gate: gm/ID 20 at 10 uA, about 3 kOhm at 100 uA with the gate at vss
+* amplifier Vgs above vss, 0.2 to 0.3 V above a1, so isns and itest see the same low impedance.
+* common gate: gm/ID 20 at 10 uA
 xmcg a1 g a vdd sg13_lv_pmos w=8u l=0.13u
-* amplifier 1 uA, gm/ID 8, tracks Mn1's Vgs over corners
-xmra g a vss vss sg13_lv_nmos w=0.4u l=4u
+* amplifier 1 uA, long so that g stays 0.17 V above vss at ss_cold and the amplifier saturated
+xmra g a vss vss sg13_lv_nmos w=0.3u l=10u
 xmrl g p vdd vdd sg13_lv_pmos w=0.4u l=2u
+* compensation: the amplifier's pole at g sits well below the input pole at a
+xmcc vdd g vdd vdd sg13_lv_pmos w=2u l=2u
 
 * INPUT MIRRORS
 * 1.1u/2.5u units at 5 uA: gm/ID 7 at tt (4.5 uA/um), which halves the gate area on a1 against
@@ -43,43 +45,43 @@ xmsdb sb p vdd vdd sg13_lv_pmos w=2u l=2u
 xmsdc sb p vdd vdd sg13_lv_pmos w=2u l=2u
 
 * OUTPUT CASCODES
-* Narrow, so that they limit the sense-side copy when isns is far above the threshold
 xmc3 c vcas sa vss sg13_lv_nmos w=0.5u l=0.5u
 xmc4 d vcas sb vss sg13_lv_nmos w=0.5u l=0.5u
 
 * LATCH
-* 5 uA a side at the trip, 1u/0.5u units, gm/ID 14 at tt
-* pair sigma 14 x 2.2 mV um x sqrt(1/3 + 1/4) um-1 = 2.4 %, 0.06 uA on a trip
+* 5 uA a side at the trip, 0.5u/0.7u units at 2.5 uA/um, gm/ID 9 at tt
+* pair sigma 9 x 2.2 mV um / sqrt(0.35 um2) x sqrt(1/4 + 1/5) = 2.2 %, 0.06 uA on a trip
 * alpha = 5/4
-xmpca c c vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmpcb c c vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmpcc c c vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmpcd c c vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmpda d d vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmpdb d d vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmpdc d d vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmpdd d d vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmxca c d vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmxcb c d vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmxcc c d vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmxcd c d vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmxce c d vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmxda d c vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmxdb d c vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmxdc d c vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmxdd d c vdd vdd sg13_lv_pmos w=0.7u l=0.5u
-xmxde d c vdd vdd sg13_lv_pmos w=0.7u l=0.5u
+xmpca c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpcb c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpcc c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpcd c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpda d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpdb d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpdc d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpdd d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxca c d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxcb c d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxcc c d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxcd c d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxce c d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxda d c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxdb d c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxdc d c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxdd d c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxde d c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
 
 * CURRENT-STEERING STAGE
-* Short copies at about 1.3 times a load's current. At half that width the falling edge took
-* 3 ns longer.
+* Copies at the loads' length. At L 0.13u their threshold sat above the loads' at ss_cold and
+* the falling edge took 2.5 ns longer.
 xmsc f c vdd vdd sg13_lv_pmos w=2u l=0.5u
 xmsd s d vdd vdd sg13_lv_pmos w=2u l=0.5u
 xmfa f f vss vss sg13_lv_nmos w=1u l=0.5u
 xmfb s f vss vss sg13_lv_nmos w=1u l=0.5u
 
 * CASCODE BIAS
-* 1 uA replica at the mirror density, folded into a long diode (gm/ID 5)
+* 1 uA replica at the mirror density, folded into a long diode that holds sa near 0.45 V at tt.
+* With vcas 0.3 V lower, Mn3 sat at the edge of saturation and the delay grew by 4 ns.
 xmgb q b vss vss sg13_lv_nmos w=0.44u l=5u
 xmgp q q vdd vdd sg13_lv_pmos w=1u l=1u
 xmkp vcas q vdd vdd sg13_lv_pmos w=1u l=1u

@@ -32,9 +32,9 @@ POLY_ENDCAP = 0.18
 PAD_GAP = 0.22                 # gate pad above the channel, clear of Cnt.e
 METAL1_WIDTH = 0.26            # contact plus 0.05 on each side
 VIA = 0.19
-TRACK = 0.30                   # Metal2 track width
-TRACK_PITCH = 0.62
-SPINE_PITCH = 0.62
+TRACK = 0.20                   # Metal2 track width
+TRACK_PITCH = 1.0
+SPINE_PITCH = 1.0
 DEVICE_GAP = 0.42
 WELL_OVER_ACTIV = 0.40         # NW.c is 0.31
 PSD_OVER_ACTIV = 0.30
@@ -271,13 +271,13 @@ def main(argv=None):
         Row("pmos", "vdd", [DUMMY, "xmpca", "xmxda", "xmxca", "xmpda", "xmxcb", "xmxdb", "xmpdb",
                             "xmpcb", "xmxcc", "xmxdc", "xmpcc", "xmpdc", "xmxdd", "xmxcd", "xmpdd",
                             "xmxce", "xmxde", "xmpcd", DUMMY]),
+        Row("pmos", "vdd", ["xmsc", "xmsd", "xmop1", "xmop2", "xmcg", "xmrl", "xmcc", "xmgp", "xmkp"]),
+        Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmra", "xmc5"]),
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
                             DUMMY]),
-        Row("pmos", "vdd", ["xmcg", "xmrl", "xmsc", "xmsd", "xmgp", "xmkp", "xmop1", "xmop2"]),
         Row("nmos", "vss", [DUMMY, "xmn3a", "xmn4a", "xmn1a", "xmn2a", "xmn4b", "xmn3b", DUMMY]),
         Row("nmos", "vss", [DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d", "xmn4d", "xmn5",
                             DUMMY]),
-        Row("nmos", "vss", ["xmc3", "xmc4", "xmc5", "xmra", "xmfa", "xmfb", "xmon1", "xmon2"]),
         Row("nmos", "vss", ["xmgb", "xmkn"]),
     ]
     placed = [unit for row in rows for unit in row.units if unit != DUMMY]
