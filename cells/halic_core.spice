@@ -4,36 +4,37 @@
 * The common-gate PMOS keeps the source's 0.2 pF off the mirror node a1. The loop holds a one
 * amplifier Vgs above vss, 0.2 to 0.3 V above a1, so isns and itest see the same low impedance.
 * common gate: gm/ID 20 at 10 uA
-xmcg a1 g a vdd sg13_lv_pmos w=8u l=0.13u
-* amplifier 1 uA, long so that g stays 0.17 V above vss at ss_cold and the amplifier saturated
-xmra g a vss vss sg13_lv_nmos w=0.3u l=10u
+xmcg a1 g a vdd sg13_lv_pmos w=12u l=0.13u
+* amplifier 1 uA, gm/ID 8; a stays 0.15 V under the isns pin clamp at ss_hot
+xmra g a vss vss sg13_lv_nmos w=0.4u l=4u
+* Bypass for fast sense steps. It conducts only while the loop slews, and its current still
+* reaches Mn1, so it moves no trip.
+xmby a a a1 vss sg13_lv_nmos w=6u l=0.13u
 xmrl g p vdd vdd sg13_lv_pmos w=0.4u l=2u
-* compensation: the amplifier's pole at g sits well below the input pole at a
-xmcc vdd g vdd vdd sg13_lv_pmos w=2u l=2u
 
 * INPUT MIRRORS
 * 1.1u/2.5u units at 5 uA: gm/ID 7 at tt (4.5 uA/um), which halves the gate area on a1 against
 * gm/ID 10 for the same matching
 * unit sigma 7 x 3.9 mV um / sqrt(2.75 um2) = 1.65 %, two units into four: 1.43 %, 0.14 uA
-xmn1a a1 a1 vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn1b a1 a1 vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn3a sa a1 vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn3b sa a1 vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn3c sa a1 vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn3d sa a1 vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn2a b b vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn2b b b vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn4a sb b vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn4b sb b vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn4c sb b vss vss sg13_lv_nmos w=1.1u l=2.5u
-xmn4d sb b vss vss sg13_lv_nmos w=1.1u l=2.5u
+xmn1a a1 a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn1b a1 a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn3a sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn3b sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn3c sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn3d sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn2a b b vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn2b b b vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn4a sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn4b sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn4c sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn4d sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 
 * SHARE
 * Three quarters of k Ith enter below the cascodes, where the sources keep 0.5 V or more of Vsd.
 * At the latch nodes they fell out of saturation at 125 C and the ff_hot hysteresis dropped
 * to 0.02 uA.
 * reference one mirror unit from b, cascoded like Mn4 so that s keeps its Vds over corners
-xmn5 r b vss vss sg13_lv_nmos w=1.1u l=2.5u
+xmn5 r b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmc5 p vcas r vss sg13_lv_nmos w=0.5u l=0.5u
 * 2u/2u units at 5 uA, gm/ID 8 at tt, sigma 0.6 % a unit
 xmsp p p vdd vdd sg13_lv_pmos w=2u l=2u
@@ -82,7 +83,7 @@ xmfb s f vss vss sg13_lv_nmos w=1u l=0.5u
 * CASCODE BIAS
 * 1 uA replica at the mirror density, folded into a long diode that holds sa near 0.45 V at tt.
 * With vcas 0.3 V lower, Mn3 sat at the edge of saturation and the delay grew by 4 ns.
-xmgb q b vss vss sg13_lv_nmos w=0.44u l=5u
+xmgb q b vss vss sg13_lv_nmos w=0.44u l=2.5u
 xmgp q q vdd vdd sg13_lv_pmos w=1u l=1u
 xmkp vcas q vdd vdd sg13_lv_pmos w=1u l=1u
 xmkn vcas vcas vss vss sg13_lv_nmos w=0.3u l=30u
