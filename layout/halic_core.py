@@ -272,12 +272,11 @@ def main(argv=None):
                             "xmpcb", "xmxcc", "xmxdc", "xmpcc", "xmpdc", "xmxdd", "xmxcd", "xmpdd",
                             "xmxce", "xmxde", "xmpcd", DUMMY]),
         Row("pmos", "vdd", ["xmsc", "xmsd", "xmop1", "xmop2", "xmcg", "xmrl", "xmgp", "xmkp"]),
-        Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmra", "xmby", "xmc5"]),
+        Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmra", "xmby", "xmn5"]),
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
                             DUMMY]),
         Row("nmos", "vss", [DUMMY, "xmn3a", "xmn4a", "xmn1a", "xmn2a", "xmn4b", "xmn3b", DUMMY]),
-        Row("nmos", "vss", [DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d", "xmn4d", "xmn5",
-                            DUMMY]),
+        Row("nmos", "vss", [DUMMY, "xmn4c", "xmn2b", "xmn1b", "xmn3c", DUMMY]),
         Row("nmos", "vss", ["xmgb", "xmkn"]),
     ]
     placed = [unit for row in rows for unit in row.units if unit != DUMMY]
