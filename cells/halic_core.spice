@@ -13,9 +13,8 @@ xmby a a a1 vss sg13_lv_nmos w=6u l=0.13u
 xmrl g p vdd vdd sg13_lv_pmos w=0.4u l=2u
 
 * INPUT MIRRORS
-* k = 1.5 keeps the core at 62 uA with isns at 100 uA (core alone, tt)
 * 2.2u/2.5u units at 5 uA, 2.27 uA/um, gm/ID 10 at tt
-* unit sigma 10 x 3.9 mV um / sqrt(5.5 um2) = 1.66 %, two units into three: 1.52 %, 0.15 uA
+* unit sigma 10 x 3.9 mV um / sqrt(5.5 um2) = 1.66 %, two units into four: 1.44 %, 0.14 uA
 * Half-width units (gm/ID 7) took a1 to 1.05 V at 100 uA, and the isns pin came within 0.1 V
 * of vdd.
 xmn1a a1 a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
@@ -23,38 +22,38 @@ xmn1b a1 a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn3a sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn3b sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn3c sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn3d sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn2a b b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn2b b b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn4a sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn4b sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn4c sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
+xmn4d sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 
 * SHARE
 * Three quarters of k Ith enter below the cascodes, where the sources keep 0.5 V or more of Vsd.
 * At the latch nodes they fell out of saturation at 125 C and the ff_hot hysteresis dropped
 * to 0.02 uA.
-* reference three quarters of a mirror unit from b, 3.75 uA, left without a cascode: with one on
-* vcas the hysteresis spread from 0.87 uA (ff_hot_low) to 1.25 uA (ss_cold)
-xmn5 p b vss vss sg13_lv_nmos w=1.65u l=2.5u
-* 1.5u/2u units at 3.75 uA, gm/ID 8 at tt, sigma 0.7 % a unit
-xmsp p p vdd vdd sg13_lv_pmos w=1.5u l=2u
-xmsca sa p vdd vdd sg13_lv_pmos w=1.5u l=2u
-xmscb sa p vdd vdd sg13_lv_pmos w=1.5u l=2u
-xmscc sa p vdd vdd sg13_lv_pmos w=1.5u l=2u
-xmsda sb p vdd vdd sg13_lv_pmos w=1.5u l=2u
-xmsdb sb p vdd vdd sg13_lv_pmos w=1.5u l=2u
-xmsdc sb p vdd vdd sg13_lv_pmos w=1.5u l=2u
+* reference one mirror unit from b, left without a cascode: with one on vcas the hysteresis
+* spread from 0.78 uA (ff_hot_low) to 1.06 uA (ss_cold)
+xmn5 p b vss vss sg13_lv_nmos w=2.2u l=2.5u
+* 2u/2u units at 5 uA, gm/ID 8 at tt, sigma 0.6 % a unit
+xmsp p p vdd vdd sg13_lv_pmos w=2u l=2u
+xmsca sa p vdd vdd sg13_lv_pmos w=2u l=2u
+xmscb sa p vdd vdd sg13_lv_pmos w=2u l=2u
+xmscc sa p vdd vdd sg13_lv_pmos w=2u l=2u
+xmsda sb p vdd vdd sg13_lv_pmos w=2u l=2u
+xmsdb sb p vdd vdd sg13_lv_pmos w=2u l=2u
+xmsdc sb p vdd vdd sg13_lv_pmos w=2u l=2u
 
 * OUTPUT CASCODES
-* Narrow and in strong inversion, so that they limit the sense-side copy to about 25 uA when
-* isns is 100 uA (core alone, tt). At 0.5u/0.5u the core drew 122 uA there.
-xmc3 c vcas sa vss sg13_lv_nmos w=0.3u l=0.85u
-xmc4 d vcas sb vss sg13_lv_nmos w=0.3u l=0.85u
+xmc3 c vcas sa vss sg13_lv_nmos w=0.5u l=0.5u
+xmc4 d vcas sb vss sg13_lv_nmos w=0.5u l=0.5u
 
 * LATCH
-* 3.75 uA a side at the trip, 0.5u/0.7u units at 1.9 uA/um, gm/ID 10 at tt
-* pair sigma 10 x 2.2 mV um / sqrt(0.35 um2) x sqrt(1/4 + 1/5) = 2.5 %, 0.06 uA on a trip
-* alpha = 5/4
+* 5 uA a side at the trip, 0.5u/0.7u units at 2.5 uA/um, gm/ID 9 at tt
+* pair sigma 9 x 2.2 mV um / sqrt(0.35 um2) x sqrt(1/4 + 1/5) = 2.2 %, 0.06 uA on a trip
+* alpha = 5 x 0.51 / (4 x 0.5) = 1.275
 xmpca c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpcb c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpcc c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
@@ -63,16 +62,16 @@ xmpda d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpdb d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpdc d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpdd d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxca c d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxcb c d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxcc c d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxcd c d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxce c d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxda d c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxdb d c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxdc d c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxdd d c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxde d c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxca c d vdd vdd sg13_lv_pmos w=0.51u l=0.7u
+xmxcb c d vdd vdd sg13_lv_pmos w=0.51u l=0.7u
+xmxcc c d vdd vdd sg13_lv_pmos w=0.51u l=0.7u
+xmxcd c d vdd vdd sg13_lv_pmos w=0.51u l=0.7u
+xmxce c d vdd vdd sg13_lv_pmos w=0.51u l=0.7u
+xmxda d c vdd vdd sg13_lv_pmos w=0.51u l=0.7u
+xmxdb d c vdd vdd sg13_lv_pmos w=0.51u l=0.7u
+xmxdc d c vdd vdd sg13_lv_pmos w=0.51u l=0.7u
+xmxdd d c vdd vdd sg13_lv_pmos w=0.51u l=0.7u
+xmxde d c vdd vdd sg13_lv_pmos w=0.51u l=0.7u
 
 * CURRENT-STEERING STAGE
 * Copies at the loads' length and half a load's current. At L 0.13u their threshold sat above

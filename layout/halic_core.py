@@ -276,7 +276,7 @@ def main(argv=None):
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
                             DUMMY]),
         Row("nmos", "vss", [DUMMY, "xmn3a", "xmn4a", "xmn1a", "xmn2a", "xmn4b", "xmn3b", DUMMY]),
-        Row("nmos", "vss", [DUMMY, "xmn4c", "xmn2b", "xmn1b", "xmn3c", DUMMY]),
+        Row("nmos", "vss", [DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d", "xmn4d", DUMMY]),
         Row("nmos", "vss", ["xmgb", "xmkn"]),
     ]
     placed = [unit for row in rows for unit in row.units if unit != DUMMY]
