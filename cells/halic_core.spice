@@ -50,34 +50,44 @@ xmsdc sb p vdd vdd sg13_lv_pmos w=2u l=2u
 xmc3 c vcas sa vss sg13_lv_nmos w=0.5u l=0.5u
 xmc4 d vcas sb vss sg13_lv_nmos w=0.5u l=0.5u
 
+* LATCH CEILINGS
+* Each half of the latch and its steering copy draw through a weak-inversion source of 20 uA,
+* which caps the sense-side copy at 100 uA isns: the core draws 59 uA there (core alone, tt)
+* against 98 uA without. Weak inversion keeps their drop, and so the degeneration of the
+* latch, to about one Ut at the trip.
+xmce pc b vss vss sg13_lv_nmos w=0.44u l=2.5u
+xmcp pc pc vdd vdd sg13_lv_pmos w=1u l=1u
+xmtc tc pc vdd vdd sg13_lv_pmos w=20u l=1u
+xmtd td pc vdd vdd sg13_lv_pmos w=20u l=1u
+
 * LATCH
 * 5 uA a side at the trip, 0.5u/0.7u units at 2.5 uA/um, gm/ID 9 at tt
 * pair sigma 9 x 2.2 mV um / sqrt(0.35 um2) x sqrt(1/4 + 1/5) = 2.2 %, 0.06 uA on a trip
-* alpha = 5 x 0.51 / (4 x 0.5) = 1.275
-xmpca c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmpcb c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmpcc c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmpcd c c vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmpda d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmpdb d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmpdc d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmpdd d d vdd vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxca c d vdd vdd sg13_lv_pmos w=0.51u l=0.7u
-xmxcb c d vdd vdd sg13_lv_pmos w=0.51u l=0.7u
-xmxcc c d vdd vdd sg13_lv_pmos w=0.51u l=0.7u
-xmxcd c d vdd vdd sg13_lv_pmos w=0.51u l=0.7u
-xmxce c d vdd vdd sg13_lv_pmos w=0.51u l=0.7u
-xmxda d c vdd vdd sg13_lv_pmos w=0.51u l=0.7u
-xmxdb d c vdd vdd sg13_lv_pmos w=0.51u l=0.7u
-xmxdc d c vdd vdd sg13_lv_pmos w=0.51u l=0.7u
-xmxdd d c vdd vdd sg13_lv_pmos w=0.51u l=0.7u
-xmxde d c vdd vdd sg13_lv_pmos w=0.51u l=0.7u
+* alpha = 5 x 0.53 / (4 x 0.5) = 1.325
+xmpca c c tc vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpcb c c tc vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpcc c c tc vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpcd c c tc vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpda d d td vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpdb d d td vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpdc d d td vdd sg13_lv_pmos w=0.5u l=0.7u
+xmpdd d d td vdd sg13_lv_pmos w=0.5u l=0.7u
+xmxca c d tc vdd sg13_lv_pmos w=0.53u l=0.7u
+xmxcb c d tc vdd sg13_lv_pmos w=0.53u l=0.7u
+xmxcc c d tc vdd sg13_lv_pmos w=0.53u l=0.7u
+xmxcd c d tc vdd sg13_lv_pmos w=0.53u l=0.7u
+xmxce c d tc vdd sg13_lv_pmos w=0.53u l=0.7u
+xmxda d c td vdd sg13_lv_pmos w=0.53u l=0.7u
+xmxdb d c td vdd sg13_lv_pmos w=0.53u l=0.7u
+xmxdc d c td vdd sg13_lv_pmos w=0.53u l=0.7u
+xmxdd d c td vdd sg13_lv_pmos w=0.53u l=0.7u
+xmxde d c td vdd sg13_lv_pmos w=0.53u l=0.7u
 
 * CURRENT-STEERING STAGE
 * Copies at the loads' length and half a load's current. At L 0.13u their threshold sat above
 * the loads' at ss_cold and the falling edge took 2.5 ns longer.
-xmsc f c vdd vdd sg13_lv_pmos w=1u l=0.7u
-xmsd s d vdd vdd sg13_lv_pmos w=1u l=0.7u
+xmsc f c tc vdd sg13_lv_pmos w=1u l=0.7u
+xmsd s d td vdd sg13_lv_pmos w=1u l=0.7u
 xmfa f f vss vss sg13_lv_nmos w=1u l=0.5u
 xmfb s f vss vss sg13_lv_nmos w=1u l=0.5u
 

@@ -277,7 +277,8 @@ def main(argv=None):
                             DUMMY]),
         Row("nmos", "vss", [DUMMY, "xmn3a", "xmn4a", "xmn1a", "xmn2a", "xmn4b", "xmn3b", DUMMY]),
         Row("nmos", "vss", [DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d", "xmn4d", DUMMY]),
-        Row("nmos", "vss", ["xmgb", "xmkn"]),
+        Row("nmos", "vss", ["xmgb", "xmce", "xmkn"]),
+        Row("pmos", "vdd", ["xmcp", "xmtc", "xmtd"]),
     ]
     placed = [unit for row in rows for unit in row.units if unit != DUMMY]
     missing = sorted(set(devices) - set(placed))
