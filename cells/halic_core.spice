@@ -63,7 +63,7 @@ xmtd td pc vdd vdd sg13_lv_pmos w=20u l=1u
 * LATCH
 * 5 uA a side at the trip, 0.5u/0.7u units at 2.5 uA/um, gm/ID 9 at tt
 * pair sigma 9 x 2.2 mV um / sqrt(0.35 um2) x sqrt(1/4 + 1/5) = 2.2 %, 0.06 uA on a trip
-* alpha = 5 x 0.53 / (4 x 0.5) = 1.325
+* alpha = 5 x 0.52 / (4 x 0.5) = 1.3
 xmpca c c tc vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpcb c c tc vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpcc c c tc vdd sg13_lv_pmos w=0.5u l=0.7u
@@ -72,16 +72,16 @@ xmpda d d td vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpdb d d td vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpdc d d td vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpdd d d td vdd sg13_lv_pmos w=0.5u l=0.7u
-xmxca c d tc vdd sg13_lv_pmos w=0.53u l=0.7u
-xmxcb c d tc vdd sg13_lv_pmos w=0.53u l=0.7u
-xmxcc c d tc vdd sg13_lv_pmos w=0.53u l=0.7u
-xmxcd c d tc vdd sg13_lv_pmos w=0.53u l=0.7u
-xmxce c d tc vdd sg13_lv_pmos w=0.53u l=0.7u
-xmxda d c td vdd sg13_lv_pmos w=0.53u l=0.7u
-xmxdb d c td vdd sg13_lv_pmos w=0.53u l=0.7u
-xmxdc d c td vdd sg13_lv_pmos w=0.53u l=0.7u
-xmxdd d c td vdd sg13_lv_pmos w=0.53u l=0.7u
-xmxde d c td vdd sg13_lv_pmos w=0.53u l=0.7u
+xmxca c d tc vdd sg13_lv_pmos w=0.52u l=0.7u
+xmxcb c d tc vdd sg13_lv_pmos w=0.52u l=0.7u
+xmxcc c d tc vdd sg13_lv_pmos w=0.52u l=0.7u
+xmxcd c d tc vdd sg13_lv_pmos w=0.52u l=0.7u
+xmxce c d tc vdd sg13_lv_pmos w=0.52u l=0.7u
+xmxda d c td vdd sg13_lv_pmos w=0.52u l=0.7u
+xmxdb d c td vdd sg13_lv_pmos w=0.52u l=0.7u
+xmxdc d c td vdd sg13_lv_pmos w=0.52u l=0.7u
+xmxdd d c td vdd sg13_lv_pmos w=0.52u l=0.7u
+xmxde d c td vdd sg13_lv_pmos w=0.52u l=0.7u
 
 * CURRENT-STEERING STAGE
 * Copies at the loads' length and half a load's current. At L 0.13u their threshold sat above
