@@ -21,6 +21,8 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
 NWELL = (31, 0)
 
 # RULES USED IN THE DRAWING (um)
@@ -33,15 +35,22 @@ PAD_GAP = 0.22                 # gate pad above the channel, clear of Cnt.e
 METAL1_WIDTH = 0.26            # contact plus 0.05 on each side
 VIA = 0.19
 TRACK = 0.20                   # Metal2 track width
-TRACK_PITCH = 1.0
-SPINE_PITCH = 1.0
-DEVICE_GAP = 0.42
+TRACK_PITCH = 0.8
+FAST_PITCH = 1.4               # fast nets side by side
+SEGMENT_GAP = 1.0              # between segments sharing a track
+COLUMN_SPACE = 1.0
+GATE_CLEAR = 0.6               # gate pad to the first gate track
+SD_CLEAR = 0.6                 # Activ to the first source/drain track
+CHANNEL_GAP = 1.0
+DEVICE_GAP = 0.32
 WELL_OVER_ACTIV = 0.40         # NW.c is 0.31
 PSD_OVER_ACTIV = 0.30
 TAP = 0.30                     # tap Activ width, one contact column
+TAP_HEIGHT = 0.45              # Act.d area
 RING = 0.30
 
 DUMMY = "dummy"
+FAST = ("c", "d", "s", "f", "g", "a", "a1", "sa", "sb")
 
 
 def snap(value):
@@ -70,6 +79,10 @@ def via(cell, x, y):
     rect(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
+def via2(cell, x, y):
+    rect(cell, VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
 # NETLIST
 
 def read_devices(path, subckt):
@@ -92,8 +105,8 @@ def read_devices(path, subckt):
 # DEVICES
 
 class Row:
-    def __init__(self, kind, bulk, units):
-        self.kind, self.bulk, self.units = kind, bulk, units
+    def __init__(self, kind, bulk, units, flip=False):
+        self.kind, self.bulk, self.units, self.flip = kind, bulk, units, flip
 
 
 def unit_width(device):
@@ -122,6 +135,7 @@ def draw_unit(cell, device, x, y, terminals):
 
 
 def draw_tap(cell, x, y, height, kind, terminals, bulk):
+    height = max(height, TAP_HEIGHT)
     rect(cell, ACTIV, x, y, x + TAP, y + height)
     _, top = contact_column(cell, x + TAP / 2, y, y + height)
     if kind == "nmos":
@@ -139,14 +153,27 @@ def draw_row(cell, row, devices, x, y):
     draw_tap(cell, cursor, y, height, row.kind, terminals, row.bulk)
     cursor += TAP + 0.6
     first = cursor
-    for name in row.units:
+    straps = []
+    for position, name in enumerate(row.units):
         device = devices[name] if name != DUMMY else dict(template, drain=row.bulk, gate=row.bulk,
                                                           source=row.bulk)
         draw_unit(cell, device, cursor, y, terminals)
+        if name == DUMMY and position in (0, len(row.units) - 1):
+            straps.append(terminals.pop()[0])
         cursor += unit_width(device) + DEVICE_GAP
     last = cursor - DEVICE_GAP
     draw_tap(cell, last + 0.6, y, height, row.kind, terminals, row.bulk)
     right = last + 0.6 + TAP
+
+    # END DUMMY GATES
+    # Each end dummy's gate is strapped to its own tap in Metal1, so the bulk net needs no gate track.
+    pad_bottom = y + height + PAD_GAP
+    for gate in straps:
+        tap = x + TAP / 2 if gate < (x + right) / 2 else right - TAP / 2
+        rect(cell, METAL1, tap - METAL1_WIDTH / 2, y + height / 2, tap + METAL1_WIDTH / 2,
+             pad_bottom + 0.28)
+        rect(cell, METAL1, min(tap, gate) - METAL1_WIDTH / 2, pad_bottom + 0.02,
+             max(tap, gate) + METAL1_WIDTH / 2, pad_bottom + 0.28)
     if row.kind == "pmos":
         rect(cell, PSD, first - PSD_OVER_ACTIV, y - PSD_OVER_ACTIV, last + PSD_OVER_ACTIV,
              y + height + PSD_OVER_ACTIV)
@@ -156,80 +183,122 @@ def draw_row(cell, row, devices, x, y):
 
 
 # ROUTING
-# Each row sends its sources and drains down to Metal2 tracks below it and its gates up to tracks
-# above it. A net in more than one channel gets a vertical Metal1 spine left of the rows.
+# Sources and drains go down to Metal2 tracks below a row and gates go up to tracks above it (the
+# other way round in a flipped row). A net on more than one channel is joined by a Metal3 column
+# placed inside its own span. Each track segment spans only its own net's terminals.
 
-def channel_nets(terminals, side):
-    nets = []
-    for _, where, net, _ in terminals:
-        if where == side and net not in nets:
-            nets.append(net)
-    return nets
+def pack(items):
+    """Segments (net, left, right) on as few tracks as possible, fast nets nearest the row."""
+    tracks = []
+    for item in sorted(items, key=lambda item: (item[0] not in FAST, item[1])):
+        for track in tracks:
+            if all(item[1] > other[2] + SEGMENT_GAP or item[2] < other[1] - SEGMENT_GAP
+                   for other in track):
+                track.append(item)
+                break
+        else:
+            tracks.append([item])
+    return tracks
+
+
+def offsets(tracks):
+    """Distance of each track from the first, wider where a fast segment has a neighbour."""
+    result, position = [], 0.0
+    for index, track in enumerate(tracks):
+        if index:
+            close = any((one[0] in FAST or two[0] in FAST) and one[1] < two[2] and two[1] < one[2]
+                        for one in tracks[index - 1] for two in track)
+            position += FAST_PITCH if close else TRACK_PITCH
+        result.append(position)
+    return result
+
+
+def place_columns(order, stubs):
+    """x of the Metal3 column of every net found on more than one channel."""
+    columns, reach = {}, {}
+    shared = [net for net in {net for nets in stubs.values() for net in nets}
+              if sum(net in stubs[key] for key in order) > 1 or net == "vss"]
+    shared.sort(key=lambda net: (net not in FAST, net))
+    for net in shared:
+        keys = [key for key in order if net in stubs[key]]
+        first, last = order.index(keys[0]), order.index(keys[-1])
+        xs = sorted({x for key in keys for x in stubs[key][net]})
+        candidates = sorted({snap(x + step) for x in xs for step in (0.0, -0.5, 0.5, -1.0, 1.0)})
+
+        def stretch(x):
+            return sum(max(0.0, min(stubs[key][net]) - x, x - max(stubs[key][net])) for key in keys)
+
+        for x in sorted(candidates, key=stretch):
+            if all(abs(x - columns[other]) >= COLUMN_SPACE or reach[other][1] < first
+                   or reach[other][0] > last for other in columns):
+                break
+        columns[net], reach[net] = x, (first, last)
+    return columns
 
 
 def build(rows, devices, ports, name="halic_core"):
     cell = gdstk.Cell(name)
-    plans = []
-    for row in rows:
-        probe = []
-        for unit in row.units:
-            if unit != DUMMY:
-                probe.append((0, "gate", devices[unit]["gate"], 0))
-                probe.append((0, "sd", devices[unit]["source"], 0))
-                probe.append((0, "sd", devices[unit]["drain"], 0))
-        if DUMMY in row.units:
-            probe.append((0, "gate", row.bulk, 0))
-        probe.append((0, "sd", row.bulk, 0))
-        plans.append((channel_nets(probe, "gate"), channel_nets(probe, "sd")))
 
-    channels_of = {}
-    for index, (gates, sds) in enumerate(plans):
-        for net in gates:
-            channels_of.setdefault(net, []).append((index, "gate"))
-        for net in sds:
-            channels_of.setdefault(net, []).append((index, "sd"))
-    spines = [net for net, found in channels_of.items() if len(found) > 1]
-    spine_x = {net: 0.4 + index * SPINE_PITCH for index, net in enumerate(spines)}
-    rows_x = 0.4 + len(spines) * SPINE_PITCH + 0.6
+    # ROWS AT THE ORIGIN
+    drawn, order, stubs = [], [], {}
+    for index, row in enumerate(rows):
+        scratch = gdstk.Cell(f"row{index}")
+        terminals, height, _ = draw_row(scratch, row, devices, 0.0, 0.0)
+        drawn.append((scratch, terminals, height))
+        order += [(index, "sd"), (index, "gate")] if row.flip else [(index, "gate"), (index, "sd")]
+        for x, side, net, _ in terminals:
+            stubs.setdefault((index, side), {}).setdefault(net, []).append(x)
+    columns = place_columns(order, stubs)
 
-    tracks = {}                                  # (row, side, net) -> y
-    wires = {}                                   # (row, side, net) -> [x, ...]
+    # TRACKS
+    channels = {}
+    for key, nets in stubs.items():
+        items = []
+        for net, xs in nets.items():
+            xs = xs + ([columns[net]] if net in columns else [])
+            left, right = min(xs) - 0.2, max(xs) + 0.2
+            items.append((net, left, max(right, left + 1.0)))
+        tracks = pack(items)
+        channels[key] = list(zip(tracks, offsets(tracks)))
+
+    # ROWS STACKED FROM THE TOP
+    segments = []                                # (net, left, right, y)
     cursor = 0.0
-    for index, (row, (gates, sds)) in enumerate(zip(rows, plans)):
-        for position, net in enumerate(gates):
-            tracks[(index, "gate", net)] = cursor - 0.4 - position * TRACK_PITCH
-        cursor -= 0.4 + max(len(gates) - 1, 0) * TRACK_PITCH + 0.9
-        height = max(devices[unit]["w"] for unit in row.units if unit != DUMMY)
-        bottom = cursor - PAD_GAP - 0.30 - 0.5 - height
-        terminals, height, _ = draw_row(cell, row, devices, rows_x, bottom)
-        cursor = bottom - 0.8
-        for position, net in enumerate(sds):
-            tracks[(index, "sd", net)] = cursor - position * TRACK_PITCH
-        cursor -= max(len(sds) - 1, 0) * TRACK_PITCH + 1.0
+    for index, (row, (scratch, terminals, height)) in enumerate(zip(rows, drawn)):
+        sign = -1.0 if row.flip else 1.0
+        gate_edge = height + PAD_GAP + 0.30 + GATE_CLEAR
+        local = {}
+        for tracks, offset in channels[(index, "gate")]:
+            for net, *_ in tracks:
+                local[("gate", net)] = gate_edge + offset
+        for tracks, offset in channels[(index, "sd")]:
+            for net, *_ in tracks:
+                local[("sd", net)] = -SD_CLEAR - offset
+        levels = [sign * y for y in local.values()]
+        origin = cursor - max(levels)
+        cursor = origin + min(levels) - CHANNEL_GAP
+
+        for polygon in scratch.polygons:
+            polygon = polygon.copy()
+            if row.flip:
+                polygon.mirror((0, 0), (1, 0))
+            polygon.translate(0, origin)
+            cell.add(polygon)
         for x, side, net, end in terminals:
-            y = tracks[(index, side, net)]
+            y = origin + sign * local[(side, net)]
+            end = origin + sign * end
             rect(cell, METAL1, x - METAL1_WIDTH / 2, min(end, y - VIA / 2 - 0.05),
                  x + METAL1_WIDTH / 2, max(end, y + VIA / 2 + 0.05))
             via(cell, x, y)
-            wires.setdefault((index, side, net), []).append(x)
-
-    for (index, side, net), xs in wires.items():
-        y = tracks[(index, side, net)]
-        left = spine_x.get(net, min(xs))
-        right = max(xs)
-        if right - left < 1.0:
-            right = left + 1.0
-        rect(cell, METAL2, left - 0.2, y - TRACK / 2, right + 0.2, y + TRACK / 2)
-        if net in spine_x:
-            via(cell, left, y)
-
-    for net, x in spine_x.items():
-        ys = [tracks[key] for key in tracks if key[2] == net]
-        rect(cell, METAL1, x - METAL1_WIDTH / 2, min(ys) - 0.15, x + METAL1_WIDTH / 2, max(ys) + 0.15)
+        for side in ("gate", "sd"):
+            for tracks, _ in channels[(index, side)]:
+                for net, left, right in tracks:
+                    y = origin + sign * local[(side, net)]
+                    rect(cell, METAL2, left, y - TRACK / 2, right, y + TRACK / 2)
+                    segments.append((net, left, right, y))
 
     # GUARD RING
-    box = cell.bounding_box()
-    (left, bottom), (right, top) = box
+    (left, bottom), (right, top) = cell.bounding_box()
     left, bottom, right, top = left - 1.2, bottom - 1.2, right + 1.2, top + 1.2
     for x0, y0, x1, y1 in ((left, bottom, right, bottom + RING), (left, top - RING, right, top),
                            (left, bottom, left + RING, top), (right - RING, bottom, right, top)):
@@ -244,17 +313,25 @@ def build(rows, devices, ports, name="halic_core"):
             for step in range(int((y1 - y0 - 1.0) // 0.5)):
                 cy = y0 + 0.55 + step * 0.5
                 rect(cell, CONT, x0 + 0.07, cy, x0 + 0.07 + CONTACT, cy + CONTACT)
-    vss_x = spine_x["vss"]
-    vss_top = max(tracks[key] for key in tracks if key[2] == "vss")
-    rect(cell, METAL1, vss_x - METAL1_WIDTH / 2, vss_top, vss_x + METAL1_WIDTH / 2, top - 0.1)
+
+    # COLUMNS
+    # The vss column runs on down to the ring, which is the only tie of the ring to the rows.
+    for net, x in columns.items():
+        ys = [y for other, _, _, y in segments if other == net]
+        low = bottom + RING / 2 if net == "vss" else min(ys)
+        rect(cell, METAL3, x - TRACK / 2, low - VIA / 2 - 0.05, x + TRACK / 2, max(ys) + VIA / 2 + 0.05)
+        for y in ys:
+            via2(cell, x, y)
+    x = columns["vss"]
+    rect(cell, METAL2, x - 0.2, bottom + RING / 2 - 0.2, x + 0.2, bottom + RING / 2 + 0.2)
+    via(cell, x, bottom + RING / 2)
+    via2(cell, x, bottom + RING / 2)
 
     # PORTS
     for net in ports:
-        key = min((key for key in tracks if key[2] == net), key=lambda key: (key[0], key[1]))
-        y = tracks[key]
-        x = min(wires[key]) if net not in spine_x else spine_x[net]
-        rect(cell, METAL2_PIN, x - 0.2, y - TRACK / 2, x + 0.6, y + TRACK / 2)
-        cell.add(gdstk.Label(net, (snap(x + 0.2), snap(y)), layer=METAL2_TEXT[0],
+        _, left, right, y = next(segment for segment in segments if segment[0] == net)
+        rect(cell, METAL2_PIN, left, y - TRACK / 2, left + 0.6, y + TRACK / 2)
+        cell.add(gdstk.Label(net, (snap(left + 0.3), snap(y)), layer=METAL2_TEXT[0],
                              texttype=METAL2_TEXT[1]))
     return cell
 
@@ -271,14 +348,16 @@ def main(argv=None):
         Row("pmos", "vdd", [DUMMY, "xmpca", "xmxda", "xmxca", "xmpda", "xmxcb", "xmxdb", "xmpdb",
                             "xmpcb", "xmxcc", "xmxdc", "xmpcc", "xmpdc", "xmxdd", "xmxcd", "xmpdd",
                             "xmxce", "xmxde", "xmpcd", DUMMY]),
-        Row("pmos", "vdd", ["xmsc", "xmsd", "xmop1", "xmop2", "xmcg", "xmrl", "xmgp", "xmkp"]),
-        Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmra", "xmby", "xmc5"]),
+        Row("pmos", "vdd", ["xmsc", "xmsd", "xmop2", "xmop1"]),
+        Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmc5"]),
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
                             DUMMY]),
         Row("nmos", "vss", [DUMMY, "xmn3a", "xmn4a", "xmn1a", "xmn2a", "xmn4b", "xmn3b", DUMMY]),
         Row("nmos", "vss", [DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d", "xmn4d", "xmn5",
                             DUMMY]),
-        Row("nmos", "vss", ["xmgb", "xmkn"]),
+        Row("nmos", "vss", ["xmby", "xmra", "xmgb"]),
+        Row("pmos", "vdd", ["xmrl", "xmcg", "xmgp", "xmkp"], flip=True),
+        Row("nmos", "vss", ["xmkn"]),
     ]
     placed = [unit for row in rows for unit in row.units if unit != DUMMY]
     missing = sorted(set(devices) - set(placed))
