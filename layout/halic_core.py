@@ -119,15 +119,24 @@ def draw_unit(cell, device, x, y, terminals):
     width, height = unit_width(device), device["w"]
     rect(cell, ACTIV, x, y, x + width, y + height)
 
-    for column, net in ((x + CONTACT_IN_ACTIV + CONTACT / 2, device["source"]),
-                        (x + width - CONTACT_IN_ACTIV - CONTACT / 2, device["drain"])):
-        _, top = contact_column(cell, column, y, y + height)
-        terminals.append((column, "sd", net, top + 0.05))
-
     gate_left, gate_right = x + end, x + end + device["l"]
     centre = (gate_left + gate_right) / 2
     pad_half = max(device["l"], CONTACT + 0.14) / 2
     pad_bottom = y + height + PAD_GAP
+
+    diode = device["drain"] == device["gate"]
+    for column, net, drain in ((x + CONTACT_IN_ACTIV + CONTACT / 2, device["source"], False),
+                               (x + width - CONTACT_IN_ACTIV - CONTACT / 2, device["drain"], True)):
+        bottom, top = contact_column(cell, column, y, y + height)
+        if diode and drain:
+            # diode drain strapped over the Activ to its own gate contact
+            rect(cell, METAL1, column - METAL1_WIDTH / 2, bottom - 0.05, column + METAL1_WIDTH / 2,
+                 pad_bottom + 0.28)
+            rect(cell, METAL1, centre - METAL1_WIDTH / 2, pad_bottom + 0.02,
+                 column + METAL1_WIDTH / 2, pad_bottom + 0.28)
+        else:
+            terminals.append((column, "sd", net, top + 0.05))
+
     rect(cell, GATPOLY, gate_left, y - POLY_ENDCAP, gate_right, pad_bottom)
     rect(cell, GATPOLY, centre - pad_half, pad_bottom, centre + pad_half, pad_bottom + 0.30)
     rect(cell, CONT, centre - CONTACT / 2, pad_bottom + 0.07, centre + CONTACT / 2, pad_bottom + 0.23)
@@ -190,7 +199,8 @@ def draw_row(cell, row, devices, x, y):
 def pack(items):
     """Segments (net, left, right) on as few tracks as possible, fast nets nearest the row."""
     tracks = []
-    for item in sorted(items, key=lambda item: (item[0] not in FAST, item[1])):
+    for item in sorted(items, key=lambda item: (FAST.index(item[0]) if item[0] in FAST else len(FAST),
+                                                 item[1])):
         for track in tracks:
             if all(item[1] > other[2] + SEGMENT_GAP or item[2] < other[1] - SEGMENT_GAP
                    for other in track):
