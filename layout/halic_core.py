@@ -105,15 +105,16 @@ def read_devices(path, subckt):
 # DEVICES
 
 class Row:
-    def __init__(self, kind, bulk, units, flip=False):
+    def __init__(self, kind, bulk, units, flip=False, drains_up=False):
         self.kind, self.bulk, self.units, self.flip = kind, bulk, units, flip
+        self.drains_up = drains_up               # drains routed on the gate channel
 
 
 def unit_width(device):
     return device["l"] + 2 * (CONTACT_IN_ACTIV + CONTACT + CONTACT_TO_GATE)
 
 
-def draw_unit(cell, device, x, y, terminals):
+def draw_unit(cell, device, x, y, terminals, drains_up=False):
     """One transistor with its Activ from (x, y); terminals gets (x, side, net) for routing."""
     end = CONTACT_IN_ACTIV + CONTACT + CONTACT_TO_GATE
     width, height = unit_width(device), device["w"]
@@ -134,6 +135,8 @@ def draw_unit(cell, device, x, y, terminals):
                  pad_bottom + 0.28)
             rect(cell, METAL1, centre - METAL1_WIDTH / 2, pad_bottom + 0.02,
                  column + METAL1_WIDTH / 2, pad_bottom + 0.28)
+        elif drain and drains_up:
+            terminals.append((column, "gate", net, bottom - 0.05))
         else:
             terminals.append((column, "sd", net, top + 0.05))
 
@@ -166,7 +169,7 @@ def draw_row(cell, row, devices, x, y):
     for position, name in enumerate(row.units):
         device = devices[name] if name != DUMMY else dict(template, drain=row.bulk, gate=row.bulk,
                                                           source=row.bulk)
-        draw_unit(cell, device, cursor, y, terminals)
+        draw_unit(cell, device, cursor, y, terminals, row.drains_up)
         if name == DUMMY and position in (0, len(row.units) - 1):
             straps.append(terminals.pop()[0])
         cursor += unit_width(device) + DEVICE_GAP
@@ -357,7 +360,7 @@ def main(argv=None):
     rows = [
         Row("pmos", "vdd", [DUMMY, "xmpca", "xmxda", "xmxca", "xmpda", "xmxcb", "xmxdb", "xmpdb",
                             "xmpcb", "xmxcc", "xmxdc", "xmpcc", "xmpdc", "xmxdd", "xmxcd", "xmpdd",
-                            "xmxce", "xmxde", "xmpcd", DUMMY]),
+                            "xmxce", "xmxde", "xmpcd", DUMMY], flip=True, drains_up=True),
         Row("pmos", "vdd", ["xmsc", "xmsd", "xmop2", "xmop1"]),
         Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmc5"]),
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
