@@ -105,17 +105,21 @@ def read_devices(path, subckt):
 # DEVICES
 
 class Row:
-    def __init__(self, kind, bulk, units, flip=False, drains_up=False):
+    def __init__(self, kind, bulk, units, flip=False, up=None):
         self.kind, self.bulk, self.units, self.flip = kind, bulk, units, flip
-        self.drains_up = drains_up               # drains routed on the gate channel
+        self.up = up                             # nets routed above the row, all others below
 
 
 def unit_width(device):
     return device["l"] + 2 * (CONTACT_IN_ACTIV + CONTACT + CONTACT_TO_GATE)
 
 
-def draw_unit(cell, device, x, y, terminals, drains_up=False):
-    """One transistor with its Activ from (x, y); terminals gets (x, side, net) for routing."""
+def draw_unit(cell, device, x, y, terminals, up=None):
+    """One transistor with its Activ from (x, y); terminals gets (x, side, net, end) for routing.
+
+    Gates go up and sources and drains down unless up names the nets that go up. A stub then
+    crosses the Activ, which leaves room only at long gates.
+    """
     end = CONTACT_IN_ACTIV + CONTACT + CONTACT_TO_GATE
     width, height = unit_width(device), device["w"]
     rect(cell, ACTIV, x, y, x + width, y + height)
@@ -135,15 +139,18 @@ def draw_unit(cell, device, x, y, terminals, drains_up=False):
                  pad_bottom + 0.28)
             rect(cell, METAL1, centre - METAL1_WIDTH / 2, pad_bottom + 0.02,
                  column + METAL1_WIDTH / 2, pad_bottom + 0.28)
-        elif drain and drains_up:
-            terminals.append((column, "gate", net, bottom - 0.05))
+        elif up is not None and net in up:
+            terminals.append((column, "up", net, bottom - 0.05))
         else:
-            terminals.append((column, "sd", net, top + 0.05))
+            terminals.append((column, "down", net, top + 0.05))
 
     rect(cell, GATPOLY, gate_left, y - POLY_ENDCAP, gate_right, pad_bottom)
     rect(cell, GATPOLY, centre - pad_half, pad_bottom, centre + pad_half, pad_bottom + 0.30)
     rect(cell, CONT, centre - CONTACT / 2, pad_bottom + 0.07, centre + CONTACT / 2, pad_bottom + 0.23)
-    terminals.append((centre, "gate", device["gate"], pad_bottom + 0.02))
+    if up is None or device["gate"] in up:
+        terminals.append((centre, "up", device["gate"], pad_bottom + 0.02))
+    else:
+        terminals.append((centre, "down", device["gate"], pad_bottom + 0.28))
 
 
 def draw_tap(cell, x, y, height, kind, terminals, bulk):
@@ -152,7 +159,7 @@ def draw_tap(cell, x, y, height, kind, terminals, bulk):
     _, top = contact_column(cell, x + TAP / 2, y, y + height)
     if kind == "nmos":
         rect(cell, PSD, x - 0.1, y - 0.1, x + TAP + 0.1, y + height + 0.1)
-    terminals.append((x + TAP / 2, "sd", bulk, top + 0.05))
+    terminals.append((x + TAP / 2, "down", bulk, top + 0.05))
 
 
 def draw_row(cell, row, devices, x, y):
@@ -169,7 +176,7 @@ def draw_row(cell, row, devices, x, y):
     for position, name in enumerate(row.units):
         device = devices[name] if name != DUMMY else dict(template, drain=row.bulk, gate=row.bulk,
                                                           source=row.bulk)
-        draw_unit(cell, device, cursor, y, terminals, row.drains_up)
+        draw_unit(cell, device, cursor, y, terminals, row.up)
         if name == DUMMY and position in (0, len(row.units) - 1):
             straps.append(terminals.pop()[0])
         cursor += unit_width(device) + DEVICE_GAP
@@ -199,11 +206,17 @@ def draw_row(cell, row, devices, x, y):
 # other way round in a flipped row). A net on more than one channel is joined by a Metal3 column
 # placed inside its own span. Each track segment spans only its own net's terminals.
 
-def pack(items):
-    """Segments (net, left, right) on as few tracks as possible, fast nets nearest the row."""
+def pack(items, weight):
+    """Segments (net, left, right) on as few tracks as possible, counted from the row outward.
+
+    The heaviest nets take the inner tracks (weight counts a net's stubs, and one more or one
+    less if its column leaves the channel across the row or away from it).
+    """
+    def priority(item):
+        return (-weight[item[0]], FAST.index(item[0]) if item[0] in FAST else len(FAST), item[1])
+
     tracks = []
-    for item in sorted(items, key=lambda item: (FAST.index(item[0]) if item[0] in FAST else len(FAST),
-                                                 item[1])):
+    for item in sorted(items, key=priority):
         for track in tracks:
             if all(item[1] > other[2] + SEGMENT_GAP or item[2] < other[1] - SEGMENT_GAP
                    for other in track):
@@ -230,13 +243,13 @@ def place_columns(order, stubs):
     """x of the Metal3 column of every net found on more than one channel."""
     columns, reach = {}, {}
     shared = [net for net in {net for nets in stubs.values() for net in nets}
-              if sum(net in stubs[key] for key in order) > 1 or net == "vss"]
+              if sum(net in stubs.get(key, {}) for key in order) > 1 or net == "vss"]
     shared.sort(key=lambda net: (net not in FAST, net))
     for net in shared:
-        keys = [key for key in order if net in stubs[key]]
+        keys = [key for key in order if net in stubs.get(key, {})]
         first, last = order.index(keys[0]), order.index(keys[-1])
         xs = sorted({x for key in keys for x in stubs[key][net]})
-        candidates = sorted({snap(x + step) for x in xs for step in (0.0, -0.5, 0.5, -1.0, 1.0)})
+        candidates = sorted({snap(x + 0.25 * step) for x in xs for step in range(-40, 41)})
 
         def stretch(x):
             return sum(max(0.0, min(stubs[key][net]) - x, x - max(stubs[key][net])) for key in keys)
@@ -245,6 +258,8 @@ def place_columns(order, stubs):
             if all(abs(x - columns[other]) >= COLUMN_SPACE or reach[other][1] < first
                    or reach[other][0] > last for other in columns):
                 break
+        else:
+            raise SystemExit(f"no room for the column of {net}")
         columns[net], reach[net] = x, (first, last)
     return columns
 
@@ -258,7 +273,7 @@ def build(rows, devices, ports, name="halic_core"):
         scratch = gdstk.Cell(f"row{index}")
         terminals, height, _ = draw_row(scratch, row, devices, 0.0, 0.0)
         drawn.append((scratch, terminals, height))
-        order += [(index, "sd"), (index, "gate")] if row.flip else [(index, "gate"), (index, "sd")]
+        order += [(index, "down"), (index, "up")] if row.flip else [(index, "up"), (index, "down")]
         for x, side, net, _ in terminals:
             stubs.setdefault((index, side), {}).setdefault(net, []).append(x)
     columns = place_columns(order, stubs)
@@ -266,12 +281,19 @@ def build(rows, devices, ports, name="halic_core"):
     # TRACKS
     channels = {}
     for key, nets in stubs.items():
-        items = []
+        rank = order.index(key)
+        away = -1 if rank % 2 == 0 else 1
+        weight, items = {}, []
         for net, xs in nets.items():
             xs = xs + ([columns[net]] if net in columns else [])
             left, right = min(xs) - 0.2, max(xs) + 0.2
             items.append((net, left, max(right, left + 1.0)))
-        tracks = pack(items)
+            others = [(order.index(other) - rank) * away for other in order
+                      if other != key and net in stubs.get(other, {})]
+            weight[net] = len(nets[net]) - bool(others and min(others) > 0) + bool(others and max(others) < 0)
+            if net not in FAST:
+                weight[net] /= 4
+        tracks = pack(items, weight)
         channels[key] = list(zip(tracks, offsets(tracks)))
 
     # ROWS STACKED FROM THE TOP
@@ -281,12 +303,12 @@ def build(rows, devices, ports, name="halic_core"):
         sign = -1.0 if row.flip else 1.0
         gate_edge = height + PAD_GAP + 0.30 + GATE_CLEAR
         local = {}
-        for tracks, offset in channels[(index, "gate")]:
+        for tracks, offset in channels.get((index, "up"), []):
             for net, *_ in tracks:
-                local[("gate", net)] = gate_edge + offset
-        for tracks, offset in channels[(index, "sd")]:
+                local[("up", net)] = gate_edge + offset
+        for tracks, offset in channels.get((index, "down"), []):
             for net, *_ in tracks:
-                local[("sd", net)] = -SD_CLEAR - offset
+                local[("down", net)] = -SD_CLEAR - offset
         levels = [sign * y for y in local.values()]
         origin = cursor - max(levels)
         cursor = origin + min(levels) - CHANNEL_GAP
@@ -303,8 +325,8 @@ def build(rows, devices, ports, name="halic_core"):
             rect(cell, METAL1, x - METAL1_WIDTH / 2, min(end, y - VIA / 2 - 0.05),
                  x + METAL1_WIDTH / 2, max(end, y + VIA / 2 + 0.05))
             via(cell, x, y)
-        for side in ("gate", "sd"):
-            for tracks, _ in channels[(index, side)]:
+        for side in ("up", "down"):
+            for tracks, _ in channels.get((index, side), []):
                 for net, left, right in tracks:
                     y = origin + sign * local[(side, net)]
                     rect(cell, METAL2, left, y - TRACK / 2, right, y + TRACK / 2)
@@ -360,7 +382,7 @@ def main(argv=None):
     rows = [
         Row("pmos", "vdd", [DUMMY, "xmpca", "xmxda", "xmxca", "xmpda", "xmxcb", "xmxdb", "xmpdb",
                             "xmpcb", "xmxcc", "xmxdc", "xmpcc", "xmpdc", "xmxdd", "xmxcd", "xmpdd",
-                            "xmxce", "xmxde", "xmpcd", DUMMY], flip=True, drains_up=True),
+                            "xmxce", "xmxde", "xmpcd", DUMMY], up=("d",)),
         Row("pmos", "vdd", ["xmsc", "xmsd", "xmop2", "xmop1"]),
         Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmc5"]),
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
