@@ -105,52 +105,83 @@ def read_devices(path, subckt):
 # DEVICES
 
 class Row:
-    def __init__(self, kind, bulk, units, flip=False, up=None):
+    def __init__(self, kind, bulk, units, flip=False, up=None, abut=False):
         self.kind, self.bulk, self.units, self.flip = kind, bulk, units, flip
         self.up = up                             # nets routed above the row, all others below
+        self.abut = abut                         # neighbours share a diffusion where they can
 
 
-def unit_width(device):
-    return device["l"] + 2 * (CONTACT_IN_ACTIV + CONTACT + CONTACT_TO_GATE)
+EDGE = CONTACT_IN_ACTIV + CONTACT + CONTACT_TO_GATE
+SHARED = CONTACT + 2 * CONTACT_TO_GATE
 
 
-def draw_unit(cell, device, x, y, terminals, up=None):
-    """One transistor with its Activ from (x, y); terminals gets (x, side, net, end) for routing.
+def islands(units):
+    """Units (name, device) grouped on shared Activ as (device, mirrored) lists."""
+    groups, right = [], None
+    for index, (name, device) in enumerate(units):
+        source, drain = device["source"], device["drain"]
+        if right is not None and source == right:
+            groups[-1].append((device, False))
+        elif right is not None and drain == right:
+            groups[-1].append((device, True))
+        else:
+            following = units[index + 1][1] if index + 1 < len(units) else None
+            mirrored = following is not None and drain not in (following["source"], following["drain"])
+            groups.append([(device, mirrored)])
+        right = groups[-1][-1][0]["source" if groups[-1][-1][1] else "drain"]
+    return groups
+
+
+def island_width(members):
+    return sum(device["l"] for device, _ in members) + 2 * EDGE + (len(members) - 1) * SHARED
+
+
+def draw_island(cell, members, x, y, terminals, up=None):
+    """Units on one Activ from (x, y); terminals gets (x, side, net, end) for routing.
 
     Gates go up and sources and drains down unless up names the nets that go up. A stub then
-    crosses the Activ, which leaves room only at long gates.
+    crosses the Activ, which leaves room only at long gates. Returns the gate x of each unit.
     """
-    end = CONTACT_IN_ACTIV + CONTACT + CONTACT_TO_GATE
-    width, height = unit_width(device), device["w"]
-    rect(cell, ACTIV, x, y, x + width, y + height)
-
-    gate_left, gate_right = x + end, x + end + device["l"]
-    centre = (gate_left + gate_right) / 2
-    pad_half = max(device["l"], CONTACT + 0.14) / 2
+    height = members[0][0]["w"]
+    rect(cell, ACTIV, x, y, x + island_width(members), y + height)
     pad_bottom = y + height + PAD_GAP
 
-    diode = device["drain"] == device["gate"]
-    for column, net, drain in ((x + CONTACT_IN_ACTIV + CONTACT / 2, device["source"], False),
-                               (x + width - CONTACT_IN_ACTIV - CONTACT / 2, device["drain"], True)):
+    # GATES
+    columns = [(x + CONTACT_IN_ACTIV + CONTACT / 2, members[0][0]["drain" if members[0][1] else "source"])]
+    gates, cursor = [], x + EDGE
+    for device, mirrored in members:
+        centre = cursor + device["l"] / 2
+        pad_half = max(device["l"], CONTACT + 0.14) / 2
+        rect(cell, GATPOLY, cursor, y - POLY_ENDCAP, cursor + device["l"], pad_bottom)
+        rect(cell, GATPOLY, centre - pad_half, pad_bottom, centre + pad_half, pad_bottom + 0.30)
+        rect(cell, CONT, centre - CONTACT / 2, pad_bottom + 0.07, centre + CONTACT / 2, pad_bottom + 0.23)
+        gates.append((centre, device["gate"]))
+        cursor += device["l"]
+        columns.append((cursor + CONTACT_TO_GATE + CONTACT / 2, device["source" if mirrored else "drain"]))
+        cursor += SHARED
+
+    # SOURCES AND DRAINS
+    for index, (column, net) in enumerate(columns):
         bottom, top = contact_column(cell, column, y, y + height)
-        if diode and drain:
+        tied = [centre for centre, gate in gates[max(index - 1, 0):index + 1] if gate == net]
+        if tied:
             # diode drain strapped over the Activ to its own gate contact
             rect(cell, METAL1, column - METAL1_WIDTH / 2, bottom - 0.05, column + METAL1_WIDTH / 2,
                  pad_bottom + 0.28)
-            rect(cell, METAL1, centre - METAL1_WIDTH / 2, pad_bottom + 0.02,
-                 column + METAL1_WIDTH / 2, pad_bottom + 0.28)
+            for centre in tied:
+                rect(cell, METAL1, min(centre, column) - METAL1_WIDTH / 2, pad_bottom + 0.02,
+                     max(centre, column) + METAL1_WIDTH / 2, pad_bottom + 0.28)
         elif up is not None and net in up:
             terminals.append((column, "up", net, bottom - 0.05))
         else:
             terminals.append((column, "down", net, top + 0.05))
 
-    rect(cell, GATPOLY, gate_left, y - POLY_ENDCAP, gate_right, pad_bottom)
-    rect(cell, GATPOLY, centre - pad_half, pad_bottom, centre + pad_half, pad_bottom + 0.30)
-    rect(cell, CONT, centre - CONTACT / 2, pad_bottom + 0.07, centre + CONTACT / 2, pad_bottom + 0.23)
-    if up is None or device["gate"] in up:
-        terminals.append((centre, "up", device["gate"], pad_bottom + 0.02))
-    else:
-        terminals.append((centre, "down", device["gate"], pad_bottom + 0.28))
+    for centre, net in gates:
+        if up is None or net in up:
+            terminals.append((centre, "up", net, pad_bottom + 0.02))
+        else:
+            terminals.append((centre, "down", net, pad_bottom + 0.28))
+    return [centre for centre, _ in gates]
 
 
 def draw_tap(cell, x, y, height, kind, terminals, bulk):
@@ -167,19 +198,17 @@ def draw_row(cell, row, devices, x, y):
     sized = [name for name in row.units if name != DUMMY]
     template = devices[sized[0]]
     height = max(devices[name]["w"] for name in sized)
+    dummy = dict(template, drain=row.bulk, gate=row.bulk, source=row.bulk)
+    units = [(name, devices[name] if name != DUMMY else dummy) for name in row.units]
+    groups = islands(units) if row.abut else [[(device, False)] for _, device in units]
+
     terminals = []
-    cursor = x
-    draw_tap(cell, cursor, y, height, row.kind, terminals, row.bulk)
-    cursor += TAP + 0.6
-    first = cursor
-    straps = []
-    for position, name in enumerate(row.units):
-        device = devices[name] if name != DUMMY else dict(template, drain=row.bulk, gate=row.bulk,
-                                                          source=row.bulk)
-        draw_unit(cell, device, cursor, y, terminals, row.up)
-        if name == DUMMY and position in (0, len(row.units) - 1):
-            straps.append(terminals.pop()[0])
-        cursor += unit_width(device) + DEVICE_GAP
+    draw_tap(cell, x, y, height, row.kind, terminals, row.bulk)
+    cursor = first = x + TAP + 0.6
+    gates = []
+    for members in groups:
+        gates += draw_island(cell, members, cursor, y, terminals, row.up)
+        cursor += island_width(members) + DEVICE_GAP
     last = cursor - DEVICE_GAP
     draw_tap(cell, last + 0.6, y, height, row.kind, terminals, row.bulk)
     right = last + 0.6 + TAP
@@ -187,8 +216,12 @@ def draw_row(cell, row, devices, x, y):
     # END DUMMY GATES
     # Each end dummy's gate is strapped to its own tap in Metal1, so the bulk net needs no gate track.
     pad_bottom = y + height + PAD_GAP
-    for gate in straps:
-        tap = x + TAP / 2 if gate < (x + right) / 2 else right - TAP / 2
+    for position in (0, len(units) - 1):
+        if units[position][0] != DUMMY:
+            continue
+        gate = gates[position]
+        terminals.remove(next(item for item in terminals if item[0] == gate and item[2] == row.bulk))
+        tap = x + TAP / 2 if position == 0 else right - TAP / 2
         rect(cell, METAL1, tap - METAL1_WIDTH / 2, y + height / 2, tap + METAL1_WIDTH / 2,
              pad_bottom + 0.28)
         rect(cell, METAL1, min(tap, gate) - METAL1_WIDTH / 2, pad_bottom + 0.02,
@@ -382,7 +415,7 @@ def main(argv=None):
     rows = [
         Row("pmos", "vdd", [DUMMY, "xmpca", "xmxda", "xmxca", "xmpda", "xmxcb", "xmxdb", "xmpdb",
                             "xmpcb", "xmxcc", "xmxdc", "xmpcc", "xmpdc", "xmxdd", "xmxcd", "xmpdd",
-                            "xmxce", "xmxde", "xmpcd", DUMMY], up=("d",)),
+                            "xmxce", "xmxde", "xmpcd", DUMMY], up=("d",), abut=True),
         Row("pmos", "vdd", ["xmsc", "xmsd", "xmop2", "xmop1"]),
         Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmc5"]),
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
