@@ -116,19 +116,38 @@ SHARED = CONTACT + 2 * CONTACT_TO_GATE
 
 
 def islands(units):
-    """Units (name, device) grouped on shared Activ as (device, mirrored) lists."""
-    groups, right = [], None
-    for index, (name, device) in enumerate(units):
-        source, drain = device["source"], device["drain"]
-        if right is not None and source == right:
-            groups[-1].append((device, False))
-        elif right is not None and drain == right:
-            groups[-1].append((device, True))
+    """Units (name, device) grouped on shared Activ as (device, mirrored) lists.
+
+    Each unit may be mirrored (drain on the left). The orientations are chosen for the fewest
+    breaks, and only units of the same width share a diffusion.
+    """
+    def left(device, mirrored):
+        return device["drain" if mirrored else "source"]
+
+    def right(device, mirrored):
+        return device["source" if mirrored else "drain"]
+
+    best = [{False: (1, None), True: (1, None)}]
+    for (_, before), (_, device) in zip(units, units[1:]):
+        best.append({})
+        for mirrored in (False, True):
+            best[-1][mirrored] = min(
+                (count + (right(before, previous) != left(device, mirrored)
+                          or before["w"] != device["w"]), previous)
+                for previous, (count, _) in best[-2].items())
+    mirrored = min(best[-1], key=lambda key: best[-1][key])
+    choice = [mirrored]
+    for step in reversed(best[1:]):
+        mirrored = step[mirrored][1]
+        choice.insert(0, mirrored)
+
+    groups, edge = [], None
+    for (_, device), mirrored in zip(units, choice):
+        if groups and edge == left(device, mirrored) and groups[-1][-1][0]["w"] == device["w"]:
+            groups[-1].append((device, mirrored))
         else:
-            following = units[index + 1][1] if index + 1 < len(units) else None
-            mirrored = following is not None and drain not in (following["source"], following["drain"])
             groups.append([(device, mirrored)])
-        right = groups[-1][-1][0]["source" if groups[-1][-1][1] else "drain"]
+        edge = right(device, mirrored)
     return groups
 
 
@@ -413,9 +432,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     ports, devices = read_devices(ROOT / "cells/halic_core.spice", "halic_core")
     rows = [
-        Row("pmos", "vdd", [DUMMY, "xmpca", "xmxda", "xmxca", "xmpda", "xmxcb", "xmxdb", "xmpdb",
-                            "xmpcb", "xmxcc", "xmxdc", "xmpcc", "xmpdc", "xmxdd", "xmxcd", "xmpdd",
-                            "xmxce", "xmxde", "xmpcd", DUMMY], up=("d",), abut=True),
+        Row("pmos", "vdd", [DUMMY, "xmpca", "xmxca", "xmpda", "xmxda", "xmxdb", "xmpdb", "xmxcb",
+                            "xmpcb", "xmxcc", "xmxdc", "xmpdc", "xmxdd", "xmpcc", "xmxcd", "xmxce",
+                            "xmpcd", "xmxde", "xmpdd", DUMMY], up=("d",), abut=True),
         Row("pmos", "vdd", ["xmsc", "xmsd", "xmop2", "xmop1"]),
         Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmc5"]),
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
