@@ -50,7 +50,7 @@ TAP_HEIGHT = 0.45              # Act.d area
 RING = 0.30
 
 DUMMY = "dummy"
-FAST = ("c", "d", "s", "f", "g", "a", "a1", "sa", "sb")
+FAST = ("c", "d", "s", "sa", "a1", "g", "f", "sb", "a")           # by delay per fF
 
 
 def snap(value):
@@ -119,7 +119,8 @@ def islands(units):
     """Units (name, device) grouped on shared Activ as (device, mirrored) lists.
 
     Each unit may be mirrored (drain on the left). The orientations are chosen for the fewest
-    breaks, and only units of the same width share a diffusion.
+    breaks, then for fast nets off the island ends, where a diffusion is not shared. Only units of
+    the same width share a diffusion.
     """
     def left(device, mirrored):
         return device["drain" if mirrored else "source"]
@@ -127,15 +128,22 @@ def islands(units):
     def right(device, mirrored):
         return device["source" if mirrored else "drain"]
 
-    best = [{False: (1, None), True: (1, None)}]
+    def exposed(net):
+        return 0.01 * (len(FAST) - FAST.index(net)) if net in FAST else 0.0
+
+    def cost(before, previous, device, mirrored):
+        if right(before, previous) == left(device, mirrored) and before["w"] == device["w"]:
+            return 0.0
+        return 1 + exposed(right(before, previous)) + exposed(left(device, mirrored))
+
+    first, last = units[0][1], units[-1][1]
+    best = [{mirrored: (exposed(left(first, mirrored)), None) for mirrored in (False, True)}]
     for (_, before), (_, device) in zip(units, units[1:]):
         best.append({})
         for mirrored in (False, True):
-            best[-1][mirrored] = min(
-                (count + (right(before, previous) != left(device, mirrored)
-                          or before["w"] != device["w"]), previous)
-                for previous, (count, _) in best[-2].items())
-    mirrored = min(best[-1], key=lambda key: best[-1][key])
+            best[-1][mirrored] = min((count + cost(before, previous, device, mirrored), previous)
+                                     for previous, (count, _) in best[-2].items())
+    mirrored = min(best[-1], key=lambda key: best[-1][key][0] + exposed(right(last, key)))
     choice = [mirrored]
     for step in reversed(best[1:]):
         mirrored = step[mirrored][1]
@@ -212,13 +220,20 @@ def draw_tap(cell, x, y, height, kind, terminals, bulk):
     terminals.append((x + TAP / 2, "down", bulk, top + 0.05))
 
 
+def fingers(name, devices):
+    """A device, or name/n for one drawn as n fingers of equal width."""
+    base, _, count = name.partition("/")
+    count = int(count or 1)
+    return [(base, dict(devices[base], w=snap(devices[base]["w"] / count)))] * count
+
+
 def draw_row(cell, row, devices, x, y):
     """Units side by side with a tap at each end; returns the terminals and the row's extent."""
-    sized = [name for name in row.units if name != DUMMY]
-    template = devices[sized[0]]
-    height = max(devices[name]["w"] for name in sized)
-    dummy = dict(template, drain=row.bulk, gate=row.bulk, source=row.bulk)
-    units = [(name, devices[name] if name != DUMMY else dummy) for name in row.units]
+    units = [unit for name in row.units if name != DUMMY for unit in fingers(name, devices)]
+    height = max(device["w"] for _, device in units)
+    dummy = dict(units[0][1], drain=row.bulk, gate=row.bulk, source=row.bulk)
+    units = [unit for name in row.units
+             for unit in ([(name, dummy)] if name == DUMMY else fingers(name, devices))]
     groups = islands(units) if row.abut else [[(device, False)] for _, device in units]
 
     terminals = []
@@ -443,11 +458,11 @@ def main(argv=None):
             flip=True, abut=True),
         Row("nmos", "vss", [DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d", "xmn4d", "xmn5",
                             DUMMY], abut=True),
-        Row("nmos", "vss", ["xmby", "xmra", "xmgb"], flip=True),
-        Row("pmos", "vdd", ["xmrl", "xmcg", "xmgp", "xmkp"], flip=True),
+        Row("nmos", "vss", ["xmby/2", "xmra", "xmgb"], flip=True, abut=True),
+        Row("pmos", "vdd", ["xmrl", "xmcg/4", "xmgp", "xmkp"], flip=True, abut=True),
         Row("nmos", "vss", ["xmkn"]),
     ]
-    placed = [unit for row in rows for unit in row.units if unit != DUMMY]
+    placed = [unit.partition("/")[0] for row in rows for unit in row.units if unit != DUMMY]
     missing = sorted(set(devices) - set(placed))
     if missing or len(placed) != len(set(placed)):
         raise SystemExit(f"placement does not match the schematic: missing {missing}")
