@@ -105,9 +105,9 @@ def read_devices(path, subckt):
 # DEVICES
 
 class Row:
-    def __init__(self, kind, bulk, units, flip=False, up=None, abut=False):
+    def __init__(self, kind, bulk, units, flip=False, up=(), down=(), abut=False):
         self.kind, self.bulk, self.units, self.flip = kind, bulk, units, flip
-        self.up = up                             # nets routed above the row, all others below
+        self.up, self.down = up, down            # nets routed across the row
         self.abut = abut                         # neighbours share a diffusion where they can
 
 
@@ -163,11 +163,12 @@ def island_width(members):
     return sum(device["l"] for device, _ in members) + 2 * EDGE + (len(members) - 1) * SHARED
 
 
-def draw_island(cell, members, x, y, terminals, up=None):
+def draw_island(cell, members, x, y, terminals, row):
     """Units on one Activ from (x, y); terminals gets (x, side, net, end) for routing.
 
-    Gates go up and sources and drains down unless up names the nets that go up. A stub then
-    crosses the Activ, which leaves room only at long gates. Returns the gate x of each unit.
+    Gates go up and sources and drains down, except the nets in row.up and row.down. A stub then
+    passes the gate contact or crosses the Activ, which leaves room only at gates of 0.5 um or
+    more. Returns the gate x of each unit.
     """
     height = members[0][0]["w"]
     rect(cell, ACTIV, x, y, x + island_width(members), y + height)
@@ -198,13 +199,13 @@ def draw_island(cell, members, x, y, terminals, up=None):
             for centre in tied:
                 rect(cell, METAL1, min(centre, column) - METAL1_WIDTH / 2, pad_bottom + 0.02,
                      max(centre, column) + METAL1_WIDTH / 2, pad_bottom + 0.28)
-        elif up is not None and net in up:
+        elif net in row.up:
             terminals.append((column, "up", net, bottom - 0.05))
         else:
             terminals.append((column, "down", net, top + 0.05))
 
     for centre, net in gates:
-        if up is None or net in up:
+        if net not in row.down:
             terminals.append((centre, "up", net, pad_bottom + 0.02))
         else:
             terminals.append((centre, "down", net, pad_bottom + 0.28))
@@ -241,7 +242,7 @@ def draw_row(cell, row, devices, x, y):
     cursor = first = x + TAP + 0.6
     gates = []
     for members in groups:
-        gates += draw_island(cell, members, cursor, y, terminals, row.up)
+        gates += draw_island(cell, members, cursor, y, terminals, row)
         cursor += island_width(members) + DEVICE_GAP
     last = cursor - DEVICE_GAP
     draw_tap(cell, last + 0.6, y, height, row.kind, terminals, row.bulk)
@@ -449,9 +450,10 @@ def main(argv=None):
     rows = [
         Row("pmos", "vdd", [DUMMY, "xmpca", "xmxca", "xmpda", "xmxda", "xmxdb", "xmpdb", "xmxcb",
                             "xmpcb", "xmxcc", "xmxdc", "xmpdc", "xmxdd", "xmpcc", "xmxcd", "xmxce",
-                            "xmpcd", "xmxde", "xmpdd", DUMMY], up=("d",), abut=True),
-        Row("pmos", "vdd", ["xmsc", "xmsd", "xmop2", "xmop1"]),
-        Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmc5"]),
+                            "xmpcd", "xmxde", "xmpdd", DUMMY], up=("d",), down=("c",), abut=True),
+        Row("pmos", "vdd", ["xmsc", "xmsd", "xmop2", "xmop1"], flip=True, up=("f", "s")),
+        Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmc5"],
+            up=("c", "d", "s")),
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
                             DUMMY], abut=True),
         Row("nmos", "vss", [DUMMY, "xmn3a", "xmn4a", "xmn1a", "xmn2a", "xmn4b", "xmn3b", DUMMY],
