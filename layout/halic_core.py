@@ -230,20 +230,30 @@ def fingers(name, devices):
 
 def draw_row(cell, row, devices, x, y):
     """Units side by side with a tap at each end; returns the terminals and the row's extent."""
-    units = [unit for name in row.units if name != DUMMY for unit in fingers(name, devices)]
+    names = [name for name in row.units if isinstance(name, str)]
+    units = [unit for name in names if name != DUMMY for unit in fingers(name, devices)]
     height = max(device["w"] for _, device in units)
     dummy = dict(units[0][1], drain=row.bulk, gate=row.bulk, source=row.bulk)
-    units = [unit for name in row.units
-             for unit in ([(name, dummy)] if name == DUMMY else fingers(name, devices))]
-    groups = islands(units) if row.abut else [[(device, False)] for _, device in units]
+
+    # GROUPS BETWEEN SPACERS
+    runs, spaces = [[]], [0.0]
+    for name in row.units:
+        if isinstance(name, str):
+            runs[-1] += [(name, dummy)] if name == DUMMY else fingers(name, devices)
+        else:
+            runs.append([])
+            spaces.append(name)
+    units = [unit for run in runs for unit in run]
 
     terminals = []
     draw_tap(cell, x, y, height, row.kind, terminals, row.bulk)
     cursor = first = x + TAP + 0.6
     gates = []
-    for members in groups:
-        gates += draw_island(cell, members, cursor, y, terminals, row)
-        cursor += island_width(members) + DEVICE_GAP
+    for run, space in zip(runs, spaces):
+        cursor += space
+        for members in islands(run) if row.abut else [[(device, False)] for _, device in run]:
+            gates += draw_island(cell, members, cursor, y, terminals, row)
+            cursor += island_width(members) + DEVICE_GAP
     last = cursor - DEVICE_GAP
     draw_tap(cell, last + 0.6, y, height, row.kind, terminals, row.bulk)
     right = last + 0.6 + TAP
@@ -451,8 +461,8 @@ def main(argv=None):
         Row("pmos", "vdd", [DUMMY, "xmpca", "xmxca", "xmpda", "xmxda", "xmxdb", "xmpdb", "xmxcb",
                             "xmpcb", "xmxcc", "xmxdc", "xmpdc", "xmxdd", "xmpcc", "xmxcd", "xmxce",
                             "xmpcd", "xmxde", "xmpdd", DUMMY], up=("d",), down=("c",), abut=True),
-        Row("pmos", "vdd", ["xmsc", "xmsd", "xmop2", "xmop1"], flip=True, up=("f", "s")),
-        Row("nmos", "vss", ["xmc3", "xmc4", "xmfa", "xmfb", "xmon1", "xmon2", "xmc5"],
+        Row("pmos", "vdd", ["xmsc", 8.0, "xmsd", "xmop2", "xmop1"], flip=True, up=("f", "s")),
+        Row("nmos", "vss", ["xmc3", "xmfa", "xmfb", 4.0, "xmc4", "xmon1", "xmon2", "xmc5"],
             up=("c", "d", "s")),
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
                             DUMMY], abut=True),
@@ -464,7 +474,8 @@ def main(argv=None):
         Row("pmos", "vdd", ["xmrl", "xmcg/4", "xmgp", "xmkp"], flip=True, abut=True),
         Row("nmos", "vss", ["xmkn"]),
     ]
-    placed = [unit.partition("/")[0] for row in rows for unit in row.units if unit != DUMMY]
+    placed = [unit.partition("/")[0] for row in rows for unit in row.units
+              if isinstance(unit, str) and unit != DUMMY]
     missing = sorted(set(devices) - set(placed))
     if missing or len(placed) != len(set(placed)):
         raise SystemExit(f"placement does not match the schematic: missing {missing}")
