@@ -462,7 +462,7 @@ def main(argv=None):
                             "xmpcb", "xmxcc", "xmxdc", "xmpdc", "xmxdd", "xmpcc", "xmxcd", "xmxce",
                             "xmpcd", "xmxde", "xmpdd", DUMMY], up=("d",), down=("c",), abut=True),
         Row("pmos", "vdd", ["xmsc", 8.0, "xmsd", "xmop2", "xmop1"], flip=True, up=("f", "s")),
-        Row("nmos", "vss", ["xmc3", "xmfa", "xmfb", 4.0, "xmc4", "xmon1", "xmon2", "xmc5"],
+        Row("nmos", "vss", ["xmc3", "xmfa", 4.0, "xmfb", "xmc4", "xmon1", "xmon2", "xmc5"],
             up=("c", "d", "s")),
         Row("pmos", "vdd", [DUMMY, "xmsca", "xmsda", "xmsdb", "xmsp", "xmscb", "xmscc", "xmsdc",
                             DUMMY], abut=True),
