@@ -105,8 +105,9 @@ def read_devices(path, subckt):
 # DEVICES
 
 class Row:
-    def __init__(self, kind, bulk, units, flip=False, up=(), down=(), abut=False):
+    def __init__(self, kind, bulk, units, flip=False, up=(), down=(), abut=False, join=False):
         self.kind, self.bulk, self.units, self.flip = kind, bulk, units, flip
+        self.join = join                         # shares one channel with the row above
         self.up, self.down = up, down            # nets routed across the row
         self.abut = abut                         # neighbours share a diffusion where they can
 
@@ -342,25 +343,47 @@ def place_columns(order, stubs):
     return columns
 
 
+def check_joined(upper, lower, key, channel_of, levels, index):
+    """Stubs from the two rows of a joined channel must pass each other."""
+    for x, side, net, _ in upper:
+        if channel_of.get((index - 1, side)) != key:
+            continue
+        for other_x, other_side, other_net, _ in lower:
+            if (channel_of[(index, other_side)] == key and net != other_net
+                    and abs(x - other_x) < METAL1_WIDTH + 0.18
+                    and levels[(key, net)] - levels[(key, other_net)] < VIA + 0.28):
+                raise SystemExit(f"stubs of {net} and {other_net} meet at x = {x:.2f} between "
+                                 f"rows {index - 1} and {index}; move a row with a spacer")
+
+
 def build(rows, devices, ports, name="halic_core"):
     cell = gdstk.Cell(name)
 
     # ROWS AT THE ORIGIN
-    drawn, order, stubs = [], [], {}
+    # Channels are keyed by their row and side, top to bottom. A joined row has no channel above
+    # it and uses the one below the row before.
+    drawn, order, stubs, channel_of = [], [], {}, {}
     for index, row in enumerate(rows):
         scratch = gdstk.Cell(f"row{index}")
         terminals, height, _ = draw_row(scratch, row, devices, 0.0, 0.0)
         drawn.append((scratch, terminals, height))
-        order += [(index, "down"), (index, "up")] if row.flip else [(index, "up"), (index, "down")]
+        top, bottom = ("down", "up") if row.flip else ("up", "down")
+        if row.join:
+            channel_of[(index, top)] = order[-1]
+        else:
+            order.append((index, top))
+            channel_of[(index, top)] = (index, top)
+        order.append((index, bottom))
+        channel_of[(index, bottom)] = (index, bottom)
         for x, side, net, _ in terminals:
-            stubs.setdefault((index, side), {}).setdefault(net, []).append(x)
+            stubs.setdefault(channel_of[(index, side)], {}).setdefault(net, []).append(x)
     columns = place_columns(order, stubs)
 
     # TRACKS
     channels = {}
     for key, nets in stubs.items():
         rank = order.index(key)
-        away = -1 if rank % 2 == 0 else 1
+        away = -1 if key[1] == ("down" if rows[key[0]].flip else "up") else 1
         weight, items = {}, []
         for net, xs in nets.items():
             xs = xs + ([columns[net]] if net in columns else [])
@@ -375,21 +398,28 @@ def build(rows, devices, ports, name="halic_core"):
         channels[key] = list(zip(tracks, offsets(tracks)))
 
     # ROWS STACKED FROM THE TOP
-    segments = []                                # (net, left, right, y)
+    segments, levels = [], {}                    # (net, left, right, y); (channel, net) -> y
     cursor = 0.0
     for index, (row, (scratch, terminals, height)) in enumerate(zip(rows, drawn)):
         sign = -1.0 if row.flip else 1.0
-        gate_edge = height + PAD_GAP + 0.30 + GATE_CLEAR
-        local = {}
-        for tracks, offset in channels.get((index, "up"), []):
+        pads = height + PAD_GAP + 0.30
+        top, clear_top, bottom, clear_bottom = ((0.0, SD_CLEAR, -pads, GATE_CLEAR) if row.flip
+                                                else (pads, GATE_CLEAR, 0.0, SD_CLEAR))
+        above = channel_of[(index, "down" if row.flip else "up")]
+        if row.join:
+            edge = min(levels[(above, net)] for net in stubs[above]) - clear_top
+        else:
+            span = max((offset for _, offset in channels.get(above, [])), default=0.0)
+            for tracks, offset in channels.get(above, []):
+                for net, *_ in tracks:
+                    levels[(above, net)] = cursor - span + offset
+            edge = cursor - span - clear_top
+        origin = edge - top
+        below = channel_of[(index, "up" if row.flip else "down")]
+        for tracks, offset in channels.get(below, []):
             for net, *_ in tracks:
-                local[("up", net)] = gate_edge + offset
-        for tracks, offset in channels.get((index, "down"), []):
-            for net, *_ in tracks:
-                local[("down", net)] = -SD_CLEAR - offset
-        levels = [sign * y for y in local.values()]
-        origin = cursor - max(levels)
-        cursor = origin + min(levels) - CHANNEL_GAP
+                levels[(below, net)] = origin + bottom - clear_bottom - offset
+        cursor = min(levels[(below, net)] for net in stubs.get(below, {})) - CHANNEL_GAP
 
         for polygon in scratch.polygons:
             polygon = polygon.copy()
@@ -398,17 +428,20 @@ def build(rows, devices, ports, name="halic_core"):
             polygon.translate(0, origin)
             cell.add(polygon)
         for x, side, net, end in terminals:
-            y = origin + sign * local[(side, net)]
+            y = levels[(channel_of[(index, side)], net)]
             end = origin + sign * end
             rect(cell, METAL1, x - METAL1_WIDTH / 2, min(end, y - VIA / 2 - 0.05),
                  x + METAL1_WIDTH / 2, max(end, y + VIA / 2 + 0.05))
             via(cell, x, y)
-        for side in ("up", "down"):
-            for tracks, _ in channels.get((index, side), []):
-                for net, left, right in tracks:
-                    y = origin + sign * local[(side, net)]
-                    rect(cell, METAL2, left, y - TRACK / 2, right, y + TRACK / 2)
-                    segments.append((net, left, right, y))
+        if row.join:
+            check_joined(drawn[index - 1][1], terminals, above, channel_of, levels, index)
+
+    for key, tracks in channels.items():
+        for track, _ in tracks:
+            for net, left, right in track:
+                y = levels[(key, net)]
+                rect(cell, METAL2, left, y - TRACK / 2, right, y + TRACK / 2)
+                segments.append((net, left, right, y))
 
     # GUARD RING
     (left, bottom), (right, top) = cell.bounding_box()
