@@ -137,6 +137,8 @@ def islands(units):
             return 0.0
         return 1 + exposed(right(before, previous)) + exposed(left(device, mirrored))
 
+    if not units:
+        return []
     first, last = units[0][1], units[-1][1]
     best = [{mirrored: (exposed(left(first, mirrored)), None) for mirrored in (False, True)}]
     for (_, before), (_, device) in zip(units, units[1:]):
@@ -501,8 +503,8 @@ def main(argv=None):
                             DUMMY], abut=True),
         Row("nmos", "vss", [DUMMY, "xmn3a", "xmn4a", "xmn1a", "xmn2a", "xmn4b", "xmn3b", DUMMY],
             flip=True, abut=True),
-        Row("nmos", "vss", [DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d", "xmn4d", "xmn5",
-                            DUMMY], abut=True),
+        Row("nmos", "vss", [1.44, DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d", "xmn4d",
+                            "xmn5", DUMMY], abut=True, join=True),
         Row("nmos", "vss", ["xmby/2", "xmra", "xmgb"], flip=True, abut=True),
         Row("pmos", "vdd", ["xmrl", "xmcg/4", "xmgp", "xmkp"], flip=True, abut=True),
         Row("nmos", "vss", ["xmkn"]),
