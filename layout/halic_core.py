@@ -171,7 +171,7 @@ def draw_island(cell, members, x, y, terminals, row):
 
     Gates go up and sources and drains down, except the nets in row.up and row.down. A stub then
     passes the gate contact or crosses the Activ, which leaves room only at gates of 0.5 um or
-    more. Returns the gate x of each unit.
+    more.
     """
     height = members[0][0]["w"]
     rect(cell, ACTIV, x, y, x + island_width(members), y + height)
@@ -186,7 +186,8 @@ def draw_island(cell, members, x, y, terminals, row):
         rect(cell, GATPOLY, cursor, y - POLY_ENDCAP, cursor + device["l"], pad_bottom)
         rect(cell, GATPOLY, centre - pad_half, pad_bottom, centre + pad_half, pad_bottom + 0.30)
         rect(cell, CONT, centre - CONTACT / 2, pad_bottom + 0.07, centre + CONTACT / 2, pad_bottom + 0.23)
-        gates.append((centre, device["gate"]))
+        dummy = device["gate"] == device["source"] == device["drain"]
+        gates.append((centre, device["gate"], dummy))
         cursor += device["l"]
         columns.append((cursor + CONTACT_TO_GATE + CONTACT / 2, device["source" if mirrored else "drain"]))
         cursor += SHARED
@@ -194,25 +195,29 @@ def draw_island(cell, members, x, y, terminals, row):
     # SOURCES AND DRAINS
     for index, (column, net) in enumerate(columns):
         bottom, top = contact_column(cell, column, y, y + height)
-        tied = [centre for centre, gate in gates[max(index - 1, 0):index + 1] if gate == net]
+        tied = [(centre, dummy) for centre, gate, dummy in gates[max(index - 1, 0):index + 1]
+                if gate == net]
         if tied:
-            # diode drain strapped over the Activ to its own gate contact
+            # diode drains and dummy gates strapped over the Activ
             rect(cell, METAL1, column - METAL1_WIDTH / 2, bottom - 0.05, column + METAL1_WIDTH / 2,
                  pad_bottom + 0.28)
-            for centre in tied:
+            for centre, _ in tied:
                 rect(cell, METAL1, min(centre, column) - METAL1_WIDTH / 2, pad_bottom + 0.02,
                      max(centre, column) + METAL1_WIDTH / 2, pad_bottom + 0.28)
-        elif net in row.up:
+        if not all(dummy for _, dummy in tied):
+            continue
+        if net in row.up:
             terminals.append((column, "up", net, bottom - 0.05))
         else:
             terminals.append((column, "down", net, top + 0.05))
 
-    for centre, net in gates:
+    for centre, net, dummy in gates:
+        if dummy:
+            continue
         if net not in row.down:
             terminals.append((centre, "up", net, pad_bottom + 0.02))
         else:
             terminals.append((centre, "down", net, pad_bottom + 0.28))
-    return [centre for centre, _ in gates]
 
 
 def draw_tap(cell, x, y, height, kind, terminals, bulk):
@@ -233,8 +238,8 @@ def fingers(name, devices):
 
 def draw_row(cell, row, devices, x, y):
     """Units side by side with a tap at each end; returns the terminals and the row's extent."""
-    names = [name for name in row.units if isinstance(name, str)]
-    units = [unit for name in names if name != DUMMY for unit in fingers(name, devices)]
+    units = [unit for name in row.units if isinstance(name, str) and name != DUMMY
+             for unit in fingers(name, devices)]
     height = max(device["w"] for _, device in units)
     dummy = dict(units[0][1], drain=row.bulk, gate=row.bulk, source=row.bulk)
 
@@ -246,34 +251,19 @@ def draw_row(cell, row, devices, x, y):
         else:
             runs.append([])
             spaces.append(name)
-    units = [unit for run in runs for unit in run]
 
     terminals = []
     draw_tap(cell, x, y, height, row.kind, terminals, row.bulk)
     cursor = first = x + TAP + 0.6
-    gates = []
     for run, space in zip(runs, spaces):
         cursor += space
         for members in islands(run) if row.abut else [[(device, False)] for _, device in run]:
-            gates += draw_island(cell, members, cursor, y, terminals, row)
+            draw_island(cell, members, cursor, y, terminals, row)
             cursor += island_width(members) + DEVICE_GAP
     last = cursor - DEVICE_GAP
     draw_tap(cell, last + 0.6, y, height, row.kind, terminals, row.bulk)
     right = last + 0.6 + TAP
 
-    # END DUMMY GATES
-    # Each end dummy's gate is strapped to its own tap in Metal1, so the bulk net needs no gate track.
-    pad_bottom = y + height + PAD_GAP
-    for position in (0, len(units) - 1):
-        if units[position][0] != DUMMY:
-            continue
-        gate = gates[position]
-        terminals.remove(next(item for item in terminals if item[0] == gate and item[2] == row.bulk))
-        tap = x + TAP / 2 if position == 0 else right - TAP / 2
-        rect(cell, METAL1, tap - METAL1_WIDTH / 2, y + height / 2, tap + METAL1_WIDTH / 2,
-             pad_bottom + 0.28)
-        rect(cell, METAL1, min(tap, gate) - METAL1_WIDTH / 2, pad_bottom + 0.02,
-             max(tap, gate) + METAL1_WIDTH / 2, pad_bottom + 0.28)
     if row.kind == "pmos":
         rect(cell, PSD, first - PSD_OVER_ACTIV, y - PSD_OVER_ACTIV, last + PSD_OVER_ACTIV,
              y + height + PSD_OVER_ACTIV)
@@ -503,10 +493,10 @@ def main(argv=None):
                             DUMMY], abut=True),
         Row("nmos", "vss", [DUMMY, "xmn3a", "xmn4a", "xmn1a", "xmn2a", "xmn4b", "xmn3b", DUMMY],
             flip=True, abut=True),
-        Row("nmos", "vss", [1.44, DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d", "xmn4d",
-                            "xmn5", DUMMY], abut=True, join=True),
-        Row("nmos", "vss", ["xmby/2", "xmra", "xmgb"], flip=True, abut=True),
+        Row("nmos", "vss", ["xmby/3", 2.17, DUMMY, "xmn4c", "xmn3c", "xmn2b", "xmn1b", "xmn3d",
+                            "xmn4d", "xmn5", DUMMY], abut=True, join=True),
         Row("pmos", "vdd", ["xmrl", "xmcg/4", "xmgp", "xmkp"], flip=True, abut=True),
+        Row("nmos", "vss", ["xmra", "xmgb"], flip=True),
         Row("nmos", "vss", ["xmkn"]),
     ]
     placed = [unit.partition("/")[0] for row in rows for unit in row.units
