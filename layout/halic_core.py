@@ -195,11 +195,14 @@ def draw_island(cell, members, x, y, terminals, row):
     # SOURCES AND DRAINS
     for index, (column, net) in enumerate(columns):
         bottom, top = contact_column(cell, column, y, y + height)
+        # Metal1 only as wide as the contacts along a wide Activ, to keep neighbours apart
+        half = CONTACT / 2 if top - bottom > 1.0 else METAL1_WIDTH / 2
+        rect(cell, METAL1, column - half, bottom - 0.05, column + half, top + 0.05)
         tied = [(centre, dummy) for centre, gate, dummy in gates[max(index - 1, 0):index + 1]
                 if gate == net]
         if tied:
             # diode drains and dummy gates strapped over the Activ
-            rect(cell, METAL1, column - METAL1_WIDTH / 2, bottom - 0.05, column + METAL1_WIDTH / 2,
+            rect(cell, METAL1, column - METAL1_WIDTH / 2, top - 0.05, column + METAL1_WIDTH / 2,
                  pad_bottom + 0.28)
             for centre, _ in tied:
                 rect(cell, METAL1, min(centre, column) - METAL1_WIDTH / 2, pad_bottom + 0.02,
@@ -207,9 +210,9 @@ def draw_island(cell, members, x, y, terminals, row):
         if not all(dummy for _, dummy in tied):
             continue
         if net in row.up:
-            terminals.append((column, "up", net, bottom - 0.05))
+            terminals.append((column, "up", net, top - 0.05))
         else:
-            terminals.append((column, "down", net, top + 0.05))
+            terminals.append((column, "down", net, bottom + 0.05))
 
     for centre, net, dummy in gates:
         if dummy:
