@@ -50,7 +50,7 @@ TAP_HEIGHT = 0.45              # Act.d area
 RING = 0.30
 
 DUMMY = "dummy"
-FAST = ("c", "d", "s", "sa", "a1", "g", "f", "sb", "a")           # by delay per fF
+FAST = ("c", "d", "s", "sa", "a1", "g", "f", "sb", "a")     # most delay per fF first
 
 
 def snap(value):
@@ -112,8 +112,8 @@ class Row:
         self.abut = abut                         # neighbours share a diffusion where they can
 
 
-EDGE = CONTACT_IN_ACTIV + CONTACT + CONTACT_TO_GATE
-SHARED = CONTACT + 2 * CONTACT_TO_GATE
+EDGE = CONTACT_IN_ACTIV + CONTACT + CONTACT_TO_GATE       # Activ end to the first gate
+SHARED = CONTACT + 2 * CONTACT_TO_GATE                   # Activ between abutted gates
 
 
 def islands(units):
@@ -178,18 +178,21 @@ def draw_island(cell, members, x, y, terminals, row):
     pad_bottom = y + height + PAD_GAP
 
     # GATES
-    columns = [(x + CONTACT_IN_ACTIV + CONTACT / 2, members[0][0]["drain" if members[0][1] else "source"])]
+    first, mirrored = members[0]
+    columns = [(x + CONTACT_IN_ACTIV + CONTACT / 2, first["drain" if mirrored else "source"])]
     gates, cursor = [], x + EDGE
     for device, mirrored in members:
         centre = cursor + device["l"] / 2
         pad_half = max(device["l"], CONTACT + 0.14) / 2
         rect(cell, GATPOLY, cursor, y - POLY_ENDCAP, cursor + device["l"], pad_bottom)
         rect(cell, GATPOLY, centre - pad_half, pad_bottom, centre + pad_half, pad_bottom + 0.30)
-        rect(cell, CONT, centre - CONTACT / 2, pad_bottom + 0.07, centre + CONTACT / 2, pad_bottom + 0.23)
+        rect(cell, CONT, centre - CONTACT / 2, pad_bottom + 0.07, centre + CONTACT / 2,
+             pad_bottom + 0.23)
         dummy = device["gate"] == device["source"] == device["drain"]
         gates.append((centre, device["gate"], dummy))
         cursor += device["l"]
-        columns.append((cursor + CONTACT_TO_GATE + CONTACT / 2, device["source" if mirrored else "drain"]))
+        columns.append((cursor + CONTACT_TO_GATE + CONTACT / 2,
+                        device["source" if mirrored else "drain"]))
         cursor += SHARED
 
     # SOURCES AND DRAINS
@@ -276,9 +279,9 @@ def draw_row(cell, row, devices, x, y):
 
 
 # ROUTING
-# Sources and drains go down to Metal2 tracks below a row and gates go up to tracks above it (the
-# other way round in a flipped row). A net on more than one channel is joined by a Metal3 column
-# placed inside its own span. Each track segment spans only its own net's terminals.
+# Every terminal has a Metal1 stub to a Metal2 track in the channel above or below its row. A net
+# on more than one channel is joined by a Metal3 column placed inside its own span, and each track
+# segment spans only its own net's terminals.
 
 def pack(items, weight):
     """Segments (net, left, right) on as few tracks as possible, counted from the row outward.
@@ -318,7 +321,7 @@ def place_columns(order, stubs):
     columns, reach = {}, {}
     shared = [net for net in {net for nets in stubs.values() for net in nets}
               if sum(net in stubs.get(key, {}) for key in order) > 1 or net == "vss"]
-    shared.sort(key=lambda net: (net not in FAST, net))
+    shared.sort(key=lambda net: (FAST.index(net) if net in FAST else len(FAST), net))
     for net in shared:
         keys = [key for key in order if net in stubs.get(key, {})]
         first, last = order.index(keys[0]), order.index(keys[-1])
@@ -386,7 +389,11 @@ def build(rows, devices, ports, name="halic_core"):
             items.append((net, left, max(right, left + 1.0)))
             others = [(order.index(other) - rank) * away for other in order
                       if other != key and net in stubs.get(other, {})]
-            weight[net] = len(nets[net]) - bool(others and min(others) > 0) + bool(others and max(others) < 0)
+            weight[net] = len(nets[net])
+            if others and min(others) > 0:
+                weight[net] -= 1
+            if others and max(others) < 0:
+                weight[net] += 1
             if net not in FAST:
                 weight[net] /= 4
         tracks = pack(items, weight)
@@ -460,7 +467,8 @@ def build(rows, devices, ports, name="halic_core"):
     for net, x in columns.items():
         ys = [y for other, _, _, y in segments if other == net]
         low = bottom + RING / 2 if net == "vss" else min(ys)
-        rect(cell, METAL3, x - TRACK / 2, low - VIA / 2 - 0.05, x + TRACK / 2, max(ys) + VIA / 2 + 0.05)
+        rect(cell, METAL3, x - TRACK / 2, low - VIA / 2 - 0.05, x + TRACK / 2,
+             max(ys) + VIA / 2 + 0.05)
         for y in ys:
             via2(cell, x, y)
     x = columns["vss"]
@@ -505,8 +513,11 @@ def main(argv=None):
     placed = [unit.partition("/")[0] for row in rows for unit in row.units
               if isinstance(unit, str) and unit != DUMMY]
     missing = sorted(set(devices) - set(placed))
-    if missing or len(placed) != len(set(placed)):
-        raise SystemExit(f"placement does not match the schematic: missing {missing}")
+    unknown = sorted(set(placed) - set(devices))
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    if missing or unknown or twice:
+        raise SystemExit(f"placement does not match the schematic: missing {missing}, "
+                         f"not in the schematic {unknown}, placed twice {twice}")
     library = gdstk.Library("halic", unit=1e-6, precision=1e-9)
     library.add(build(rows, devices, ports))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
