@@ -63,6 +63,23 @@ level through a PMOS diode when vdd collapses, so a PMOS (gate at vdd) lifts x a
 r to vss. zcd then gives 0 errors at all four corners, and out stays below 0.11 V during both
 power-ups at tt.
 
+**Extracted core twice as slow as the schematic.** With the first drawing, core_delay gave 25.8 ns
+at ss_hot and 23.5 ns at tt on the extracted core, against 13.3 ns at ss_hot on the schematic.
+Every net ran on a Metal2 track across the whole row, above and below it, and on a Metal1 spine
+left of all rows, so the extracted wiring was about 33 fF on c and on d, 42 fF on a1 and 20 fF on
+s. Fix: the core was redrawn (layout/halic_core.py).
+- Each track segment spans only its own net's terminals, and a net on several channels is joined
+  by a Metal3 column inside its span.
+- The latch units share their diffusions in two abutted islands, with c routed below the row and
+  d above it. The steering drains and the cascode drains meet in the channels between their rows.
+- Diode drains and dummy gates are strapped to their gates in Metal1, the two mirror rows share
+  one gate channel, and the common-gate and bypass devices are drawn as fingers.
+
+The extracted wiring is now 9.0 fF on c, 7.9 on d, 2.5 on s, 2.8 on f, 2.6 on g, 14.5 on a1,
+8.7 on sa and 10.8 on sb, and core_delay gives 15.7 ns at ss_hot and 13.8 ns at tt (extracted
+core). The area fell from 6550 to 2249 um2. Most of the remaining gap is the latch row, whose c
+and d tracks must span all 18 units.
+
 ## Holds (halic_hold)
 
 **Supply-loss reset failed after a slow power-down.** The reset of the entry above kept node m at
