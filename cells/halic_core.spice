@@ -57,8 +57,8 @@ xmc4 d vcas sb vss sg13_lv_nmos w=0.5u l=0.5u
 * latch, to about one Ut at the trip.
 xmce pc b vss vss sg13_lv_nmos w=0.44u l=2.5u
 xmcp pc pc vdd vdd sg13_lv_pmos w=1u l=1u
-xmtc tc pc vdd vdd sg13_lv_pmos w=20u l=1u
-xmtd td pc vdd vdd sg13_lv_pmos w=20u l=1u
+xmtc tc pc vdd vdd sg13_lv_pmos w=10u l=0.5u
+xmtd td pc vdd vdd sg13_lv_pmos w=10u l=0.5u
 
 * LATCH
 * 5 uA a side at the trip, 0.5u/0.7u units at 2.5 uA/um, gm/ID 9 at tt
