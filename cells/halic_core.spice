@@ -1,16 +1,18 @@
 .subckt halic_core vdd vss a b hold cmp
 
 * REGULATED INPUT
-* The common-gate PMOS keeps the source's 0.2 pF off the mirror node a1. The loop holds a one
-* amplifier Vgs above vss, 0.2 to 0.3 V above a1, so isns and itest see the same low impedance.
+* The common-gate PMOS keeps the source's 0.2 pF off the mirror node a1, and isns and itest see
+* the same low impedance. In steady state the amplifier holds g within 0.1 V of vss and a sits
+* 0.13 to 0.18 V above a1. After a step from zero it pulls g down from vdd.
 * common gate: gm/ID 20 at 10 uA
 xmcg a1 g a vdd sg13_lv_pmos w=12u l=0.13u
-* amplifier 1 uA, gm/ID 8; a stays 0.15 V under the isns pin clamp at ss_hot
-xmra g a vss vss sg13_lv_nmos w=0.4u l=4u
+* amplifier 2.5 uA. At 1 uA it pulled g down too slowly after a 0 to 100 uA step, and the
+* isns pin rose 0.2 V above its final level.
+xmra g a vss vss sg13_lv_nmos w=1u l=2u
 * Bypass for fast sense steps. It conducts only while the loop slews, and its current still
 * reaches Mn1, so it moves no trip.
 xmby a a a1 vss sg13_lv_nmos w=6u l=0.13u
-xmrl g p vdd vdd sg13_lv_pmos w=0.4u l=2u
+xmrl g p vdd vdd sg13_lv_pmos w=1u l=2u
 
 * INPUT MIRRORS
 * 2.2u/2.5u units at 5 uA, 2.27 uA/um, gm/ID 10 at tt
