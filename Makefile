@@ -38,8 +38,8 @@ tables: $(STAMP)
 stimulus:
 	$(PYTHON) -m halic.zcd stimulus > benches/zcd_stimulus.inc
 
-# Main curves at tt on the schematic, into docs/figures.
-plots: $(STAMP)
+# Main curves at tt with the extracted core, and the core layout, into docs/figures.
+plots: gds
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib klayout
 	signoff sim signoff/halic.toml dc_trip --corner tt --samples 0 --out build/plots/dc_trip
 	signoff sim signoff/halic.toml zcd --corner tt --samples 0 --out build/plots/zcd

@@ -54,8 +54,8 @@ xmc4 d vcas sb vss sg13_lv_nmos w=0.5u l=0.5u
 
 * LATCH CEILINGS
 * Each half of the latch and its steering copy draw through a weak-inversion source of 20 uA,
-* which caps the sense-side copy at 100 uA isns: the core draws 59 uA there (core alone, tt)
-* against 98 uA without. Weak inversion keeps their drop, and so the degeneration of the
+* which caps the sense-side copy at 100 uA isns: the core draws about 60 uA there (core alone,
+* tt) against 98 uA without. Weak inversion keeps their drop, and so the degeneration of the
 * latch, to about one Ut at the trip.
 xmce pc b vss vss sg13_lv_nmos w=0.44u l=2.5u
 xmcp pc pc vdd vdd sg13_lv_pmos w=1u l=1u

@@ -13,7 +13,7 @@ for good (core_bias, tt). Fix: the pull-up was lengthened to L = 20 um, about 0.
 1.54 uA. The output conductance of the mirrors and cross devices at the fold moved both trips inward
 by about 0.7 uA. Fix: alpha = 1.09 (cross devices 6.54 um against 6 um loads), 1.004 uA at tt.
 
-**Delay above 15 ns at every corner (open, delay row pending).** The first cut gave 26.2 ns at tt
+**Delay of the first cut above 15 ns.** The first cut gave 26.2 ns at tt
 and 29.5 ns at ss_hot in core_delay, and 27.8 ns (tt) to 34.8 ns (ss_cold) in the delay bench. Node
 a reaches the trip about 3 to 5 ns after the step, so the latch is the slow part. The off latch
 node sits 0.12 to 0.15 V below vdd, is ramped down by k (Isns - Isns_up) to the stage's switching
@@ -40,8 +40,8 @@ replica was analysed and not simulated: in subthreshold it needs about four ther
 between carrying the held excess (about 3 uA) and carrying under 0.05 uA at the fold, which is
 0.10 V at ss_cold and 0.18 V at ss_hot, while the held level is only 0.17 to 0.3 V above the
 switching point. Reaching 15 ns needs about 2.3 times less node charge per unit of charging
-current, which this latch-ratio topology does not give. The best delay now is 30.4 ns at tt and
-34.6 ns at ss_hot (delay bench, schematic).
+current, which this latch-ratio topology does not give. Its best delay was 30.4 ns at tt and
+34.6 ns at ss_hot (delay bench, schematic), which led to the share latch below.
 
 **Hysteresis mismatch at ss_cold.** With k = 2, 6/1 um loads and alpha = 1.09, 30 samples of
 dc_trip gave a hysteresis sigma of 0.155 uA at ss_cold, so mean plus three sigma reached 1.53 uA.
@@ -79,6 +79,70 @@ The extracted wiring is now 9.0 fF on c, 7.9 on d, 2.5 on s, 2.8 on f, 2.6 on g,
 8.7 on sa and 10.8 on sb, and core_delay gives 15.7 ns at ss_hot and 13.8 ns at tt (extracted
 core). The area fell from 6550 to 2249 um2. Most of the remaining gap is the latch row, whose c
 and d tracks must span all 18 units.
+
+**Share at the latch nodes starved at 125 C.** The first share latch took its share current into
+c and d. The held-high node sits within about 0.3 V of vdd at ff_hot, where the share sources leave
+saturation, so the share fell exactly where the latch decides. With 4 um share sources the ff_hot
+hysteresis dropped to 0.02 uA (core_dc on a probe copy, schematic). Fix: the share enters sa and sb
+below the cascodes, where the sources keep 0.5 V or more. The hysteresis then stayed within 1.01 to
+1.19 uA at tt, ss_cold, ff_hot and ff_hot_low (same probe).
+
+**Stuck state with vcas taken from the share diode.** To save a bias branch, vcas was copied from
+the share diode p while the share reference was cascoded on vcas. That closes a loop with a
+zero-current state. At ss_cold the transient operating point settled with vcas at 0.05 V, p at
+0.97 V, both latch nodes high, and cmp stayed high through a 12 uA step (core_delay deck on a probe
+copy). Fix: vcas keeps its own replica of b, so no bias depends on itself.
+
+**Half-width mirror units lifted the isns pin.** Mirror units of 1.1/2.5 um (gm/ID 7) halve the gate
+area on a1 for the same matching, but took a1 to 1.05 V at 100 uA (core alone, tt), and zcd at
+ss_hot counted 7 samples of isns within 0.1 V of vdd. Fix: 2.2/2.5 um units again.
+
+**isns pin lifted by the common-gate input.** While isns is 0 the amplifier is off, g sits at vdd
+and the common gate is cut off. A 0 to 100 uA step then charged node a until the bypass and the
+amplifier caught up, and the pin peaked at 1.13 V (tt) and 1.14 V (ss_hot) against a final level
+near 0.9 V (pin_step, extracted core). Tried, with the ss_hot peak:
+1. Bypass gated by g instead of a: 1.22 V. A PMOS diode as the bypass: 1.21 V.
+2. Equal keep-alive currents of about 0.75 uA into a and b: 0.88 V at tt but 1.12 V at ss_hot,
+   with 15 % more hysteresis and 7 uA more supply.
+3. Amplifier at 2.5 uA (1/2 um) instead of 1 uA (0.4/4 um): 0.97 V at ss_hot, 0.11 V of headroom
+   and 5 % overshoot. This is the fix.
+Without any common gate these rows were met too, but the delay at ss_hot was 24.5 ns instead of
+20.1 ns (delay, extracted core), so the common gate stays.
+
+**Hysteresis band over mismatch missed at two corners.** With the share reference cascoded on vcas,
+30 samples of dc_trip gave mean plus three sigma of 1.418 uA at ss_cold and mean minus three sigma
+of 0.573 uA at ff_hot_low (extracted core). The means spread from 0.77 uA (ff_hot_low) to 1.06 uA
+(ss_cold). Fix: the reference left without a cascode, which narrowed the spread to 0.75 to 0.93 uA
+(core_dc probe, schematic), and alpha raised from 1.25 to 1.3. The band is now 0.68 to 1.33 uA over
+tt, ss_cold, ff_hot and ff_hot_low (dc_trip, 30 samples each, extracted core).
+
+**Supply above 80 uA with isns at 100 uA.** Once the supply bench held isns at 100 uA, the core at
+k = 2 without a cap drew 134 uA in all (supply, tt). Attempts:
+1. Narrow output cascodes as the cap. At 0.3/1 um the core fell to 69 uA at 100 uA, but the
+   rising edge at ss_hot took 5 ns longer (core_delay probe, schematic).
+2. k = 1.5 with 0.3/0.85 um cascodes and a smaller share reference: 73.6 uA in all, but the
+   hysteresis sigma rose to 0.17 uA at tt, the band missed at tt, ff_hot and ff_hot_low, and one
+   ss_cold sample lost its operating point (dc_trip, 30 samples).
+3. Ceilings: each latch half and its steering copy draw through a weak-inversion PMOS source of
+   20 uA. The core alone drew about 60 uA at 100 uA instead of 98 uA (tt), and the whole circuit now
+   draws 73.2 uA at its worst level (supply, tt, extracted core). The cost is about 1.6 ns on the
+   falling edge at ss_hot (core_delay probe, schematic, 15.0 to 16.6 ns). This is the fix.
+
+**Delay above 15 ns on the extracted core (open, delay row pending).** The delay bench gives 18.0 ns
+at tt, 18.7 ns at ss_cold, 18.9 ns at ff_hot, 19.1 ns at ff_hot_low and 21.1 ns at ss_hot (extracted
+core); the falling edge is the slower at every corner. Attempts with the share latch:
+1. Share into c and d, 0.7/0.5 um latch units, short steering copies: 12.9 ns at ss_hot in
+   core_delay (schematic), but the hysteresis collapsed at the fast corners (entry above).
+2. Share below the cascodes and the common-gate input: 13.3 ns at ss_hot in core_delay
+   (schematic), 25.8 ns once drawn with the first layout.
+3. The compact drawing: 15.7 ns at ss_hot in core_delay on the extracted core of that version.
+4. The final core, which adds the ceilings for the supply and wider mirror units for the isns pin:
+   14.3 ns rising and 16.9 ns falling at ss_hot in core_delay (schematic).
+A probe of the extracted ss_hot deck shows where the falling edge goes. a1 settles within about
+5 ns. The latch node c, held near 0.35 V while isns is 12 uA, then takes about 10 ns to climb the
+0.27 V back to the fold, because the load diodes that recharge it lose their current as it rises.
+The steering stage adds about 4 ns, and faster steering mirrors (0.5/0.26 um) gave back only
+0.4 ns. Closing the last 6 ns needs a latch node that is held nearer the fold in both states.
 
 ## Holds (halic_hold)
 
@@ -120,13 +184,13 @@ adds to R while the filter charges. Fix: capacitor 30 by 6 um, tau 0.72 us, sett
 **thr_dc printed nothing.** Vectors made with `let` after one analysis were lost in the next plot.
 Fix: each group of figures is printed right after its own analysis.
 
-**Compliance above 0.3 % at hot corners (open).** With the output swept from 0 V to vdd - 0.35 V,
+**Compliance above 0.3 % at hot corners.** With the output swept from 0 V to vdd - 0.35 V,
 ith spreads by 0.53 % at ff_hot, 0.47 % at ff_hot_low and 0.37 % at ss_hot, against 0.18 % at tt
 and 0.08 % at ss_cold (thr_dc, schematic). Most of the spread is a steady slope, not the knee at
 the top of the range. At ff_hot the four output units alone fall by 45 nA over the sweep while
 their drain moves only 4 mV, so the resistor-biased cascode leaves them at the edge of saturation
 with little output resistance. A larger cascode bias would cost the output its 0.35 V of headroom,
-so the fix belongs with the mirror's bias and has not been tried. The ratio at the core's input
+so the fix belongs with the mirror's bias (next entry). The ratio at the core's input
 level is within 0.17 % at every corner.
 
 **Compliance at hot corners, fixed.** The mirror Vsd is Vsg of the input unit plus the drop on the
