@@ -3,7 +3,7 @@
 * REGULATED INPUT
 * The common-gate PMOS keeps the source's 0.2 pF off the mirror node a1, and isns and itest see
 * the same low impedance. In steady state the amplifier holds g within 0.1 V of vss and a sits
-* 0.13 to 0.18 V above a1. After a step from zero it pulls g down from vdd.
+* 0.12 to 0.17 V above a1. After a step from zero it pulls g down from vdd.
 * common gate: gm/ID 20 at 10 uA
 xmcg a1 g a vdd sg13_lv_pmos w=12u l=0.13u
 * amplifier 2.5 uA. At 1 uA it pulled g down too slowly after a 0 to 100 uA step, and the
@@ -39,7 +39,7 @@ xmn4d sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 * reference one mirror unit from b, left without a cascode: with one on vcas the hysteresis
 * spread from 0.78 uA (ff_hot_low) to 1.06 uA (ss_cold)
 xmn5 p b vss vss sg13_lv_nmos w=2.2u l=2.5u
-* 2u/2u units at 5 uA, gm/ID 8 at tt, sigma 0.6 % a unit
+* 2u/2u units at 5 uA, gm/ID 7 at tt, sigma 0.8 % a unit
 xmsp p p vdd vdd sg13_lv_pmos w=2u l=2u
 xmsca sa p vdd vdd sg13_lv_pmos w=2u l=2u
 xmscb sa p vdd vdd sg13_lv_pmos w=2u l=2u
@@ -63,8 +63,8 @@ xmtc tc pc vdd vdd sg13_lv_pmos w=10u l=0.5u
 xmtd td pc vdd vdd sg13_lv_pmos w=10u l=0.5u
 
 * LATCH
-* 5 uA a side at the trip, 0.5u/0.7u units at 2.5 uA/um, gm/ID 9 at tt
-* pair sigma 9 x 2.2 mV um / sqrt(0.35 um2) x sqrt(1/4 + 1/5) = 2.2 %, 0.06 uA on a trip
+* 5 uA a side at the trip over nine 0.5u/0.7u units, 1.1 uA/um, gm/ID 13 at tt
+* pair sigma 13 x 2.2 mV um / sqrt(0.35 um2) x sqrt(1/4 + 1/5) = 3.2 %, 0.08 uA on a trip
 * alpha = 5 x 0.52 / (4 x 0.5) = 1.3
 xmpca c c tc vdd sg13_lv_pmos w=0.5u l=0.7u
 xmpcb c c tc vdd sg13_lv_pmos w=0.5u l=0.7u
@@ -94,7 +94,7 @@ xmfa f f vss vss sg13_lv_nmos w=1u l=0.5u
 xmfb s f vss vss sg13_lv_nmos w=1u l=0.5u
 
 * CASCODE BIAS
-* 1 uA replica at the mirror density, folded into a long diode that holds sa near 0.45 V at tt.
+* 1 uA replica at the mirror density, folded into a long diode that holds sa near 0.42 V at tt.
 * With vcas 0.3 V lower, Mn3 sat at the edge of saturation and the delay grew by 4 ns.
 xmgb q b vss vss sg13_lv_nmos w=0.44u l=2.5u
 xmgp q q vdd vdd sg13_lv_pmos w=1u l=1u

@@ -16,10 +16,11 @@ The supply range is 1.08 to 1.32 V and the temperature range is -40 to 125 C.
  iref --> halic_thr: 1:4 low-voltage PMOS cascode mirror, RC gate filter --- ith 10 uA --+
                                                                                           |
  isns  --+                 halic_core                                                     v
-         +-- halic_tsw --> a: Mn1 diode, mirror x2.5 --> c |  PMOS latch, loads and cross  |
- itest --+   (tm)          b: Mn2 diode, mirror x2.5 --> d |  devices in ratio 1.083        |
-                           current-steering stage, bias-good hold, output NOR ---- cmp ---+
-                                                                                   |
+         +-- halic_tsw --> a: common gate -> a1: Mn1 diode, mirror x2 --> sa -> c |  PMOS latch,   |
+ itest --+   (tm)          b: Mn2 diode, mirror x2 --> sb -> d          | alpha 1.3, |
+                           share sources s = 0.75 into sa and sb, latch ceilings    |
+                           current-steering stage, output NOR ---------------- cmp ---+
+                 halic_hold: bias-good and supply-level holds -- hold --^          |
                                           halic_obuf: out = cmp, tout = cmp and tm --+--> out, tout
 ```
 
@@ -28,49 +29,76 @@ The supply range is 1.08 to 1.32 V and the temperature range is -40 to 125 C.
 | top | cells/halic.spice | vdd vss isns itest iref tm out tout |
 | threshold mirror | cells/halic_thr.spice | vdd vss iref ith |
 | test switches | cells/halic_tsw.spice | vdd vss isns itest tm a |
-| comparator core | cells/halic_core.spice | vdd vss a b cmp |
+| holds | cells/halic_hold.spice | vdd vss b hold |
+| comparator core | cells/halic_core.spice | vdd vss a b hold cmp |
 | output buffer | cells/halic_obuf.spice | vdd vss cmp tm out tout |
 
-The core mirrors the sense and threshold currents by k = 2.5 into the latch nodes c and d. Each node
-has a diode-connected PMOS load and a cross-coupled PMOS 1.083 times its size, so the latch trips up at
-about alpha Ith and down at about Ith / alpha, narrowed by the devices' output conductance. A
-current-steering stage turns the small latch swing into a rail-to-rail signal. The bias-good chain
-holds cmp low while ith is absent and releases it 6 to 9 us after ith appears (core_bias), once
-the threshold filter has settled. A supply-loss reset empties the release timer when vdd collapses, so
-a short power-down starts the hold again.
+The core mirrors the sense and threshold currents by k = 2 towards the latch nodes c and d. PMOS
+share sources, copied from b through a diode, supply three quarters of k Ith at the cascode sources
+sa and sb, so the latch itself carries only a quarter of the current near the trip. Each latch node
+has a diode-connected PMOS load and a cross-coupled PMOS 1.3 times its size, and the latch trips up
+at about Ith + (alpha - 1)(1 - s) Ith and down at about Ith - (1 - 1/alpha)(1 - s) Ith. With the
+share, the latch pairs can be small for the same hysteresis spread over mismatch, so the latch nodes
+are light. A common-gate PMOS keeps the source's 0.2 pF off the mirror node a1. Each latch half draws
+through a weak-inversion PMOS ceiling of about 20 uA, which caps the sense-side copy when isns is far
+above the threshold. A current-steering stage turns the small latch swing into a rail-to-rail signal.
+
+halic_hold holds cmp low while vdd is below about two thresholds (0.54 V at ff_hot to 0.81 V at
+ss_cold, hold_dc) and while ith is absent, and releases it 4.8 to 9.9 us after ith appears
+(core_bias, five corners), once the threshold filter has settled. Neither hold stores charge across
+a power-down.
+
+The core is drawn by layout/halic_core.py (gdstk): the input mirrors, the latch pairs and the share
+sources in common-centroid rows with end dummies, inside a substrate guard ring. `make gds` writes
+build/gds/halic_core.gds, which is not committed, and every bench of the whole circuit simulates the
+core extracted from it (capacitance only).
+
+![Core layout](docs/figures/halic_core_layout.png)
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) in `signoff run signoff/halic.toml`, at
-the corners tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C) and ff_hot (1.32 V,
-125 C). Each shows the worst corner, and mismatch rows use 30 fixed-seed samples.
+The figures are from the benches of `signoff run signoff/halic.toml`, each run at the five corners
+tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32 V, 125 C) and
+ff_hot_low (1.08 V, 125 C). The core is the extracted layout and the other blocks are schematic.
+Each figure is the worst corner unless a range is given, and mismatch rows use 30 fixed-seed samples.
 
 | row | limit | result | corner | state |
 |---|---|---|---|---|
-| trip centre minus 10 uA | within 0.3 uA | 0.098 uA | ff_hot | met on the schematic, core not drawn |
-| trip mismatch sigma | at most 0.4 uA | 0.249 uA | ss_cold | met |
-| hysteresis | 0.6 to 1.4 uA | 0.622 to 1.018 uA | ff_hot, ss_cold | met on the schematic |
-| delay, 2 uA overdrive | at most 15 ns | 34.6 ns (30.4 ns at tt) | ss_hot | missed, pending |
-| supply current | at most 80 uA at tt | 71.1 uA | tt | met |
-| trip shift, test mode | at most 0.15 uA | 0.042 uA | ss_cold | met |
-| stretch: delay | at most 5 ns | 34.6 ns | ss_hot | missed (stretch) |
-| stretch: trip shift under ripple | at most 0.1 uA | 0.089 uA | ss_hot | met (stretch) |
-| function at typical (zcd errors) | 0 | 0 | tt | met |
-| function at every corner | 0 | 0 | all | met |
-| threshold overshoot | at most 10 % | 0 % | all | met |
+| trip centre minus 10 uA | within 0.3 uA | -0.038 to 0.036 uA (dc_trip) | ss_hot, ff_hot | met, extracted core |
+| trip mismatch sigma | at most 0.4 uA | 0.293 uA (dc_trip) | ss_cold | met |
+| hysteresis | 0.6 to 1.4 uA | 0.842 to 1.046 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
+| delay, 2 uA overdrive | at most 15 ns | 21.1 ns, 18.0 ns at tt (delay) | ss_hot | missed, pending |
+| supply current | at most 80 uA at tt | 73.2 uA with isns at 100 uA (supply) | tt | met |
+| trip shift, test mode | at most 0.15 uA | 0.06 uA (testmode) | ss_cold | met |
+| stretch: delay | at most 5 ns | 21.1 ns (delay) | ss_hot | missed (stretch) |
+| stretch: trip shift under ripple | at most 0.1 uA | 0.094 uA (ripple) | ff_hot_low | met (stretch) |
+| function at typical (zcd errors) | 0 | 0 (zcd) | tt | met |
+| function at every corner | 0 | 0 (zcd) | all | met |
+| threshold overshoot | at most 10 % | 0 % (thr_step) | all | met |
 | model hysteresis error | at most 15 % | | | model not built |
 | controller bench, reset and flow rows | | | | controller not built |
 
-The project adds rows of its own in signoff/halic.toml, with the same run and source:
+`signoff run signoff/halic_core.toml` judges the drawn core alone: no DRC error, an LVS match, and a
+hysteresis of 0.84 (ff_hot_low) to 1.04 uA on the extracted core (core_dc). A planted crossed gate in
+the layout script fails its LVS, as it must.
+
+The project adds rows of its own in signoff/halic.toml, from the same run:
 
 | row | limit | result | corner |
 |---|---|---|---|
-| hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.641 to 1.353 uA | tt, ss_cold |
-| rising and falling trip sigma | at most 0.4 uA | 0.278 and 0.232 uA | ss_cold |
-| current-steering stage from each rail | at most 0.1 V | 1.9 mV | ff_hot |
-| sense and test gate on-resistance, 10 and 100 uA | at most 5 kOhm | 1.06 kOhm | ss_cold |
-| off test gate leakage into node a | at most 10 nA | 4.3 nA | ff_hot |
-| isns pin below vdd at 100 uA | at least 0.1 V | 0.176 V | ss_hot |
+| hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.680 to 1.332 uA | ff_hot_low, tt |
+| rising and falling trip sigma | at most 0.4 uA | 0.316 and 0.276 uA | ss_cold |
+| current-steering stage from each rail | at most 0.1 V | 32 mV (core_dc) | ss_hot |
+| input loop step response, a1 overshoot | at most 10 % | below 0 % (core_delay) | all |
+| sense and test gate on-resistance, 10 and 100 uA | at most 5 kOhm | 1.06 kOhm (tsw_ron) | ss_cold |
+| off test gate leakage into node a | at most 10 nA | 4.5 nA (tsw_ron) | ff_hot_low |
+| isns pin below vdd at 100 uA | at least 0.1 V | 0.176 V (tsw_ron) | ss_hot |
+| isns pin after a 0 to 100 uA step: headroom, overshoot, settling | 0.1 V, 10 %, 25 ns | 0.114 V, 5.2 %, 20.3 ns (pin_step) | ss_hot |
+| output buffer delay, tout into 5 pF | 1 ns, 100 ns | 0.22 ns, 25.9 ns (obuf_delay) | ss_hot |
+| threshold ratio error, compliance | 0.2 %, 0.3 % | 0.021 %, 0.190 % (thr_dc) | tt, ff_hot |
+| bias-good release | at most 20 us | 9.9 us (core_bias) | ss_hot |
+| supply-level hold release | 0.45 to 0.9 V | 0.54 to 0.81 V (hold_dc) | ff_hot, ss_cold |
+| hold cell current | at most 1 uA at tt | 0.89 uA (hold_dc) | tt |
 
 The list of what is not met or not built is signoff/pending, which CI prints. The failure log is
 docs/failures.md, the review table docs/review.md, and the test mode and its planned controller are
@@ -78,7 +106,7 @@ described in docs/testmode.md.
 
 ![Trips at tt](docs/figures/transfer_tt.png)
 
-The transfer curve and the whole-circuit run below are from `make plots` (`signoff sim` at tt, schematic).
+The transfer curve and the whole-circuit run below are from `make plots` (`signoff sim` at tt, extracted core, other blocks schematic).
 
 ![zcd at tt](docs/figures/zcd_tt.png)
 

@@ -272,6 +272,13 @@ buck cycle, and the row takes the worst. On the present core this gives 37.5, 56
 158.8 uA at 0, 8, 12 and 100 uA and 106.3 uA over the cycle (supply at tt, schematic), so the row
 is missed until the sense-side copy in the core is capped.
 
+**Transient fallback lost at ss_cold.** With the drawn share-latch core, testmode at ss_cold
+stopped at itest = 10.43 uA with "timestep too small" while the .dc sweep crossed the fold through
+ngspice's transient fallback. More iterations (itl1 = 500, itl6 = 200) cured that run but lost
+sample 15 of the ss_cold mismatch run in the same way, and itl4 = 50 cured one case and not the
+other. Fix: rshunt = 1e12 in the [spice] options, a 1 TOhm leak from every node, which draws at most
+about 1 pA and cured both. The ss_cold mismatch figures moved by under 2 nA.
+
 ## Tables
 
 **gm/ID rows folded into leakage at ss_hot.** Five rows at gm/ID 21 to 23 for L = 0.13 and 0.26 um
