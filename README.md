@@ -66,7 +66,7 @@ Each figure is the worst corner unless a range is given, and mismatch rows use 3
 |---|---|---|---|---|
 | trip centre minus 10 uA | within 0.3 uA | -0.038 to 0.036 uA (dc_trip) | ss_hot, ff_hot | met, extracted core |
 | trip mismatch sigma | at most 0.4 uA | 0.293 uA (dc_trip) | ss_cold | met |
-| hysteresis | 0.6 to 1.4 uA | 0.842 to 1.046 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
+| hysteresis | 0.6 to 1.4 uA | 0.842 to 1.048 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
 | delay, 2 uA overdrive | at most 15 ns | 21.1 ns, 18.0 ns at tt (delay) | ss_hot | missed, pending |
 | supply current | at most 80 uA at tt | 73.2 uA with isns at 100 uA (supply) | tt | met |
 | trip shift, test mode | at most 0.15 uA | 0.06 uA (testmode) | ss_cold | met |
@@ -95,7 +95,7 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 | isns pin below vdd at 100 uA | at least 0.1 V | 0.176 V (tsw_ron) | ss_hot |
 | isns pin after a 0 to 100 uA step: headroom, overshoot, settling | 0.1 V, 10 %, 25 ns | 0.114 V, 5.2 %, 20.3 ns (pin_step) | ss_hot |
 | output buffer delay, tout into 5 pF | 1 ns, 100 ns | 0.22 ns, 25.9 ns (obuf_delay) | ss_hot |
-| threshold ratio error, compliance | 0.2 %, 0.3 % | 0.021 %, 0.190 % (thr_dc) | tt, ff_hot |
+| threshold ratio error, compliance | 0.2 %, 0.3 % | 0.019 %, 0.190 % (thr_dc) | tt, ff_hot |
 | bias-good release | at most 20 us | 9.9 us (core_bias) | ss_hot |
 | supply-level hold release | 0.45 to 0.9 V | 0.54 to 0.81 V (hold_dc) | ff_hot, ss_cold |
 | hold cell current | at most 1 uA at tt | 0.89 uA (hold_dc) | tt |

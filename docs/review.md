@@ -13,7 +13,7 @@ extracted from its drawing and the other blocks on the schematic, unless another
 | R2 | Input-mirror rules contradicted each other | sizing comments of the input mirrors in cells/halic_core.spice cite tables/gmid.csv (gm/ID 10 at tt for the 2.2/2.5 um units) | handled |
 | R3 | Trips referred to the pin hid the source loading | dc_trip and testmode sweep the Norton source's own current (10 MOhm, 100 MOhm) | handled; the datasheet note of Va per corner waits for the datasheet |
 | R4 | No pair or inverter follows the latch nodes | current-steering stage in halic_core; rows stage_low and stage_high (core_dc) | handled: within 32 mV of each rail at every corner |
-| R5 | Channel-length modulation narrows the hysteresis | alpha 1.3 and s = 0.75 from dc_trip and core_dc; hysteresis row at every corner | handled: 0.842 uA (ff_hot_low) to 1.046 uA (tt); the model's gds term waits for the model |
+| R5 | Channel-length modulation narrows the hysteresis | alpha 1.3 and s = 0.75 from dc_trip and core_dc; hysteresis row at every corner | handled: 0.842 uA (ff_hot_low) to 1.048 uA (tt); the model's gds term waits for the model |
 | R6 | Mismatch arithmetic and ss_cold target | trip_sigma, 30 samples at tt and ss_cold | handled: 0.246 uA (tt), 0.293 uA (ss_cold) |
 | R7 | Sweep too narrow for mismatch samples | dc_trip sweeps 6 to 14 uA in 2 nA steps; tests/test_trip.py refuses a trip below the range and one at the last step | handled |
 | R8 | A run that stops early read as a pass | tests/test_raw.py (cut on a record boundary, short of its stop time); tests/test_zcd.py (a run cut at 50 us owes every later event); tests/test_measure.py (missing edge) | handled |
