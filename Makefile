@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
 
-.PHONY: all check test signoff gds tables stimulus plots deps clean
+.PHONY: all check test signoff gds tables stimulus plots sweeps datasheet deps clean
 
 all: signoff
 
@@ -44,6 +44,16 @@ plots: gds
 	signoff sim signoff/halic.toml dc_trip --corner tt --samples 0 --out build/plots/dc_trip
 	signoff sim signoff/halic.toml zcd --corner tt --samples 0 --out build/plots/zcd
 	$(PYTHON) -m halic.plots --dc build/plots/dc_trip/spec/dc_trip/tt --zcd build/plots/zcd/spec/zcd/tt
+	$(PYTHON) layout/halic_core.py --out build/gds/halic_core.gds --png docs/figures/halic_core_layout.png
+
+# Datasheet sweeps outside CI, recorded in docs/data
+sweeps: gds
+	$(PYTHON) -m halic.sweeps supply --out docs/data/supply.csv
+
+# Datasheet tables and curves from the recorded signoff run (make signoff) and sweeps
+datasheet: gds
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib klayout
+	$(PYTHON) -m halic.datasheet --run build/signoff/halic --sweeps docs/data
 	$(PYTHON) layout/halic_core.py --out build/gds/halic_core.gds --png docs/figures/halic_core_layout.png
 
 clean:
