@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
 
-.PHONY: all check test signoff gds tables stimulus plots deps clean
+.PHONY: all check test signoff gds tables stimulus plots deps flow clean
 
 all: signoff
 
@@ -31,6 +31,11 @@ signoff: gds
 	@cat signoff/pending
 
 check: test gds signoff
+
+# Stock OpenROAD flow on halic_tmc into build/flow, then its slack and route violations
+flow:
+	flow/run.sh
+	$(PYTHON) -m halic.flowreport build/flow
 
 tables: $(STAMP)
 	$(PYTHON) -m halic.gmid

@@ -251,6 +251,17 @@ schematic), and zcd still gives 0 errors at ss_hot and ff_hot.
 **obuf_delay measures failed.** `{vdd}` is not expanded inside `.control`, so every crossing level
 was wrong. The failed-measure guard printed nothing stale. Fix: the level is read from v(supply).
 
+## Test-mode controller (halic_tmc)
+
+**Supply straps did not fit the first floorplan.** With a 40 by 40 um core, the flow stopped in
+pdngen with PDN-0185, because the platform's TopMetal1 straps (2.2 um at a 75.6 um pitch, offset
+13.6 um) need about 40 um of core width. Fix: a 60 by 60 um core in a 100 by 100 um die.
+
+**Corner report stopped the final step.** flow/corners.tcl first called `report_worst_slack
+-corner`, which this OpenROAD no longer has (STA-0562), since its corners are now scenes. Fix:
+`report_checks -path_delay max` and `min` with `-scenes` for each corner, whose paths also name
+their corner and path type for the reader to check.
+
 ## Benches
 
 **zcd expected edges too early for a slow ramp.** The last isns ramp (8 to 12 uA in 500 ns) crossed
