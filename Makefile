@@ -54,6 +54,7 @@ plots: gds
 # Datasheet sweeps outside CI, recorded in docs/data
 sweeps: gds
 	$(PYTHON) -m halic.sweeps supply --out docs/data/supply.csv
+	$(PYTHON) -m halic.sweeps delay --out docs/data/delay_overdrive.csv
 
 # Datasheet tables and curves from the recorded signoff run (make signoff) and sweeps
 datasheet: gds

@@ -39,7 +39,31 @@ def supply(work):
     return lines
 
 
-SWEEPS = {"supply": supply}
+OVERDRIVES_UA = (0.5, 1, 2, 5, 10, 20)
+DELAY_LOW_UA = 8.0               # as in benches/delay_overdrive.sp
+
+
+def delay(work):
+    """Rising delay from 8 uA to the corner's own rising trip plus each overdrive."""
+    lines = ["corner,overdrive_ua,final_ua,up_ns"]
+    for corner in CORNERS:
+        trips = simulate("dc_trip", corner, Path(work) / f"dc_trip_{corner}")
+        if "trip_up_ua" not in trips:
+            raise DatasheetError(f"dc_trip at {corner} printed no trip_up_ua")
+        finals = [round(trips["trip_up_ua"] + overdrive, 3) for overdrive in OVERDRIVES_UA]
+        folder = Path(work) / f"delay_{corner}"
+        command = ["signoff", "sim", CONFIG, "delay_overdrive", "--corner", corner, "--samples", "0",
+                   "--out", str(folder), "--at", "final_ua=" + ",".join(f"{final:g}" for final in finals)]
+        subprocess.run(command, capture_output=True, text=True)
+        for overdrive, final in zip(OVERDRIVES_UA, finals):
+            found = bench_figures(folder, "delay_overdrive", f"{corner}_final_ua_{final:g}")
+            if "up_ns" not in found:
+                raise DatasheetError(f"delay_overdrive at {corner}, {final:g} uA printed no up_ns")
+            lines.append(f"{corner},{overdrive:g},{final:g},{found['up_ns']:.4g}")
+    return lines
+
+
+SWEEPS = {"supply": supply, "delay": delay}
 
 
 def main(argv=None):
