@@ -286,3 +286,27 @@ at ss_hot came from the bottom of the Vgs sweep, where leakage makes gm/ID rise 
 (for example Vgs = 8 mV and 0.2 nA/um for the PMOS at gm/ID 21). The interpolation sorted both
 branches together. Fix: only the part of the sweep above the peak of gm/ID is used. No device is
 sized from those rows.
+
+## Model (halic/model.py)
+
+Figures in this section are from the model bench (`signoff sim signoff/halic.toml model`) with the
+extracted core and the other blocks as schematics.
+
+**Model hysteresis 26 % low at tt.** The first model took alpha as the gm ratio of the cross device
+to the load at their own fold biases (1.21 rising, 1.29 falling) and the gds term from the cross
+device's tangent gds. It gave 0.77 uA against 1.046 uA from its own block sweep. At the fold the
+cross device's source sits a few millivolts below the load's, because the two latch ceilings
+carry different currents, and its drain sits about 0.22 V above. Fix: alpha is taken from copies
+of the devices at the load's bias (1.296), and the loss is split into a secant gds over the drain
+offset and a secant gm over the ceiling offset, both from the same copies. The error fell to 4 %.
+
+**Model hysteresis 25 % high at ff_hot_low.** With those terms the model gave 1.055 uA against
+0.842 uA from dc_trip. At 125 C the devices that a held state turns off still carry 0.2 to 0.55 uA
+at the fold, which the ideal latch leaves out. Fix: the off-side term (alpha times the other
+node's cross device less the falling node's load, both from the device copies). The error is now
+under 2 % at every corner.
+
+**Jitter estimate of microamps.** Integrating the input-referred noise of a .noise run from the
+sense source to node a1 gave 5 uA rms at tt, because that density rises with frequency once the
+0.2 pF at the pin cuts the gain. Fix: the output noise at a1 is integrated through the latch pole
+and referred back with the transimpedance at 1 MHz, which gives about 20 nA rms.
