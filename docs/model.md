@@ -91,6 +91,12 @@ netlists.
 | ff_hot | 0.951 uA | 0.954 uA | 0.33 % | 0.031 uA | 17.2 ns | 18.89 ns | 55 ps |
 | ff_hot_low | 0.858 uA | 0.842 uA | 1.93 % | -0.009 uA | 17.0 ns | 19.11 ns | 53 ps |
 
+Note that the operating run finds each fold by sweeping the core itself, so the block run
+already holds the core's trips (10.530 and 9.484 uA at tt, against 10.531 and 9.483 uA in
+dc_trip). The model's own content is the split of each trip into the ideal latch and the fold
+terms. Its agreement with dc_trip shows that the split leaves nothing out and that the blocks
+around the core do not move the hysteresis, and it is not an independent prediction of the folds.
+
 The ideal equation with the measured alpha (1.29 to 1.30) and share (0.74 to 0.78) gives 1.18 to
 1.38 uA, so the fold terms are what bring the model to the transistors. The delay estimate is 9
 to 17 % below the delay bench at every corner. In the step run at tt the Mn1 current reaches the
