@@ -99,7 +99,7 @@ around the core do not move the hysteresis, and it is not an independent predict
 
 The ideal equation with the measured alpha (1.29 to 1.30) and share (0.74 to 0.78) gives 1.18 to
 1.38 uA, so the fold terms are what bring the model to the transistors. The delay estimate is 9
-to 17 % below the delay bench at every corner. In the step run at tt the Mn1 current reaches the
+to 16 % below the delay bench at every corner. In the step run at tt the Mn1 current reaches the
 rising trip 4.2 ns after the step, where the model gives 4.35 ns, but the latch then takes 8.6 ns
 to bring c to d, where the model gives 6.7 ns. The one-node charge budget is therefore the
 optimistic part.
