@@ -218,11 +218,37 @@ PIN_FIGURES = (
 )
 
 
+MODEL_FIGURES = (
+    ("Hysteresis, model", "model", "hyst_model_ua", "uA", 3),
+    ("Hysteresis, transistors (dc_trip's sweep)", "model", "hyst_tran_ua", "uA", 3),
+    ("Model against transistors", "model", "hyst_err_pct", "%", 2),
+    ("Gds term of the hysteresis, model", "model", "hyst_gds_ua", "uA", 3),
+    ("Trip centre minus 10 uA, model", "model", "trip_error_model_ua", "uA", 3),
+    ("Delay, 2 uA overdrive, model", "model", "delay_2ua_estimate_ns", "ns", 1),
+    ("Trip jitter, estimate from .noise", "model", "jitter_estimate_ps", "ps", 0),
+)
+
+
+def model_curve(run, corner):
+    """The model's delay curve of a run as [(overdrive past the trip in uA, delay in ns)]."""
+    import json
+
+    path = Path(run) / "spec" / "model" / corner / "model.json"
+    if not path.is_file():
+        raise DatasheetError(f"no model parameters {path}")
+    try:
+        curve = json.loads(path.read_text())["delay_curve"]
+        return [(float(point["overdrive_past_trip_ua"]), float(point["delay_ns"])) for point in curve]
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path} holds no readable delay curve") from error
+
+
 def tables(run):
     rows = read_rows(run)
     return {
         "characteristics": characteristics_table(run, rows),
         "pins": corner_table(run, PIN_FIGURES),
+        "model": corner_table(run, MODEL_FIGURES),
     }
 
 
@@ -268,6 +294,28 @@ def hysteresis_plot(run, rows, out):
     plt.close(figure_)
 
 
+def delay_plot(run, records, out):
+    import matplotlib.pyplot as plt
+
+    figure_, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner, colour in zip(("tt", "ss_hot"), ("tab:blue", "tab:red")):
+        axis.plot(*zip(*model_curve(run, corner)), "-", color=colour, label=f"{corner}, model")
+        points = sorted((record["overdrive_ua"], record["up_ns"]) for record in records
+                        if record["corner"] == corner)
+        if not points:
+            raise DatasheetError(f"the delay sweep has no points at {corner}")
+        axis.plot(*zip(*points), "o", color=colour, label=f"{corner}, transistors")
+    axis.axhline(15, color="0.4", ls="--", lw=1, label="15 ns")
+    axis.set_xscale("log")
+    axis.set_xlabel("overdrive past the rising trip (uA), step from 8 uA")
+    axis.set_ylabel("rising delay (ns)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure_.tight_layout()
+    figure_.savefig(out)
+    plt.close(figure_)
+
+
 def supply_plot(records, out):
     import matplotlib.pyplot as plt
 
@@ -302,6 +350,9 @@ def main(argv=None):
         figures.mkdir(parents=True, exist_ok=True)
         plots.transfer(Path(args.run) / "spec" / "dc_trip" / "tt", figures / "transfer_tt.png")
         hysteresis_plot(args.run, read_rows(args.run), figures / "hysteresis_corners.png")
+        delay_plot(args.run, read_sweep(Path(args.sweeps) / "delay_overdrive.csv",
+                                        ("corner", "overdrive_ua", "up_ns")),
+                   figures / "delay_overdrive.png")
         supply_plot(read_sweep(Path(args.sweeps) / "supply.csv", ("corner", "isns_ua", "idd_ua")),
                     figures / "supply_sense.png")
     except (DatasheetError, raw.RawError) as error:

@@ -80,3 +80,15 @@ def test_sweep_needs_its_columns(tmp_path):
     path.write_text("# generated\ncorner,isns_ua,idd_ua\ntt,zero,39.5\n")
     with pytest.raises(datasheet.DatasheetError, match="unreadable"):
         datasheet.read_sweep(path, ("corner", "isns_ua", "idd_ua"))
+
+
+def test_model_curve_read_and_refused(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model.json").write_text('{"delay_curve": [{"overdrive_past_trip_ua": 2.0, "delay_ns": 12.5}]}')
+    assert datasheet.model_curve(tmp_path, "tt") == [(2.0, 12.5)]
+    (folder / "model.json").write_text('{"delay_curve": [{"overdrive": 2.0}]}')
+    with pytest.raises(datasheet.DatasheetError, match="no readable delay curve"):
+        datasheet.model_curve(tmp_path, "tt")
+    with pytest.raises(datasheet.DatasheetError, match="no model parameters"):
+        datasheet.model_curve(tmp_path, "ss_hot")
