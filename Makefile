@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.deps
 
-.PHONY: all check test signoff gds tables stimulus plots deps clean
+.PHONY: all check test signoff gds tables stimulus top plots deps clean
 
 all: signoff
 
@@ -37,6 +37,11 @@ tables: $(STAMP)
 
 stimulus:
 	$(PYTHON) -m halic.zcd stimulus > benches/zcd_stimulus.inc
+	$(PYTHON) -m halic.tester stimulus > benches/tester_stimulus.inc
+
+# Controller synthesised by Yosys into sg13g2 cells, committed
+top:
+	$(PYTHON) -m halic.netlist > cells/halic_top.spice
 
 # Main curves at tt with the extracted core, and the core layout, into docs/figures.
 plots: gds

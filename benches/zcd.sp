@@ -1,14 +1,19 @@
 HALIC whole circuit from power-up through buck sense cycles and test mode
 .include $ROOT/cells/halic.spice
-.include $ROOT/benches/environment.inc
+.include $ROOT/cells/halic_top.spice
+.include $ROOT/benches/environment_top.inc
 .include $ROOT/benches/zcd_stimulus.inc
 
 * The sense mirror runs from vdd, so its current fades over the last 0.1 V below vdd.
 bisns 0 isns i=v(iwave)*1u*min(1, max(0, (v(vdd) - v(isns))/0.1))
 
+* Gear lost the step at tclk edges (timestep too small at supply_fed) with the default charge
+* tolerance. A tighter one shortens the steps into each edge and carries the run through.
+.option chgtol=1e-16
+
 .control
-save v(out) v(tout) v(isns) v(vdd)
+save v(out) v(tout) v(isns) v(vdd) v(xdut.tm)
 run
-write zcd.raw v(out) v(tout) v(isns) v(vdd)
+write zcd.raw v(out) v(tout) v(isns) v(vdd) v(xdut.tm)
 .endc
 .end

@@ -29,6 +29,10 @@ CYCLE_RISE, CYCLE_FALL, CYCLE_REST = 300 * NS, 500 * NS, 200 * NS
 PEAK_UA = 100.0
 CYCLES = 4
 TEST_WAIT = 2 * US
+KEY = 0xB2
+KEY_BITS = 8
+CLOCK_PERIOD = 20 * NS           # 50 MHz
+RESET_RELEASE = 100 * NS         # rst_n high to the first key bit
 TEST_STEP = 1 * US
 LATE_BIAS = 5 * US
 OUT_LOW_AFTER = 5 * US
@@ -36,12 +40,17 @@ FAST_POWER_DOWN = 1 * US
 # A hold that keeps its state as charge survives a fast power-down and fails a slow one.
 SLOW_POWER_DOWN = 20 * US
 POWER_OFF = 2 * US
+MAX_STEP = 20 * NS
 
 # WINDOWS
 NORMAL_WINDOW = 50 * NS
 # In test mode node a carries the tester's 5 pF, whose pole with Mn1 is near 50 ns, and tout
 # may take 100 ns into its own 5 pF.
 TEST_WINDOW = 250 * NS
+TM_WINDOW = CLOCK_PERIOD / 2
+
+# The controller's output inside halic_top
+TM_PROBE = "v(xdut.tm)"
 
 # SUPPLY RAMPS
 RAMP_FLOOR = 0.3                 # V; below it no output level is judged
@@ -71,7 +80,10 @@ class Schedule:
         self.iref = [(0.0, 0.0)]            # uA sunk from the iref pin
         self.isns = [(0.0, 0.0)]            # uA
         self.itest = [(0.0, 0.0)]           # uA
-        self.tm = [(0.0, 0.0)]              # share of vdd at the buffer input
+        self.tclk = [(0.0, 0.0)]            # shares of vdd at the buffer inputs
+        self.tdi = [(0.0, 0.0)]
+        self.rst_n = [(0.0, 0.0)]
+        self.tm_edges = []                  # (time, sense) of the clock edges that move tm
         self.checks = []                    # times at which out must be low
         self.biased = []                    # (start, stop) spans of settled bias
         self.test_spans = []
@@ -87,6 +99,21 @@ class Schedule:
             if time - edge > last_time:
                 points.append((time - edge, last_value))
             points.append((time, value))
+
+    def _bit(self, start, value):
+        """One bit on tdi at start, taken on the rising tclk edge half a period later."""
+        self._to(self.tdi, start, float(value))
+        edge = start + CLOCK_PERIOD / 2
+        self._to(self.tclk, edge, 1.0)
+        self._to(self.tclk, start + CLOCK_PERIOD, 0.0)
+        return edge - 1 * NS
+
+    def _key(self, start):
+        """The key MSB first; returns the time of the edge that takes its last bit."""
+        for index in range(KEY_BITS):
+            bit = (KEY >> (KEY_BITS - 1 - index)) & 1
+            edge = self._bit(start + index * CLOCK_PERIOD, bit)
+        return edge
 
     def _cycle(self, start):
         self._to(self.isns, start + CYCLE_RISE, PEAK_UA, edge=CYCLE_RISE)
@@ -104,17 +131,22 @@ class Schedule:
         for _ in range(CYCLES):
             time = self._cycle(time)
 
-        # test mode, itest across the threshold, then out again
+        # test mode by the key, itest across the threshold, then a wrong bit
         time += 1 * US
-        self._to(self.tm, time, 1.0)
-        test_start = time
-        time += TEST_WAIT
+        self._to(self.rst_n, time, 1.0)
+        time += RESET_RELEASE
+        test_start = self._key(time)
+        self.tm_edges.append((test_start, 1))
+        time += KEY_BITS * CLOCK_PERIOD + TEST_WAIT
         for level in (8.0, 12.0, 8.0, 0.0):
             self._to(self.itest, time, level)
             time += TEST_STEP
-        self._to(self.tm, time, 0.0)
-        self.test_spans.append((test_start, time))
-        time += 1 * US
+        wrong = 1 - ((KEY >> (KEY_BITS - 1)) & 1)
+        test_stop = self._bit(time, wrong)
+        self.tm_edges.append((test_stop, -1))
+        self.test_spans.append((test_start, test_stop))
+        time += CLOCK_PERIOD + 1 * US
+        self._to(self.rst_n, time, 0.0)
         time = self._cycle(time)
         time += 1 * US
         self.biased.append((settled, time))
@@ -169,6 +201,7 @@ class Schedule:
             if self._within(self.biased, time) and self._within(self.test_spans, time):
                 expected.append(Event("out", sense, time, TEST_WINDOW))
                 expected.append(Event("tout", sense, time, TEST_WINDOW))
+        expected += [Event("tm", sense, time, TM_WINDOW) for time, sense in self.tm_edges]
         return sorted(expected, key=lambda event: event.time)
 
 
@@ -184,8 +217,10 @@ def stimulus(schedule):
         f"iiref iref_sink 0 {pwl(schedule.iref, lambda value: '%gu' % value)}",
         f"viwave iwave 0 {pwl(schedule.isns, lambda value: '%g' % value)}",
         f"iitest 0 itest {pwl(schedule.itest, lambda value: '%gu' % value)}",
-        f"vtm tm_drive 0 {pwl(schedule.tm, lambda share: '{%g*vdd}' % share)}",
-        f".tran 1n {schedule.stop:.9g} 0 20n",
+        f"vtclk tclk_drive 0 {pwl(schedule.tclk, lambda share: '{%g*vdd}' % share)}",
+        f"vtdi tdi_drive 0 {pwl(schedule.tdi, lambda share: '{%g*vdd}' % share)}",
+        f"vrst_n rst_n_drive 0 {pwl(schedule.rst_n, lambda share: '{%g*vdd}' % share)}",
+        f".tran 1n {schedule.stop:.9g} 0 {MAX_STEP:.9g}",
         "",
     ])
 
@@ -195,7 +230,8 @@ def check(plot, schedule, vdd):
     time = np.real(plot.scale)
     level = vdd / 2
     end = time[-1]
-    edges = {name: waves.crossings(time, plot[f"v({name})"], level) for name in ("out", "tout")}
+    probes = {"out": "v(out)", "tout": "v(tout)", "tm": TM_PROBE}
+    edges = {name: waves.crossings(time, plot[probe], level) for name, probe in probes.items()}
     seen = sum(len(found) for found in edges.values())
     unmatched = {name: list(found) for name, found in edges.items()}
     errors = 0

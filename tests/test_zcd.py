@@ -7,6 +7,7 @@ from halic import raw, zcd
 from tests import rawfile
 
 VDD = 1.2
+TM_DELAY = 2e-9                  # tclk edge to tm, about the flip-flop and its load
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -14,22 +15,22 @@ def response(schedule, delay=10e-9, stop=None, drop=None, glitch=None):
     """out and tout as a working HALIC would drive them, with chosen faults."""
     stop = schedule.stop if stop is None else stop
     time = np.arange(0, stop, 2e-9)
-    levels = {"out": np.zeros(len(time)), "tout": np.zeros(len(time))}
+    levels = {name: np.zeros(len(time)) for name in ("out", "tout", "tm")}
     for index, event in enumerate(schedule.events()):
         if drop is not None and index == drop:
             continue
-        after = time >= event.time + delay
+        after = time >= event.time + (TM_DELAY if event.signal == "tm" else delay)
         levels[event.signal][after] = VDD if event.sense > 0 else 0.0
     if glitch is not None:
         levels["out"][(time > glitch) & (time < glitch + 20e-9)] = VDD
     vdd = np.array([schedule.level("supply", when) * VDD for when in time])
     return {"time": time, "v(out)": levels["out"], "v(tout)": levels["tout"],
-            "v(isns)": 0.5 * vdd, "v(vdd)": vdd}
+            "v(isns)": 0.5 * vdd, "v(vdd)": vdd, zcd.TM_PROBE: levels["tm"]}
 
 
 def checked(tmp_path, columns):
     rawfile.write(tmp_path / "zcd.raw", columns, plotname="Transient Analysis",
-                  kinds=["time"] + ["voltage"] * 4)
+                  kinds=["time"] + ["voltage"] * 5)
     return zcd.check(raw.read_one(tmp_path / "zcd.raw"), zcd.Schedule(), VDD)
 
 
@@ -177,7 +178,7 @@ def test_check_fails_without_supply(tmp_path):
     columns = response(zcd.Schedule())
     del columns["v(vdd)"]
     rawfile.write(tmp_path / "zcd.raw", columns, plotname="Transient Analysis",
-                  kinds=["time"] + ["voltage"] * 3)
+                  kinds=["time"] + ["voltage"] * 4)
     assert zcd.main(["check", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
 
 
@@ -188,3 +189,40 @@ def test_check_fails_on_missing_raw(tmp_path):
 def test_committed_stimulus_is_current():
     committed = (ROOT / "benches" / "zcd_stimulus.inc").read_text()
     assert committed == zcd.stimulus(zcd.Schedule())
+
+
+def test_key_and_wrong_bit_in_the_stimulus():
+    schedule = zcd.Schedule()
+    rises = [t1 for (t0, v0), (t1, v1) in zip(schedule.tclk, schedule.tclk[1:]) if v1 > v0]
+    assert len(rises) == zcd.KEY_BITS + 1
+    assert all(later - earlier == pytest.approx(zcd.CLOCK_PERIOD)
+               for earlier, later in zip(rises[:zcd.KEY_BITS - 1], rises[1:zcd.KEY_BITS]))
+    bits = [int(schedule.level("tdi", when) > 0.5) for when in rises]
+    assert int("".join(map(str, bits[:zcd.KEY_BITS])), 2) == zcd.KEY
+    assert bits[-1] != zcd.KEY >> (zcd.KEY_BITS - 1)
+    assert schedule.level("rst_n", rises[0] - zcd.RESET_RELEASE / 2) == 1.0
+    for start, stop in schedule.biased:
+        assert schedule.level("rst_n", start - 1e-6) == 0.0
+    tm = [event for event in schedule.events() if event.signal == "tm"]
+    assert [event.sense for event in tm] == [1, -1]
+    assert tm[0].time == pytest.approx(rises[zcd.KEY_BITS - 1] - 1e-9)
+    assert tm[1].time == pytest.approx(rises[-1] - 1e-9)
+
+
+def test_tm_left_high_after_the_wrong_bit(tmp_path):
+    schedule = zcd.Schedule()
+    columns = response(schedule)
+    fall = [event.time for event in schedule.events() if event.signal == "tm"][1]
+    columns[zcd.TM_PROBE] = np.where(columns["time"] > fall, VDD, columns[zcd.TM_PROBE])
+    _, errors, notes = checked(tmp_path, columns)
+    assert errors == 1
+    assert any("falling tm" in note for note in notes)
+
+
+def test_tm_glitch_at_power_up(tmp_path):
+    columns = response(zcd.Schedule())
+    columns[zcd.TM_PROBE] = np.where((columns["time"] > 8e-6) & (columns["time"] < 8.1e-6), VDD,
+                                     columns[zcd.TM_PROBE])
+    _, errors, notes = checked(tmp_path, columns)
+    assert errors == 2
+    assert any("extra rising tm" in note for note in notes)

@@ -6,8 +6,11 @@ halic_obuf drives tout with cmp. Outside test mode tout is held low and itest is
 
 ## Controller
 
-The controller (rtl/halic_tmc.sv, synthesised into `halic_top` as sg13g2 standard cells) is not
-built yet. It will work as follows.
+The controller is rtl/halic_tmc.sv. Yosys synthesises it (read_slang, the kit's typical Liberty,
+dfflibmap and abc) into 17 sg13g2 cells, four of them sg13g2_dfrbpq_1 flip-flops, and
+halic/netlist.py writes them in the kit's SPICE port order into cells/halic_top.spice (`make top`).
+There `halic_top` wires the controller to `halic`, with wire estimates of 10 fF on tclk, tdi, rst_n
+and tm. It works as follows.
 
 - tdi is shifted in on the rising edge of tclk, MSB first, and compared with the key 8'hB2.
 - A pointer counts the matched bits. After the eighth, tm rises and holds. In test mode the key is
@@ -22,8 +25,53 @@ pointer at 1, and each correct key shifted after that ends at 2 with tm low. The
 therefore pulse rst_n low before every key, and the controller's self-checking bench must include
 the sequence: a mistaken key, a reset, the correct key, and tm high.
 
+## Whole-circuit bench
+
+zcd runs on `halic_top`. rst_n is held low through the first power-up and the buck cycles, then
+released, and the key is shifted in at 50 MHz (tdi changes on the falling tclk edge). After a 2 us
+wait, itest steps 8, 12 and 8 uA, and one more tclk edge with tdi low is the wrong bit that ends
+test mode. rst_n goes low again 1 us later, before the power-downs. The check expects tm
+(v(xdut.tm)) to rise on the eighth tclk edge and to fall on the wrong bit, each within half a
+clock period, and any other tm edge is an error.
+
 ## Tester procedure
 
-The tester procedure (halic/tester.py, not built yet) will pulse rst_n low, shift the key at up to
-50 MHz, wait out the pad pole (5 pF against the input diode, about 60 ns), ramp itest up and down
-through the threshold, read tout and report both trips.
+The procedure is halic/tester.py. It writes the stimulus that the tester plays
+(benches/tester_stimulus.inc, `make stimulus`) and reads the recording back with the same timing,
+so the tester bench plays exactly this procedure. The supply and iref are steady and isns is idle.
+
+| step | start | length | action |
+|---|---|---|---|
+| reset | 0 | 0.2 us | rst_n low |
+| key | 0.3 us | 0.16 us | 8'hB2, MSB first, at 50 MHz |
+| force | 0.48 us | 1 us | itest steps to 6 uA, and the pad pole (5 pF against the input diode, about 60 ns) settles |
+| up ramp | 1.48 us | 400 us | itest 6 to 14 uA at 0.02 uA/us |
+| hold | 401.48 us | 2 us | itest at 14 uA |
+| down ramp | 403.48 us | 400 us | itest 14 to 6 uA |
+| hold | 803.48 us | 2 us | itest at 6 uA |
+
+Each trip is the programmed force at the instant tout crosses vdd/2. The up ramp must give exactly
+one rising edge and the down ramp one falling edge, each before the end of the hold that follows
+it, and the trip is refused if the edge falls in the hold. The ramp rate is chosen because the
+pad pole, the latch at small overdrive and tout's 5 pF together lag the force by 0.3 to 0.45 us,
+which at 0.02 uA/us is under 0.01 uA of trip.
+
+The procedure gives no trips, and a plain reason, for a recording in which:
+
+- neither tout nor out moves (the part never entered test mode),
+- out follows the force and tout does not (tout stuck low), or tout is high with no edge,
+- an edge falls outside its ramp, or a ramp has a second edge of the same sense,
+- the recording ends short of the procedure's end.
+
+The tester bench on `halic_top` plays the procedure and, in the same deck, runs dc_trip's sweeps
+on `halic` (isns with tm low, read at out) and the testmode bench's sweep through itest (tm high,
+read at tout). The row tester_trips holds the larger difference of either trip against dc_trip to
+0.05 uA at every corner. The table gives the figures from the tester bench (extracted core, other
+blocks schematic).
+
+RESULTS_TABLE
+
+The difference against dc_trip is mostly the shift between the two modes, which the .dc sweeps
+alone show (the sense source's 10 MOhm loads node a, the pad's 100 MOhm hardly does). The
+procedure's own error, against the test-mode sweep, is under 0.01 uA at every corner, so the row
+is missed at tt, ss_cold and ss_hot by the modes and not by the ramp.
