@@ -279,6 +279,22 @@ sample 15 of the ss_cold mismatch run in the same way, and itl4 = 50 cured one c
 other. Fix: rshunt = 1e12 in the [spice] options, a 1 TOhm leak from every node, which draws at most
 about 1 pA and cured both. The ss_cold mismatch figures moved by under 2 nA.
 
+**zcd and tester stopped on tclk edges.** With the controller in `halic_top`, gear stopped with
+"timestep too small" at supply_fed 0.3 to 0.5 ns into a tclk edge, as the buffer's first stage
+began to switch. It hit zcd at tt, ss_hot and ff_hot and the tester bench at ss_hot, at
+different edges whenever the step history changed. An ideal source on tclk, or the controller's
+clock pin left open, ran through. Attempts that cured one corner and lost another: 5 ns steps, a
+1 aF shunt on every node, itl4 = 50, the trapezoidal rule, and 10 fF wire estimates on the pad
+routes (kept, as every route carries one). Fix: chgtol = 1e-16 in both decks (the default is
+1e-14), which shortens the steps into each edge. zcd takes 77 s and the tester bench 165 s at tt.
+
+**Tester trips against dc_trip over 0.05 uA.** The tester procedure's trips differ from dc_trip's
+by 0.056 uA at tt, 0.066 uA at ss_cold and 0.058 uA at ss_hot (tester bench, extracted core, other
+blocks schematic). The .dc sweeps in the same deck shift by 0.052 to 0.060 uA between the modes,
+and the procedure's own error against the test-mode sweep is under 0.01 uA, so the ramp is not the
+cause. The sense source's 10 MOhm loads node a in normal mode, the pad's 100 MOhm hardly does in
+test mode. Not fixed: the row stays missed at these corners.
+
 ## Tables
 
 **gm/ID rows folded into leakage at ss_hot.** Five rows at gm/ID 21 to 23 for L = 0.13 and 0.26 um

@@ -69,9 +69,16 @@ read at tout). The row tester_trips holds the larger difference of either trip a
 0.05 uA at every corner. The table gives the figures from the tester bench (extracted core, other
 blocks schematic).
 
-RESULTS_TABLE
+| corner | tester up (uA) | tester down (uA) | tester hysteresis (uA) | dc_trip up (uA) | dc_trip down (uA) | against dc_trip (uA) | own error (uA) | mode shift, .dc (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.485 | 9.427 | 1.059 | 10.531 | 9.483 | 0.056 | 0.0065 | 0.052 |
+| ss_cold | 10.432 | 9.417 | 1.015 | 10.485 | 9.483 | 0.066 | 0.0069 | 0.060 |
+| ss_hot | 10.374 | 9.449 | 0.925 | 10.417 | 9.507 | 0.058 | 0.0087 | 0.052 |
+| ff_hot | 10.498 | 9.533 | 0.965 | 10.513 | 9.559 | 0.026 | 0.0073 | 0.022 |
+| ff_hot_low | 10.404 | 9.549 | 0.855 | 10.417 | 9.575 | 0.026 | 0.0067 | 0.020 |
 
 The difference against dc_trip is mostly the shift between the two modes, which the .dc sweeps
-alone show (the sense source's 10 MOhm loads node a, the pad's 100 MOhm hardly does). The
-procedure's own error, against the test-mode sweep, is under 0.01 uA at every corner, so the row
-is missed at tt, ss_cold and ss_hot by the modes and not by the ramp.
+show by themselves. In normal mode the sense source's 10 MOhm loads node a, and in test mode the
+pad's 100 MOhm hardly does. The procedure's own error, against the test-mode sweep, is under
+0.01 uA at every corner, so the row is missed at tt, ss_cold and ss_hot by the modes and not by
+the ramp.
