@@ -12,6 +12,11 @@ is checked again from its first bit. A right bit keeps tm, and a wrong bit clear
 and is not taken as a first bit. rst_n is asynchronous and active low, and clears both registers. tm
 comes straight from a flip-flop, so it never glitches into the switches.
 
+Yosys synthesises it (read_slang, the kit's typical Liberty, dfflibmap and abc) into 17 sg13g2
+cells, four of them sg13g2_dfrbpq_1 flip-flops, and halic/netlist.py writes them in the kit's SPICE
+port order into cells/halic_top.spice (`make top`). There `halic_top` wires the controller to
+`halic`, with wire estimates of 10 fF on tclk, tdi, rst_n and tm.
+
 | Port | Direction | Function |
 |---|---|---|
 | tclk | input | shift clock, up to 50 MHz |
@@ -83,8 +88,60 @@ command bench tmc_flow runs both (`signoff sim signoff/halic.toml tmc_flow --cor
 The routed block has 29 cells (four sg13g2_dfrbpq_1 flip-flops, three clock buffers and three
 repair buffers among them) in a 60 by 60 um core, with a cell area of 441 um^2.
 
+## Whole-circuit bench
+
+zcd runs on `halic_top`. rst_n is held low through the first power-up and the buck cycles, then
+released, and the key is shifted in at 50 MHz (tdi changes on the falling tclk edge). After a 2 us
+wait, itest steps 8, 12 and 8 uA, and one more tclk edge with tdi low is the wrong bit that ends
+test mode. rst_n goes low again 1 us later, before the power-downs. The check expects tm
+(v(xdut.tm)) to rise on the eighth tclk edge and to fall on the wrong bit, each within half a
+clock period, and any other tm edge is an error.
+
 ## Tester procedure
 
-The tester procedure (halic/tester.py, not built yet) will pulse rst_n low, shift the key at up to
-50 MHz, wait out the pad pole (5 pF against the input diode, about 60 ns), ramp itest up and down
-through the threshold, read tout and report both trips.
+The procedure is halic/tester.py. It writes the stimulus that the tester plays
+(benches/tester_stimulus.inc, `make stimulus`) and reads the recording back with the same timing,
+so the tester bench plays exactly this procedure. The supply and iref are steady and isns is idle.
+
+| step | start | length | action |
+|---|---|---|---|
+| reset | 0 | 0.2 us | rst_n low |
+| key | 0.3 us | 0.16 us | 8'hB2, MSB first, at 50 MHz |
+| force | 0.48 us | 1 us | itest steps to 6 uA, and the pad pole (5 pF against the input diode, about 60 ns) settles |
+| up ramp | 1.48 us | 400 us | itest 6 to 14 uA at 0.02 uA/us |
+| hold | 401.48 us | 2 us | itest at 14 uA |
+| down ramp | 403.48 us | 400 us | itest 14 to 6 uA |
+| hold | 803.48 us | 2 us | itest at 6 uA |
+
+Each trip is the programmed force at the instant tout crosses vdd/2. The up ramp must give exactly
+one rising edge and the down ramp one falling edge, each before the end of the hold that follows
+it, and the trip is refused if the edge falls in the hold. The ramp rate is chosen because the
+pad pole, the latch at small overdrive and tout's 5 pF together lag the force by 0.3 to 0.45 us,
+which at 0.02 uA/us is under 0.01 uA of trip.
+
+The procedure gives no trips, and a plain reason, for a recording in which:
+
+- neither tout nor out moves (the part never entered test mode),
+- out follows the force and tout does not (tout stuck low), or tout is high with no edge,
+- an edge falls outside its ramp, or a ramp has a second edge of the same sense,
+- the recording ends short of the procedure's end.
+
+The tester bench on `halic_top` plays the procedure and, in the same deck, runs dc_trip's sweeps
+on `halic` (isns with tm low, read at out) and the testmode bench's sweep through itest (tm high,
+read at tout). The row tester_trips holds the larger difference of either trip against dc_trip to
+0.05 uA at every corner. The table gives the figures from the tester bench (extracted core, other
+blocks schematic).
+
+| corner | tester up (uA) | tester down (uA) | tester hysteresis (uA) | dc_trip up (uA) | dc_trip down (uA) | against dc_trip (uA) | own error (uA) | mode shift, .dc (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.485 | 9.427 | 1.059 | 10.531 | 9.483 | 0.056 | 0.0065 | 0.052 |
+| ss_cold | 10.432 | 9.417 | 1.015 | 10.485 | 9.483 | 0.066 | 0.0069 | 0.060 |
+| ss_hot | 10.374 | 9.449 | 0.925 | 10.417 | 9.507 | 0.058 | 0.0087 | 0.052 |
+| ff_hot | 10.498 | 9.533 | 0.965 | 10.513 | 9.559 | 0.026 | 0.0073 | 0.022 |
+| ff_hot_low | 10.404 | 9.549 | 0.855 | 10.417 | 9.575 | 0.026 | 0.0067 | 0.020 |
+
+The difference against dc_trip is mostly the shift between the two modes, which the .dc sweeps
+show by themselves. In normal mode the sense source's 10 MOhm loads node a, and in test mode the
+pad's 100 MOhm hardly does. The procedure's own error, against the test-mode sweep, is under
+0.01 uA at every corner, so the row is missed at tt, ss_cold and ss_hot by the modes and not by
+the ramp.
