@@ -28,9 +28,9 @@ edc_tm dc_tm 0 dc_mode 0 {vdd}
 * The point just past each fold has no DC path from the state before it, so ngspice may reach
 * it through its transient fallback. Only one latch state is left there, so the fallback settles.
 .control
-save v(out) v(tout) v(dc_out) v(dc_tout)
+save v(out) v(tout) v(itest) v(dc_out) v(dc_tout)
 run
-write tester.raw v(out) v(tout)
+write tester.raw v(out) v(tout) v(itest)
 
 dc isweep 6u 14u 2n
 write normal_up.raw v(dc_out)

@@ -243,12 +243,34 @@ def model_curve(run, corner):
         raise DatasheetError(f"{path} holds no readable delay curve") from error
 
 
+TESTER_FIGURES = (
+    ("Rising trip, referred to a 10 MOhm source", "tester", "tester_up_ua", "uA", 3),
+    ("Falling trip, referred", "tester", "tester_down_ua", "uA", 3),
+    ("Hysteresis", "tester", "tester_hyst_ua", "uA", 3),
+    ("Rising trip, forced", "tester", "tester_force_up_ua", "uA", 3),
+    ("Falling trip, forced", "tester", "tester_force_down_ua", "uA", 3),
+    ("itest pin at the rising trip", "tester", "tester_pin_up_v", "V", 3),
+    ("dc_trip rising trip", "tester", "dc_up_ua", "uA", 3),
+    ("dc_trip falling trip", "tester", "dc_down_ua", "uA", 3),
+    ("Referred trips against dc_trip (row, at most 0.05)", "tester", "tester_err_ua", "uA", 3),
+    ("Forced trips against dc_trip", "tester", "tester_force_err_ua", "uA", 3),
+    ("Forced trips against the test-mode sweep", "tester", "tester_own_err_ua", "uA", 3),
+)
+
+# generated sections of each document
+DOCUMENTS = {
+    "datasheet": ("characteristics", "pins", "model", "tester"),
+    "testmode": ("tester",),
+}
+
+
 def tables(run):
     rows = read_rows(run)
     return {
         "characteristics": characteristics_table(run, rows),
         "pins": corner_table(run, PIN_FIGURES),
         "model": corner_table(run, MODEL_FIGURES),
+        "tester": corner_table(run, TESTER_FIGURES),
     }
 
 
@@ -340,12 +362,14 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/halic", help="signoff run folder")
     parser.add_argument("--sweeps", default="docs/data", help="recorded sweeps")
     parser.add_argument("--datasheet", default="docs/datasheet.md")
+    parser.add_argument("--testmode", default="docs/testmode.md")
     parser.add_argument("--figures", default="docs/figures")
     args = parser.parse_args(argv)
     try:
         sections = tables(args.run)
-        document = Path(args.datasheet).read_text()
-        Path(args.datasheet).write_text(fill(document, sections))
+        for name, path in (("datasheet", args.datasheet), ("testmode", args.testmode)):
+            document = Path(path).read_text()
+            Path(path).write_text(fill(document, {key: sections[key] for key in DOCUMENTS[name]}))
         figures = Path(args.figures)
         figures.mkdir(parents=True, exist_ok=True)
         plots.transfer(Path(args.run) / "spec" / "dc_trip" / "tt", figures / "transfer_tt.png")

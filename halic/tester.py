@@ -31,6 +31,13 @@ RAMP_RATE = 0.02                 # uA/us
 HOLD = 2 * US                    # at each end of the ramp, for the last decision to land
 MAX_STEP = 50 * NS
 
+# REFERRAL
+# The tester's PMU reads the itest pin while it forces. The fixture (pad, ESD and probe) leaks the
+# pin voltage over its calibrated resistance, and the datasheet's trips are referred to a sense
+# source of the least resistance it allows, which loses the pin voltage over that.
+FIXTURE_OHM = 100e6
+SOURCE_OHM = 10e6
+
 RECORDING = "tester.raw"
 
 
@@ -92,7 +99,11 @@ class Procedure:
         ])
 
     def measure(self, plot, vdd):
-        """Both trips, in A of the force, from a recording of out and tout."""
+        """Both trips, in A of the force, from a recording of out and tout.
+
+        The pin voltage at each trip is kept in self.pin_v, as (up, down) in V, when the
+        recording holds v(itest).
+        """
         time = np.real(plot.scale)
         level = vdd / 2
         tout = np.real(plot["v(tout)"])
@@ -105,6 +116,7 @@ class Procedure:
             raise TesterError("neither tout nor out moved: the part never entered test mode")
 
         found = {}
+        pins = {}
         for where, sense in edges:
             window = self.up if sense > 0 else self.down
             name = "up" if sense > 0 else "down"
@@ -114,13 +126,27 @@ class Procedure:
             if name in found:
                 raise TesterError(f"more than one {edge} tout in the {name} ramp")
             found[name] = self.force(min(where, window[1])) * 1e-6
+            if "v(itest)" in plot.data:
+                pins[name] = float(np.interp(where, time, np.real(plot["v(itest)"])))
             if where >= window[1]:
                 raise TesterError(f"{edge} tout after the {name} ramp ended: its trip lies beyond "
                                   f"{found[name] * 1e6:g} uA")
         for name in ("up", "down"):
             if name not in found:
                 raise TesterError(f"no tout edge in the {name} ramp")
+        self.pin_v = (pins["up"], pins["down"]) if len(pins) == 2 else None
         return trip.Trips(up=found["up"], down=found["down"])
+
+
+def referred(forced, pin_v):
+    """Trips of the force referred to the datasheet's sense source, from the pin voltage at each."""
+    if pin_v is None:
+        raise TesterError("the recording has no v(itest), so the trips cannot be referred")
+    for value in pin_v:
+        if not 0.0 < value < 2.0:
+            raise TesterError(f"itest pin at {value:g} V at a trip, outside any operating point")
+    shift = [value / SOURCE_OHM - value / FIXTURE_OHM for value in pin_v]
+    return trip.Trips(up=forced.up + shift[0], down=forced.down + shift[1])
 
 
 def read(procedure, folder, vdd):
@@ -142,11 +168,16 @@ def main(argv=None):
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     folder = Path(args.dir)
     try:
-        found = read(procedure, folder, vdd)
+        forced = read(procedure, folder, vdd)
+        found = referred(forced, procedure.pin_v)
         results = {
             "tester_up_ua": found.up * 1e6,
             "tester_down_ua": found.down * 1e6,
             "tester_hyst_ua": found.hysteresis * 1e6,
+            "tester_force_up_ua": forced.up * 1e6,
+            "tester_force_down_ua": forced.down * 1e6,
+            "tester_pin_up_v": procedure.pin_v[0],
+            "tester_pin_down_v": procedure.pin_v[1],
         }
         if args.action == "check":
             # dc_trip's sweeps on halic through isns, and the same through itest in test mode
@@ -160,7 +191,8 @@ def main(argv=None):
                 "dc_test_up_ua": test.up * 1e6,
                 "dc_test_down_ua": test.down * 1e6,
                 "tester_err_ua": trip.shift(normal, found),
-                "tester_own_err_ua": trip.shift(test, found),
+                "tester_force_err_ua": trip.shift(normal, forced),
+                "tester_own_err_ua": trip.shift(test, forced),
                 "testmode_shift_ua": trip.shift(normal, test),
             })
     except (raw.RawError, waves.WaveError, trip.TripError, TesterError) as error:

@@ -11,18 +11,20 @@ VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = Path(__file__).parent / "cases" / "tester_tt.raw"
 
-# tester bench at tt, schematic, from which the case was trimmed
-GOOD_UP_UA, GOOD_DOWN_UA = 10.4852, 9.4266
+# tester bench at tt (extracted core, other blocks schematic), from which the case was trimmed
+# by tests/trim_recording.py; the forces at the tout edges, and the trips referred to the source
+GOOD_FORCE_UP_UA, GOOD_FORCE_DOWN_UA = 10.4852, 9.4266
+GOOD_UP_UA, GOOD_DOWN_UA = 10.5370, 9.4779
 
 
 def good_columns():
     plot = raw.read_one(GOOD)
-    return {name: np.real(plot[name]).copy() for name in ("time", "v(out)", "v(tout)")}
+    return {name: np.real(plot[name]).copy() for name in ("time", "v(out)", "v(tout)", "v(itest)")}
 
 
 def recorded(tmp_path, columns):
     rawfile.write(tmp_path / tester.RECORDING, columns, plotname="Transient Analysis",
-                  kinds=["time", "voltage", "voltage"])
+                  kinds=["time", "voltage", "voltage", "voltage"])
     return tmp_path
 
 
@@ -40,6 +42,8 @@ def test_good_part(tmp_path, capsys):
     assert float(figures["tester_up_ua"]) == pytest.approx(GOOD_UP_UA, abs=1e-3)
     assert float(figures["tester_down_ua"]) == pytest.approx(GOOD_DOWN_UA, abs=1e-3)
     assert float(figures["tester_hyst_ua"]) == pytest.approx(GOOD_UP_UA - GOOD_DOWN_UA, abs=2e-3)
+    assert float(figures["tester_force_up_ua"]) == pytest.approx(GOOD_FORCE_UP_UA, abs=1e-3)
+    assert float(figures["tester_force_down_ua"]) == pytest.approx(GOOD_FORCE_DOWN_UA, abs=1e-3)
 
 
 def test_part_that_never_enters_test_mode(tmp_path, capsys):
@@ -124,3 +128,33 @@ def test_key_follows_the_reset_pulse():
 def test_committed_stimulus_is_current():
     committed = (ROOT / "benches" / "tester_stimulus.inc").read_text()
     assert committed == tester.Procedure().stimulus()
+
+
+def test_referral_adds_the_source_loading():
+    forced = tester.trip.Trips(up=10.48e-6, down=9.43e-6)
+    found = tester.referred(forced, (0.60, 0.55))
+    # 0.6 V over 10 MOhm less 0.6 V over 100 MOhm is 0.054 uA, and 0.0495 uA at 0.55 V
+    assert found.up * 1e6 == pytest.approx(10.534, abs=1e-4)
+    assert found.down * 1e6 == pytest.approx(9.4795, abs=1e-4)
+    swapped = tester.referred(forced, (0.55, 0.60))
+    assert swapped.up * 1e6 == pytest.approx(10.5295, abs=1e-4)
+    assert swapped.down * 1e6 == pytest.approx(9.484, abs=1e-4)
+
+
+def test_referral_needs_the_pin():
+    forced = tester.trip.Trips(up=10.48e-6, down=9.43e-6)
+    with pytest.raises(tester.TesterError, match="no v\\(itest\\)"):
+        tester.referred(forced, None)
+    with pytest.raises(tester.TesterError, match="outside any operating point"):
+        tester.referred(forced, (0.6, -0.1))
+
+
+def test_recording_without_the_pin_is_refused(tmp_path, capsys):
+    columns = good_columns()
+    del columns["v(itest)"]
+    rawfile.write(tmp_path / tester.RECORDING, columns, plotname="Transient Analysis",
+                  kinds=["time", "voltage", "voltage"])
+    code, out, err = run(tmp_path, capsys)
+    assert code == 1
+    assert "cannot be referred" in err
+    assert out == ""
