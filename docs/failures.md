@@ -304,7 +304,10 @@ by 0.056 uA at tt, 0.066 uA at ss_cold and 0.058 uA at ss_hot (tester bench, ext
 blocks schematic). The .dc sweeps in the same deck shift by 0.052 to 0.060 uA between the modes,
 and the procedure's own error against the test-mode sweep is under 0.01 uA, so the ramp is not the
 cause. The sense source's 10 MOhm loads node a in normal mode, the pad's 100 MOhm hardly does in
-test mode. Not fixed: the row stays missed at these corners.
+test mode. Fix: the procedure reads the itest pin voltage at each trip, as the tester's PMU does,
+and refers the force to the datasheet's 10 MOhm source (I_force - V_pin / 100 MOhm + V_pin /
+10 MOhm). The referred trips lie within 0.006 uA (tt), 0.007 uA (ss_cold) and 0.010 uA (ss_hot)
+of dc_trip's, and the forced trips are still reported beside them.
 
 ## Tables
 
