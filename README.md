@@ -22,16 +22,19 @@ The supply range is 1.08 to 1.32 V and the temperature range is -40 to 125 C.
                            current-steering stage, output NOR ---------------- cmp ---+
                  halic_hold: bias-good and supply-level holds -- hold --^          |
                                           halic_obuf: out = cmp, tout = cmp and tm --+--> out, tout
+ tclk, tdi, rst_n --> halic_tmc (sg13g2 cells): key 8'hB2 --> tm (to halic_tsw and halic_obuf)
 ```
 
 | block | file | ports |
 |---|---|---|
-| top | cells/halic.spice | vdd vss isns itest iref tm out tout |
+| top with the controller | cells/halic_top.spice (generated) | vdd vss isns itest iref tclk tdi rst_n out tout |
+| analog top | cells/halic.spice | vdd vss isns itest iref tm out tout |
 | threshold mirror | cells/halic_thr.spice | vdd vss iref ith |
 | test switches | cells/halic_tsw.spice | vdd vss isns itest tm a |
 | holds | cells/halic_hold.spice | vdd vss b hold |
 | comparator core | cells/halic_core.spice | vdd vss a b hold cmp |
 | output buffer | cells/halic_obuf.spice | vdd vss cmp tm out tout |
+| test-mode controller | rtl/halic_tmc.sv | tclk tdi rst_n tm |
 
 The core mirrors the sense and threshold currents by k = 2 towards the latch nodes c and d. PMOS
 share sources, copied from b through a diode, supply three quarters of k Ith at the cascode sources
@@ -59,8 +62,10 @@ core extracted from it (capacitance only).
 
 The figures are from the benches of `signoff run signoff/halic.toml`, each run at the five corners
 tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32 V, 125 C) and
-ff_hot_low (1.08 V, 125 C). The core is the extracted layout and the other blocks are schematic.
-Each figure is the worst corner unless a range is given, and mismatch rows use 30 fixed-seed samples.
+ff_hot_low (1.08 V, 125 C). The core is the extracted layout and the other blocks are schematic,
+and the whole-circuit benches on `halic_top` run the synthesised controller as sg13g2 cells.
+Each figure is the worst corner unless a range is given, and mismatch rows use 30 fixed-seed
+samples. The run is the CI run of this tree, which took 10 minutes 15 seconds on 8 cores.
 
 | row | limit | result | corner | state |
 |---|---|---|---|---|
@@ -72,11 +77,15 @@ Each figure is the worst corner unless a range is given, and mismatch rows use 3
 | trip shift, test mode | at most 0.15 uA | 0.06 uA (testmode) | ss_cold | met |
 | stretch: delay | at most 5 ns | 21.1 ns (delay) | ss_hot | missed (stretch) |
 | stretch: trip shift under ripple | at most 0.1 uA | 0.094 uA (ripple) | ff_hot_low | met (stretch) |
-| function at typical (zcd errors) | 0 | 0 (zcd) | tt | met |
-| function at every corner | 0 | 0 (zcd) | all | met |
+| function at typical (zcd errors) | 0 | 0 (zcd on halic_top) | tt | met |
+| function at every corner | 0 | 0 (zcd on halic_top) | all | met |
 | threshold overshoot | at most 10 % | 0 % (thr_step) | all | met |
-| model hysteresis error | at most 15 % | | | model not built |
-| controller bench, reset and flow rows | | | | controller not built |
+| model hysteresis against transistors | at most 15 % | 1.93 % (model) | ff_hot_low | met, model and extracted core |
+| controller bench failures | 0 | 0 of 21757 checks (tmc_sim) | RTL in Icarus | met |
+| controller unknown outputs after reset | 0 | 0 (tmc_sim) | RTL in Icarus | met |
+| controller setup slack | at least 0 | 15.25 ns (tmc_flow) | flow's slow corner, 5 % derate | met, routed |
+| controller hold slack | at least 0 | 0.197 ns (tmc_flow) | flow's fast corner, 5 % derate | met, routed |
+| controller route violations | 0 | 0 (tmc_flow) | routed | met |
 
 `signoff run signoff/halic_core.toml` judges the drawn core alone: no DRC error, an LVS match, and a
 hysteresis of 0.84 (ff_hot_low) to 1.04 uA on the extracted core (core_dc). A planted crossed gate in
@@ -88,6 +97,10 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 |---|---|---|---|
 | hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.680 to 1.332 uA | ff_hot_low, tt |
 | rising and falling trip sigma | at most 0.4 uA | 0.316 and 0.276 uA | ss_cold |
+| model's own hysteresis | 0.6 to 1.4 uA | 0.858 to 1.043 uA (model) | ff_hot_low, tt |
+| tester trips against dc_trip | at most 0.05 uA | 0.029 uA (tester) | ff_hot |
+| isns pin at 10 uA | at most 0.75 V | 0.661 V (pins) | ss_cold |
+| iref pin with 2.5 uA sunk | at most 0.875 V | 0.769 V (pins) | ff_hot |
 | current-steering stage from each rail | at most 0.1 V | 32 mV (core_dc) | ss_hot |
 | input loop step response, a1 overshoot | at most 10 % | below 0 % (core_delay) | all |
 | sense and test gate on-resistance, 10 and 100 uA | at most 5 kOhm | 1.06 kOhm (tsw_ron) | ss_cold |
@@ -100,13 +113,22 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 | supply-level hold release | 0.45 to 0.9 V | 0.54 to 0.81 V (hold_dc) | ff_hot, ss_cold |
 | hold cell current | at most 1 uA at tt | 0.89 uA (hold_dc) | tt |
 
-The list of what is not met or not built is signoff/pending, which CI prints. The failure log is
-docs/failures.md, the review table docs/review.md, and the test mode and its planned controller are
-described in docs/testmode.md.
+Four planted faults, each a patch applied to a copy, fail the rows they aim at: tm's polarity
+inverted in halic_tsw (function_tt), the cross devices drawn at the loads' size (hysteresis and the
+model's own hysteresis), the key compared LSB first (tmc_bench), and a crossed latch gate in the
+layout (LVS of halic_core).
+
+The list of what is not met or not built is signoff/pending, which CI prints. It holds the delay
+row and the specification's own script for two of the kit's rules (LU.b and the wide-metal
+spacing), which is not written because signoff's DRC runs the kit's deck and the project writes no
+check that signoff makes. The failure log is docs/failures.md, the review table docs/review.md,
+the model note docs/model.md, the test mode with the controller and the tester procedure
+docs/testmode.md, and the datasheet docs/datasheet.md.
 
 ![Trips at tt](docs/figures/transfer_tt.png)
 
-The transfer curve and the whole-circuit run below are from `make plots` (`signoff sim` at tt, extracted core, other blocks schematic).
+The transfer curve is from the dc_trip run at tt (`make datasheet`), and the whole-circuit run
+below from `make plots` (`signoff sim` at tt, extracted core, other blocks schematic).
 
 ![zcd at tt](docs/figures/zcd_tt.png)
 
@@ -116,13 +138,17 @@ The transfer curve and the whole-circuit run below are from `make plots` (`signo
     make check      # the Python tests, then signoff run on every configuration; fails on SIGNOFF FAIL
 
 Both install the Python packages in requirements.txt. `make tables` rebuilds the gm/ID and latch
-delay tables in tables/, `make stimulus` the zcd stimulus, and `make plots` the figures above.
-While designing, `signoff sim signoff/halic.toml BENCH --corner tt` runs one bench at one corner.
+delay tables in tables/, `make stimulus` the zcd stimulus, `make top` the controller's netlist in
+cells/halic_top.spice, `make flow` the controller's OpenROAD run, and `make plots` the zcd figure.
+`make sweeps` runs the datasheet's longer sweeps into docs/data, and `make datasheet` writes the
+datasheet's tables and curves from the last `make signoff` run and those sweeps. While designing,
+`signoff sim signoff/halic.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Tools
 
-The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and pytest,
-and `signoff`, which judges every row of the specification against the benches. Only a last line
-of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-
-scipy is not used yet, so it is not installed.
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and
+pytest, Icarus Verilog, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts in
+$FLOW_HOME with the ihp-sg13g2 platform, and `signoff`, which judges every row of the
+specification against the benches. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list. The plots and the datasheet also need
+matplotlib and the klayout module.

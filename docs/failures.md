@@ -306,8 +306,9 @@ and the procedure's own error against the test-mode sweep is under 0.01 uA, so t
 cause. The sense source's 10 MOhm loads node a in normal mode, the pad's 100 MOhm hardly does in
 test mode. Fix: the procedure reads the itest pin voltage at each trip, as the tester's PMU does,
 and refers the force to the datasheet's 10 MOhm source (I_force - V_pin / 100 MOhm + V_pin /
-10 MOhm). The referred trips lie within 0.006 uA (tt), 0.007 uA (ss_cold) and 0.010 uA (ss_hot)
-of dc_trip's, and the forced trips are still reported beside them.
+10 MOhm). The referred trips lie within 0.006 uA (tt), 0.007 uA (ss_cold), 0.010 uA (ss_hot)
+and 0.029 uA (ff_hot, ff_hot_low) of dc_trip's, and the forced trips are still reported beside
+them (signoff run).
 
 ## Tables
 
