@@ -20,12 +20,12 @@ def header(title, plotname, names, kinds, points, ascii_format=False):
 
 
 def write(path, columns, plotname="DC transfer characteristic", kinds=None, ascii_format=False,
-          declared_points=None, title="synthetic case"):
+          declared_points=None):
     names = list(columns)
     kinds = kinds or ["current"] + ["voltage"] * (len(names) - 1)
     values = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
     points = len(values) if declared_points is None else declared_points
-    blob = header(title, plotname, names, kinds, points, ascii_format)
+    blob = header("synthetic case", plotname, names, kinds, points, ascii_format)
     if ascii_format:
         body = []
         for index, row in enumerate(values):

@@ -1,4 +1,4 @@
-import shutil
+import json
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +9,7 @@ from tests import rawfile
 
 VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]
-GOOD = Path(__file__).parent / "cases" / "tester_tt.raw"
+GOOD = Path(__file__).parent / "cases" / "tester_tt.json"
 
 # tester bench at tt (extracted core, other blocks schematic), from which the case was trimmed
 # by tests/trim_recording.py; the forces at the tout edges, and the trips referred to the source
@@ -18,8 +18,8 @@ GOOD_UP_UA, GOOD_DOWN_UA = 10.5370, 9.4779
 
 
 def good_columns():
-    plot = raw.read_one(GOOD)
-    return {name: np.real(plot[name]).copy() for name in ("time", "v(out)", "v(tout)", "v(itest)")}
+    columns = json.loads(GOOD.read_text())["columns"]
+    return {name: np.array(columns[name]) for name in ("time", "v(out)", "v(tout)", "v(itest)")}
 
 
 def recorded(tmp_path, columns):
@@ -35,8 +35,7 @@ def run(folder, capsys):
 
 
 def test_good_part(tmp_path, capsys):
-    shutil.copy(GOOD, tmp_path / tester.RECORDING)
-    code, out, _ = run(tmp_path, capsys)
+    code, out, _ = run(recorded(tmp_path, good_columns()), capsys)
     assert code == 0
     figures = dict(line.split(" = ") for line in out.splitlines())
     assert float(figures["tester_up_ua"]) == pytest.approx(GOOD_UP_UA, abs=1e-3)
