@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -21,7 +22,6 @@ FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)
 LOGS = ("run.log", "post.log", "command.log")
 
 WHOLE = "extracted core, other blocks schematic"
-MODEL = "model, block simulations"
 
 
 class DatasheetError(ValueError):
@@ -116,7 +116,6 @@ class Characteristic:
     unit: str
     source: str
     corners: tuple = CORNERS
-    scale: float = 1.0
     digits: int = 3
 
 
@@ -158,7 +157,7 @@ def spread(values):
 
 
 def characteristic_values(run, item):
-    return {corner: figure(run, item.bench, item.name, corner) * item.scale for corner in item.corners}
+    return {corner: figure(run, item.bench, item.name, corner) for corner in item.corners}
 
 
 def mismatch_values(rows, row):
@@ -231,8 +230,6 @@ MODEL_FIGURES = (
 
 def model_curve(run, corner):
     """The model's delay curve of a run as [(overdrive past the trip in uA, delay in ns)]."""
-    import json
-
     path = Path(run) / "spec" / "model" / corner / "model.json"
     if not path.is_file():
         raise DatasheetError(f"no model parameters {path}")
@@ -264,8 +261,7 @@ DOCUMENTS = {
 }
 
 
-def tables(run):
-    rows = read_rows(run)
+def tables(run, rows):
     return {
         "characteristics": characteristics_table(run, rows),
         "pins": corner_table(run, PIN_FIGURES),
@@ -366,14 +362,15 @@ def main(argv=None):
     parser.add_argument("--figures", default="docs/figures")
     args = parser.parse_args(argv)
     try:
-        sections = tables(args.run)
+        rows = read_rows(args.run)
+        sections = tables(args.run, rows)
         for name, path in (("datasheet", args.datasheet), ("testmode", args.testmode)):
             document = Path(path).read_text()
             Path(path).write_text(fill(document, {key: sections[key] for key in DOCUMENTS[name]}))
         figures = Path(args.figures)
         figures.mkdir(parents=True, exist_ok=True)
         plots.transfer(Path(args.run) / "spec" / "dc_trip" / "tt", figures / "transfer_tt.png")
-        hysteresis_plot(args.run, read_rows(args.run), figures / "hysteresis_corners.png")
+        hysteresis_plot(args.run, rows, figures / "hysteresis_corners.png")
         delay_plot(args.run, read_sweep(Path(args.sweeps) / "delay_overdrive.csv",
                                         ("corner", "overdrive_ua", "up_ns")),
                    figures / "delay_overdrive.png")

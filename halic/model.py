@@ -5,7 +5,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from halic import raw, trip, waves
+from halic import raw, spice, trip, waves
 
 NOMINAL_THRESHOLD = 10e-6
 SOURCE_RESISTANCE = 10e6         # sense source of every bench
@@ -421,18 +420,10 @@ class Context:
 
     def run(self, name, deck):
         folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck)
         try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                                    text=True, timeout=1200)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise ModelError(f"ngspice did not finish {folder}/run.sp: {error}") from None
-        log = result.stdout + result.stderr
-        (folder / "run.log").write_text(log)
-        errors = [line for line in log.splitlines() if line.lower().lstrip().startswith("error")]
-        if result.returncode != 0 or errors:
-            raise ModelError(f"ngspice failed on {folder}/run.sp: exit {result.returncode} {errors[:3]}")
+            spice.run(deck, folder, timeout=1200, init=False)
+        except spice.SpiceError as error:
+            raise ModelError(str(error)) from None
         return folder
 
 
@@ -627,8 +618,10 @@ def operating_parameters(context):
 
 
 def stdcells():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    library = kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    try:
+        library = spice.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    except spice.SpiceError as error:
+        raise ModelError(str(error)) from None
     if not library.is_file():
         raise ModelError(f"no sg13g2 standard-cell netlist at {library}")
     return library

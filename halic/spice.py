@@ -46,19 +46,27 @@ def spiceinit():
     )
 
 
-def run(deck_text, folder, name="run", timeout=600):
-    """Write the deck into folder and run ngspice in batch mode; return the log."""
+def run(deck_text, folder, name="run", timeout=600, init=True):
+    """Write the deck into folder and run ngspice in batch mode; return the log.
+
+    init writes the kit's start-up file beside the deck; under signoff, SPICE_USERINIT_DIR
+    already names one.
+    """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    if init:
+        (folder / ".spiceinit").write_text(spiceinit())
     (folder / f"{name}.sp").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=timeout)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SpiceError(f"ngspice did not finish {folder / name}.sp: {error}") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith("error")]
     if result.returncode != 0 or errors:
         raise SpiceError(f"ngspice failed on {folder / name}.sp: "
                          f"exit {result.returncode}, {errors[:3]}")

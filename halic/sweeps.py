@@ -14,14 +14,15 @@ CONFIG = "signoff/halic.toml"
 SUPPLY_LEVELS = (0, 4, 8, 10, 12, 16, 20, 30, 50, 100)   # as in benches/supply_sweep.sp
 
 
-def simulate(bench, corner, folder, extra=()):
+def simulate(bench, corner, folder, runs=None, extra=()):
+    """Figures of each run, named as signoff sim names its folders (the corner by default)."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "--out", str(folder), *extra]
     # signoff sim exits 1 where a row misses at a corner that the row does not hold, so the
     # figures themselves decide whether the run served.
     result = subprocess.run(command, capture_output=True, text=True)
     try:
-        return bench_figures(folder, bench, corner)
+        return {run: bench_figures(folder, bench, run) for run in (runs or [corner])}
     except DatasheetError as error:
         raise DatasheetError(f"{' '.join(command)} gave no figures (exit {result.returncode}): "
                              f"{(result.stdout + result.stderr).strip()[-400:]}") from error
@@ -30,7 +31,7 @@ def simulate(bench, corner, folder, extra=()):
 def supply(work):
     lines = ["corner,isns_ua,idd_ua"]
     for corner in CORNERS:
-        found = simulate("supply_sweep", corner, Path(work) / f"supply_{corner}")
+        found = simulate("supply_sweep", corner, Path(work) / f"supply_{corner}")[corner]
         for level in SUPPLY_LEVELS:
             name = f"idd_{level}u_ua"
             if name not in found:
@@ -40,23 +41,21 @@ def supply(work):
 
 
 OVERDRIVES_UA = (0.5, 1, 2, 5, 10, 20)
-DELAY_LOW_UA = 8.0               # as in benches/delay_overdrive.sp
 
 
 def delay(work):
     """Rising delay from 8 uA to the corner's own rising trip plus each overdrive."""
     lines = ["corner,overdrive_ua,final_ua,up_ns"]
     for corner in CORNERS:
-        trips = simulate("dc_trip", corner, Path(work) / f"dc_trip_{corner}")
+        trips = simulate("dc_trip", corner, Path(work) / f"dc_trip_{corner}")[corner]
         if "trip_up_ua" not in trips:
             raise DatasheetError(f"dc_trip at {corner} printed no trip_up_ua")
         finals = [round(trips["trip_up_ua"] + overdrive, 3) for overdrive in OVERDRIVES_UA]
-        folder = Path(work) / f"delay_{corner}"
-        command = ["signoff", "sim", CONFIG, "delay_overdrive", "--corner", corner, "--samples", "0",
-                   "--out", str(folder), "--at", "final_ua=" + ",".join(f"{final:g}" for final in finals)]
-        subprocess.run(command, capture_output=True, text=True)
-        for overdrive, final in zip(OVERDRIVES_UA, finals):
-            found = bench_figures(folder, "delay_overdrive", f"{corner}_final_ua_{final:g}")
+        runs = [f"{corner}_final_ua_{final:g}" for final in finals]
+        delays = simulate("delay_overdrive", corner, Path(work) / f"delay_{corner}", runs,
+                          ("--at", "final_ua=" + ",".join(f"{final:g}" for final in finals)))
+        for overdrive, final, run in zip(OVERDRIVES_UA, finals, runs):
+            found = delays[run]
             if "up_ns" not in found:
                 raise DatasheetError(f"delay_overdrive at {corner}, {final:g} uA printed no up_ns")
             lines.append(f"{corner},{overdrive:g},{final:g},{found['up_ns']:.4g}")

@@ -99,10 +99,8 @@ class Procedure:
         ])
 
     def measure(self, plot, vdd):
-        """Both trips, in A of the force, from a recording of out and tout.
-
-        The pin voltage at each trip is kept in self.pin_v, as (up, down) in V, when the
-        recording holds v(itest).
+        """Both trips, in A of the force, from a recording of out and tout, and the pin voltage
+        at each as (up, down) in V, or None where the recording holds no v(itest).
         """
         time = np.real(plot.scale)
         level = vdd / 2
@@ -134,8 +132,8 @@ class Procedure:
         for name in ("up", "down"):
             if name not in found:
                 raise TesterError(f"no tout edge in the {name} ramp")
-        self.pin_v = (pins["up"], pins["down"]) if len(pins) == 2 else None
-        return trip.Trips(up=found["up"], down=found["down"])
+        pin_v = (pins["up"], pins["down"]) if len(pins) == 2 else None
+        return trip.Trips(up=found["up"], down=found["down"]), pin_v
 
 
 def referred(forced, pin_v):
@@ -168,16 +166,16 @@ def main(argv=None):
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     folder = Path(args.dir)
     try:
-        forced = read(procedure, folder, vdd)
-        found = referred(forced, procedure.pin_v)
+        forced, pin_v = read(procedure, folder, vdd)
+        found = referred(forced, pin_v)
         results = {
             "tester_up_ua": found.up * 1e6,
             "tester_down_ua": found.down * 1e6,
             "tester_hyst_ua": found.hysteresis * 1e6,
             "tester_force_up_ua": forced.up * 1e6,
             "tester_force_down_ua": forced.down * 1e6,
-            "tester_pin_up_v": procedure.pin_v[0],
-            "tester_pin_down_v": procedure.pin_v[1],
+            "tester_pin_up_v": pin_v[0],
+            "tester_pin_down_v": pin_v[1],
         }
         if args.action == "check":
             # dc_trip's sweeps on halic through isns, and the same through itest in test mode
