@@ -15,16 +15,29 @@ xm_out4  drain_out gate_filt vdd vdd sg13_lv_pmos w=12u l=4u
 
 * CASCODES
 * gm/ID 19 at L 1u: 0.25 uA/um, so 10u at 2.5 uA and 40u at 10 uA (equal density, equal Vsg).
-xm_cas_in  gate iref drain_in  vdd sg13_lv_pmos w=10u l=1u ng=2
-xm_cas_out ith  iref drain_out vdd sg13_lv_pmos w=40u l=1u ng=8
+xm_cas_in  gate cas drain_in  vdd sg13_lv_pmos w=10u l=1u ng=2
+xm_cas_out ith  cas drain_out vdd sg13_lv_pmos w=40u l=1u ng=8
 
 * CASCODE BIAS
 * The input current drops about 0.19 V here, which holds the mirror Vsd at 0.22 to 0.25 V and
-* leaves the output its 0.35 V of headroom. No separate bias branch is used, so nothing flows
-* without iref.
+* leaves the output its 0.35 V of headroom.
 * rppd is used because rhigh falls to 0.6x at ff_hot, where the units need the most Vsd.
 * 75 kOhm at tt
-xr_cas gate iref vdd rppd w=0.5u l=14u b=9
+xr_cas gate cas vdd rppd w=0.5u l=14u b=9
+
+* PIN
+* The iref pin is held from vss by a common gate, so a supply step no longer moves it. When the
+* pin followed vdd, the source's 0.2 pF charged through the input diode on every supply edge,
+* and the filtered gate moved ith by 0.37 to 0.52 uA for a 0.24 V step in 100 ns.
+* common gate: 1.25 uA/um, gm/ID 20 at tt, Vds 0.16 V at ss_hot
+xm_pin cas bias iref vss sg13_lv_nmos w=2u l=0.5u
+* bias about 0.9 uA from the filtered gate, at the units' density
+xm_bias_copy bias gate_filt vdd vdd sg13_lv_pmos w=4u l=4u
+* Start-up. Without it the copy and the common gate can both rest at zero current against a
+* sink that saturates near vss. 0.14 uA at tt.
+xm_start bias vss vdd vdd sg13_lv_pmos w=0.15u l=40u
+* long diode, 0.52 V at tt, which puts the pin at 0.12 (ss_cold) to 0.28 V (ff_hot)
+xm_bias bias bias vss vss sg13_lv_nmos w=0.6u l=10u
 
 * GATE FILTER
 * The capacitor returns to vdd so the output gates follow the supply. Ripple current injected

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from halic import raw, waves
+from halic import raw, trip, waves
 
 
 class MeasureError(ValueError):
@@ -27,6 +27,13 @@ SETTLED_SHARE = 0.005            # plus this share of the supply current
 SETTLE_BAND = 0.02               # share of the pin's step
 FINAL_SPAN = 100e-9              # the pin's final level is its mean over this span before the fall
 EDGE_GUARD = 5e-9                # kept clear of each source edge
+
+# SUPPLY STEP BENCH
+HOLD_INSIDE_UA = 0.2             # each hold sits this far inside its trip
+HOLD_TOLERANCE_UA = 0.01         # between the deck's trips and the sweeps' trips found here
+SUPPLY_TOLERANCE = 1e-3          # V, a supply excursion starts once vdd leaves its level by this
+SLOW_EDGE = 30e-9                # ramps longer than this are the slow (100 ns) edges
+MIN_HOLD = 200e-9                # shortest hold of the sense source
 
 
 def edge_delays(time, wave, out, wave_level, out_level):
@@ -192,9 +199,108 @@ def ripple_figures(quiet, rippled, vdd):
     }
 
 
+def _holds(time, wave, level):
+    """Sample spans (first, last) in which the source copy is held within HOLD_TOLERANCE_UA of
+    level for at least MIN_HOLD, so that a ramp passing through the level is not taken."""
+    near = np.abs(wave - level) < HOLD_TOLERANCE_UA
+    spans, index = [], 0
+    while index < len(near):
+        if not near[index]:
+            index += 1
+            continue
+        first = index
+        while index < len(near) and near[index] and abs(wave[index] - wave[first]) < 1e-6:
+            index += 1
+        if time[index - 1] - time[first] >= MIN_HOLD:
+            spans.append((first, index - 1))
+        index = max(index, first + 1)
+    return spans
+
+
+def _excursions(time, supply, first, last):
+    """Supply excursions inside samples first..last as (start, ramp) in seconds.
+
+    An excursion starts at the last sample at the hold's own supply level and its ramp lasts
+    until the supply first reaches its far level.
+    """
+    base = supply[first]
+    away = np.abs(supply[first:last + 1] - base) > SUPPLY_TOLERANCE
+    found, index = [], 0
+    while index < len(away):
+        if not away[index]:
+            index += 1
+            continue
+        start = first + max(index - 1, 0)
+        end = index
+        while end < len(away) and away[end]:
+            end += 1
+        segment = supply[first + index:first + end]
+        extreme = segment[np.argmax(np.abs(segment - base))]
+        reached = first + index + int(np.argmax(np.abs(segment - extreme) < SUPPLY_TOLERANCE))
+        found.append((time[start], time[reached] - time[start]))
+        index = end
+    return found
+
+
+def supply_step_figures(plot, trips):
+    """False output edges while vdd steps with the sense current held just inside a trip.
+
+    trips are the sweeps' trips in the source copy's unit (uA). Each hold of the source copy at
+    HOLD_INSIDE_UA inside a trip must be reached from the side that it keeps: from below for the
+    rising trip, with out low, and from above for the falling trip, with out high. Every edge of
+    out against v(vdd)/2 from the start of a supply excursion to the start of the next one, or
+    the end of the hold, counts as false. Slow and fast ramps are counted apart, and each hold
+    needs at least one of each.
+    """
+    time = np.real(plot.scale)
+    wave = np.real(plot["v(iwave)"])
+    supply = np.real(plot["v(supply)"])
+    decision = np.real(plot["v(out)"]) - np.real(plot["v(vdd)"]) / 2
+    edges = waves.crossings(time, decision, 0.0)
+    counts = {"slow": 0, "fast": 0}
+    for name, level, sense in (("rising", trips.up - HOLD_INSIDE_UA, -1),
+                               ("falling", trips.down + HOLD_INSIDE_UA, 1)):
+        spans = _holds(time, wave, level)
+        if not spans:
+            raise MeasureError(f"the sense source is never held within {HOLD_TOLERANCE_UA:g} uA "
+                               f"of {level:.4g} uA, {HOLD_INSIDE_UA:g} uA inside the {name} trip")
+        speeds = set()
+        for first, last in spans:
+            if first == 0 or np.sign(wave[first - 1] - wave[first]) != sense:
+                raise MeasureError(f"the hold inside the {name} trip at {time[first]:.6g} s is "
+                                   f"not reached from {'below' if sense < 0 else 'above'}")
+            excursions = _excursions(time, supply, first, last)
+            if not excursions:
+                continue
+            start = excursions[0][0]
+            if np.sign(np.interp(start, time, decision)) != sense:
+                raise MeasureError(f"out is {'high' if sense < 0 else 'low'} before the supply "
+                                   f"steps at {start:.6g} s, inside the {name} trip")
+            ends = [begin for begin, _ in excursions[1:]] + [time[last]]
+            for (begin, ramp), end in zip(excursions, ends):
+                speed = "slow" if ramp > SLOW_EDGE else "fast"
+                speeds.add(speed)
+                counts[speed] += sum(1 for where, _ in edges if begin <= where < end)
+        for speed in ("slow", "fast"):
+            if speed not in speeds:
+                raise MeasureError(f"no {speed} supply step inside the {name} trip")
+    return {
+        "trip_up_ua": trips.up,
+        "trip_down_ua": trips.down,
+        "false_edges": counts["slow"],
+        "false_edges_10ns": counts["fast"],
+    }
+
+
+def supply_step_trips(folder, vdd):
+    """Trips of the bench's own up and down sweeps, in the source copy's unit (uA)."""
+    found = trip.from_raw(folder / "up.raw", folder / "down.raw", "v(out)", vdd / 2, (6e-6, 14e-6))
+    return trip.Trips(up=found.up * 1e6, down=found.down * 1e6)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the transient benches")
-    parser.add_argument("bench", choices=("delay", "supply", "ripple", "pin_step"))
+    parser.add_argument("bench", choices=("delay", "supply", "ripple", "pin_step", "supply_step"))
     parser.add_argument("--stop", type=float, required=True, help="planned stop time of each run (s)")
     parser.add_argument("--level", nargs=3, type=float, action="append", metavar=("UA", "START", "STOP"),
                         default=[], help="supply: a held sense current and its averaging window")
@@ -216,12 +322,15 @@ def main(argv=None):
                 levels[current] = (start, stop)
             cycle = tuple(args.cycle) if args.cycle else None
             figures = supply_figures(raw.read_one(folder / "supply.raw", stop=args.stop), levels, cycle)
+        elif args.bench == "supply_step":
+            plot = raw.read_one(folder / "step.raw", stop=args.stop)
+            figures = supply_step_figures(plot, supply_step_trips(folder, vdd))
         elif args.bench == "pin_step":
             figures = pin_step_figures(raw.read_one(folder / "pin_step.raw", stop=args.stop))
         else:
             figures = ripple_figures(raw.read_one(folder / "quiet.raw", stop=args.stop),
                                      raw.read_one(folder / "rippled.raw", stop=args.stop), vdd)
-    except (raw.RawError, waves.WaveError, MeasureError) as error:
+    except (raw.RawError, waves.WaveError, trip.TripError, MeasureError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -335,3 +335,132 @@ def test_pin_step_command(tmp_path, capsys):
     assert "pin_headroom_v = 0.09000" in capsys.readouterr().out
     assert measure.main(["pin_step", "--stop", "4e-6", "--dir", str(tmp_path), "--vdd", "1.08"]) == 1
     assert "short of its planned end" in capsys.readouterr().err
+
+
+# SUPPLY STEP BENCH
+STEP_TRIPS = measure.trip.Trips(up=10.5, down=9.5)
+STEP_SLOW, STEP_FAST, STEP_DWELL = 100e-9, 10e-9, 2e-6
+
+
+def step_stimulus():
+    """Holds inside the rising trip (slow, then fast excursions) and inside the falling trip,
+    reached as in benches/supply_step.sp. Returns the source copy and the supply as PWL points,
+    each excursion as (start, edge) and the stop time."""
+    us = 1e-6
+    wave = [(0, 8.0), (0.5 * us, 8.0), (2.5 * us, 10.3), (7.5 * us, 10.3), (8 * us, 8.0),
+            (9 * us, 10.3), (14 * us, 10.3), (14.5 * us, 12.0), (15 * us, 12.0), (17 * us, 9.7),
+            (22 * us, 9.7), (22.5 * us, 12.0), (23.5 * us, 9.7), (28.5 * us, 9.7)]
+    excursions = [(3 * us, STEP_SLOW), (9.5 * us, STEP_FAST), (17.5 * us, STEP_SLOW),
+                  (24 * us, STEP_FAST)]
+    supply = [(0, 1.08)]
+    for start, edge in excursions:
+        supply += [(start, 1.08), (start + edge, 1.32), (start + edge + STEP_DWELL, 1.32),
+                   (start + 2 * edge + STEP_DWELL, 1.08)]
+    return wave, supply, excursions, 28.5 * us
+
+
+def step_plot(tmp_path, glitches=(), stimulus=None, columns=None):
+    """out follows the source copy through the trips, plus glitches (start, width) of the
+    opposite level."""
+    wave_points, supply_points, _, stop = stimulus or step_stimulus()
+    time = np.unique(np.concatenate([np.linspace(0, stop, 40001)] +
+                                    [np.array([at, at + 1e-9]) for at, _ in supply_points]))
+    wave = pwl(time, wave_points)
+    supply = pwl(time, supply_points)
+    vdd = supply - 0.0001
+    state, out = False, np.zeros(len(time))
+    for index, current in enumerate(wave):
+        if not state and current >= STEP_TRIPS.up:
+            state = True
+        elif state and current <= STEP_TRIPS.down:
+            state = False
+        out[index] = vdd[index] if state else 0.0
+    for start, width in glitches:
+        inside = (time >= start) & (time < start + width)
+        out = np.where(inside, vdd - out, out)
+    data = {"time": time, "v(out)": out, "v(vdd)": vdd, "v(supply)": supply, "v(iwave)": wave}
+    if columns is not None:
+        data = {name: data[name] for name in ["time"] + columns}
+    rawfile.write(tmp_path / "step.raw", data, plotname="Transient Analysis",
+                  kinds=["time"] + ["voltage"] * (len(data) - 1))
+    return raw.read_one(tmp_path / "step.raw", stop=stop)
+
+
+def test_supply_step_clean(tmp_path):
+    figures = measure.supply_step_figures(step_plot(tmp_path), STEP_TRIPS)
+    assert figures["false_edges"] == 0
+    assert figures["false_edges_10ns"] == 0
+
+
+def test_supply_step_known_answer(tmp_path):
+    _, _, excursions, _ = step_stimulus()
+    (slow_up, _), (fast_up, _), (slow_down, _), (fast_down, _) = excursions
+    # A flip that lasts past the hold gives one edge in the slow rising hold, and a glitch gives
+    # two in the fast one. The falling holds have a glitch (slow) and a glitch plus a lasting flip
+    # (fast), so 3 slow and 5 fast edges.
+    glitches = [(slow_up + 60e-9, 5e-6), (fast_up + 2.5e-6, 50e-9), (slow_down + 1e-6, 40e-9),
+                (fast_down + 5e-9, 20e-9), (fast_down + 3e-6, 2e-6)]
+    figures = measure.supply_step_figures(step_plot(tmp_path, glitches), STEP_TRIPS)
+    assert figures["false_edges"] == 3
+    assert figures["false_edges_10ns"] == 5
+    assert figures["trip_up_ua"] == pytest.approx(10.5)
+
+
+def test_supply_step_edges_between_holds_not_counted(tmp_path):
+    # the reset ramps between holds and the move from one trip to the other carry real edges
+    wave_points, _, excursions, _ = step_stimulus()
+    outside = excursions[1][0] - 1.2e-6
+    figures = measure.supply_step_figures(step_plot(tmp_path, [(outside, 0.3e-6)]), STEP_TRIPS)
+    assert figures["false_edges"] == 0
+    assert figures["false_edges_10ns"] == 0
+
+
+def test_supply_step_wrong_state_refused(tmp_path):
+    _, _, excursions, _ = step_stimulus()
+    glitch = [(excursions[2][0] - 0.3e-6, 0.4e-6)]
+    with pytest.raises(measure.MeasureError, match="out is low before the supply steps"):
+        measure.supply_step_figures(step_plot(tmp_path, glitch), STEP_TRIPS)
+
+
+def test_supply_step_hold_off_its_trip_refused(tmp_path):
+    plot = step_plot(tmp_path)
+    with pytest.raises(measure.MeasureError, match="never held within"):
+        measure.supply_step_figures(plot, measure.trip.Trips(up=10.6, down=9.5))
+
+
+def test_supply_step_without_fast_steps_refused(tmp_path):
+    wave, supply, excursions, stop = step_stimulus()
+    fast = [start for start, edge in excursions if edge == STEP_FAST]
+    supply = [(at, value) for at, value in supply if not any(start < at < start + 3 * STEP_DWELL
+                                                            for start in fast)]
+    with pytest.raises(measure.MeasureError, match="no fast supply step"):
+        measure.supply_step_figures(step_plot(tmp_path, stimulus=(wave, supply, excursions, stop)),
+                                    STEP_TRIPS)
+
+
+def test_supply_step_command(tmp_path, capsys):
+    arguments = ["supply_step", "--stop", "0", "--dir", str(tmp_path), "--vdd", "1.2"]
+    _, _, _, stop = step_stimulus()
+    arguments[2] = repr(stop)
+    assert measure.main(arguments) == 1
+    assert "no such file" in capsys.readouterr().err
+    step_plot(tmp_path)
+    current = np.arange(6.0, 14.001, 0.002) * 1e-6
+    for name, order, trip_at in (("up.raw", 1, 10.5), ("down.raw", -1, 9.5)):
+        sweep = current[::order]
+        out = np.where(sweep >= trip_at * 1e-6, 1.2, 0.0)
+        rawfile.write(tmp_path / name, {"i-sweep": sweep, "v(out)": out})
+    assert measure.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert "false_edges = 0.00000" in printed
+    (tmp_path / "down.raw").write_bytes(b"")
+    assert measure.main(arguments) == 1
+    assert "empty file" in capsys.readouterr().err
+    rawfile.write(tmp_path / "down.raw", {"i-sweep": current[::-1], "v(out)": np.zeros(len(current))})
+    assert measure.main(arguments) == 1
+    assert "outside the swept range" in capsys.readouterr().err
+    step_plot(tmp_path)
+    blob = (tmp_path / "step.raw").read_bytes()
+    (tmp_path / "step.raw").write_bytes(blob[: len(blob) * 2 // 3])
+    assert measure.main(arguments) == 1
+    assert "cut short" in capsys.readouterr().err

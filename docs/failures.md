@@ -217,6 +217,42 @@ The iref pin sits at 0.769 V at ff_hot (0.797 V before). thr_step still shows no
 corner, and dc_trip gives a centre error of 0.090 uA at tt and 0.106 uA at ff_hot (0.084 and
 0.098 uA before, schematic).
 
+**A supply step moved the threshold (open, supply_step missed at ss_cold).** With vdd stepped
+from the corner's supply to the other end of the range and back in 100 ns, and the sense current
+0.2 uA inside a trip, out rose falsely on the down-step and fell falsely on the up-step (supply_step,
+extracted core, other blocks schematic). False edges with 100 ns and 10 ns edges: tt 0 and 1,
+ss_cold 2 and 2, ss_hot 1 and 1, ff_hot 2 and 2, ff_hot_low 2 and 3. The ss_hot figures are from a
+first version of the deck that swept a behavioural copy of the source, because with the final deck
+the up sweep of that tree lost the transient fallback at the fold and the bench failed without a
+figure. The latch nodes were suspected
+first, because the held-high node fell about 0.1 V further below vdd during the down-step, but
+that is the latch answering a threshold that moved. Probes of the ss_cold deck showed it:
+- The iref pin sat one diode drop and the cascode bias below vdd, so it followed every supply
+  step, and the reference source's own 0.2 pF to vss charged or discharged through the input
+  diode. A 0.24 V step moves 48 fC, which lowered the diode current by about a fifth for 100 ns.
+  The gate filter holds the output gates 1.8 mV off vdd afterwards (2.1 mV measured), about 3 % of
+  ith, and relaxes with its 0.72 us time constant.
+- b fell 3.4 mV during the down-step while a1 moved by under 1 mV. The falling trip and the rising
+  trip move by about 1.075 times the threshold error, so a 0.3 uA error flips a latch held 0.2 uA
+  inside a trip. The bias lines p and pc moved by only 1 to 2 mV beyond their DC change.
+- Returning the reference source's 0.2 pF to vdd instead of vss in a probe copy of the deck
+  removed every false edge at ss_cold, ss_hot and ff_hot_low, with 10 ns edges as well.
+- halic_thr alone with vdd stepped between 1.08 and 1.32 V in 100 ns moved ith by 0.37 (ss_cold)
+  to 0.52 uA (ff_hot) on the first cut.
+
+Fix: the iref pin is now held from vss by an NMOS common gate, biased by a long NMOS diode that a
+copy of the mirror and a start-up source feed. The pin sits at 0.12 V (ss_cold) to 0.28 V
+(ff_hot) and moves by about 20 mV over the supply range instead of 0.24 V, and the cascode gates
+take the lower end of the cascode bias resistor. halic_thr alone now moves ith by 0.15 to 0.18 uA
+for the same step. The rest is the 5 fF wiring estimate to vss on the filtered gate (about
+0.06 uA, tried away in a probe copy), and the drain junction of the output cascode, which
+couples the ramp into b. A 40 by 40 um filter capacitor with half the resistor took 0.02 uA off
+that and did not clear ss_cold, so it was not kept. supply_step now gives no false edge at tt,
+ss_hot, ff_hot_low and ff_hot, and one at ss_cold, a false fall 78 ns after the 100 ns up-step
+inside the falling trip. There d, the held-high node, lags vdd by 0.13 V at the end of the ramp
+while the share reference p moves by 12 mV with the supply, so the next step is the latch's and
+the share's own response to the step, as the plan expected.
+
 ## Test switches and output buffer (halic_tsw, halic_obuf)
 
 **Sense gate too weak.** N 4 um and P 8 um gave 3.2 kOhm at ss_cold, close to the 5 kOhm budget:
