@@ -341,3 +341,12 @@ under 2 % at every corner.
 sense source to node a1 gave 5 uA rms at tt, because that density rises with frequency once the
 0.2 pF at the pin cuts the gain. Fix: the output noise at a1 is integrated through the latch pole
 and referred back with the transimpedance at 1 MHz, which gives about 20 nA rms.
+
+**Model hysteresis 13 % low at tt with the folds predicted.** Once the folds came from the model's
+own solution on runs with c and d held, the first cut took the sense mirror's pull from a run at 10
+uA alone. Its fold solution on the extracted core at tt gave 0.909 uA against 1.048 uA from
+dc_trip, with the centre right. kS falls by about 1 % per microamp of sense current (2.034 at the
+falling fold against 2.013 at the rising one), because Mn1's drain rises with its current while
+Mn3's sits at the cascode's source, so the run at 10 uA pulled too hard at the rising fold and too
+little at the falling one. Fix: the feed side of c is swept at sense currents of 6 to 14 uA and the
+balance is solved in the sense current, which gives 1.044 uA (0.4 %).

@@ -2,9 +2,12 @@
 
 The model in halic/model.py predicts the trips, the hysteresis, the delay against overdrive and
 the trip jitter of HALIC from the equations of the share latch. Its parameters come from block
-runs at the same corner (threshold mirror, test switch and extracted core), never from the whole
-circuit. The model bench then runs dc_trip's sweep on the whole circuit and compares the two
-hysteresis figures. The specification requires agreement within 15 % at every corner.
+runs at the same corner, and no block run closes the latch. Every run holds the latch nodes c
+and d with voltage sources, or biases copies of the latch devices, so the latch has no loop and
+no run crosses a fold. The model solves for the folds itself. The model bench then runs dc_trip's
+sweep on the whole circuit and compares the two hysteresis figures, which the specification
+requires to agree within 15 % at every corner. The model never reads that sweep, so the
+comparison is a prediction against the transistors.
 
 ## Trips and hysteresis
 
@@ -15,20 +18,53 @@ For ideal devices the share latch trips at
     Ihyst     = (alpha - 1/alpha) (1 - s) Ith
 
 The model keeps this form and adds what the core does at each fold. The mirror ratios are taken at
-the fold's own voltages, kS for Mn3 over Mn1 and kT for Mn4 over Mn2, so the output conductance
-of Mn3, Mn4 and the share sources is carried by them. The cross device of the node about to fall
-carries less than alpha times the load it is compared with, because its drain sits Vfold above
-the load's and its source sits Vceil below (the two latch ceilings carry different currents).
-Near the fold the devices that the held state turns off still conduct, which the off term Ioff
-takes from the falling side. With the latch current IL = (1 - s) kT Ith:
+the fold's own voltages and currents, kS for Mn3 over Mn1 and kT for Mn4 over Mn2, so the output
+conductance of Mn3, Mn4 and the share sources is carried by them. The cross device of the node
+about to fall carries less than alpha times the load it is compared with, because its drain sits
+Vfold above the load's and its source sits Vceil below (the two latch ceilings carry different
+currents). Near the fold the devices that the held state turns off still conduct, which the off
+term Ioff takes from the falling side. With the latch current IL = (1 - s) kT Ith:
 
     kS Isns_up   = s kT Ith + alpha IL - Iloss - Ioff
     kS Isns_down = s kT Ith + (IL + Iloss + Ioff) / alpha
     Iloss        = gds (Vfold + Vceil) + gm Vceil
 
-The gds part of Iloss is the gds term. It narrows the hysteresis by 0.11 uA (ss_cold) to 0.22 uA
-(ff_hot, ff_hot_low). Every trip is referred to the sense source's own current, so Vpin / 10 MOhm
-is added to each, and the trip error is their mean less 10 uA.
+The gds part of Iloss is the gds term. It narrows the hysteresis by 0.10 uA (ss_cold) to 0.20 uA
+(ff_hot). Every trip is referred to the sense source's own current, so Vpin / 10 MOhm is added to
+each, and the trip error is their mean less 10 uA.
+
+## Folds
+
+Vfold, Vceil and the bias of every term above come from the model's own solution of the latch.
+With c held, the threshold side's balance (its pull kT Ith - Is at d equal to the current the
+latch sources into d) gives d, and the sense side's balance gives the current into node a that
+holds c there. Along this branch that current rises to the rising fold, falls through the
+unstable states and rises again after the falling fold. Each fold is the root of the branch's
+slope in c (scipy's brentq), and the held states for the delay and noise runs are roots of the
+same branch at the wanted current. A latch with no fold gives one trip where c meets d.
+
+The currents come from the latch table run. It holds c and d over a 10 mV grid from 0.25 V to
+vdd, with the feed side of each node (mirror, share source and cascode) and its latch side (load,
+cross device, ceiling and steering copy) on separate meters, and then sweeps the feed side of c at
+sense currents of 6 to 14 uA. The model interpolates these currents with cubic splines.
+
+## Block runs
+
+The bench copies the extracted halic_core with c and d as pins (halic_core_open), and the cascode
+drains as pins of their own where a run must read the feed and latch currents apart. Devices are
+found in the extracted netlist by their gate and channel nets, since extraction renumbers them.
+Every run except the comparison is refused unless each latch node of the open core is tied to a
+voltage source, and model.json records each run with its latch held. A parameter file without
+that record is refused.
+
+| run | circuit | what is held or driven | gives |
+|---|---|---|---|
+| latch_table | halic_thr, halic_tsw, open core | c and d over a grid, feed and latch sides metered apart, .dc | latch and feed currents, ceiling voltages, isns pin |
+| fold_point | the same | c and d at each predicted fold, isns at the predicted trip, .op | ith, kS, kT, share, pin, device cgg and cdd at c and d |
+| ratio | copies of the load and cross devices | every terminal at the predicted fold voltages, .op | alpha, gm, gds, off |
+| input | halic_thr, halic_tsw, open core | c and d at the state held at 8 uA, isns stepped 8 to 10 uA | tau_a, lag_a |
+| stage | the same with halic_obuf and its load | c and d driven between the states held at 8 and 12 uA | stage_up, stage_down |
+| noise | halic_thr, halic_tsw, open core | c and d at the state held 0.5 uA below the falling trip, .noise | noise |
 
 ## Delay and jitter
 
@@ -39,10 +75,12 @@ the latch integrates
     Q(x) = kS dI [x - tau_a (1 - exp(-x / tau_a))],   dI = I1 - Itrip
 
 until Q equals Cnode times the held difference of c and d at I0, which brings c to d. The
-steering stage, output gate and buffer add tstage, measured from the c = d crossing to out.
-The delay curve in model.json runs over 0.5 to 20 uA past the rising trip, starting from 8 uA.
-The figure delay_2ua_estimate_ns is the worse of the delay bench's 8 to 12 uA and 12 to 8 uA
-steps.
+steering stage, output gate and buffer add tstage, measured from the c = d crossing to out in the
+stage run. There c and d are ramped between the held states at the rate that the charge budget
+reaches when c meets d, so the stage sees the edge the model predicts rather than the faster
+regeneration of the real latch. The delay curve in model.json runs over 0.5 to 20 uA past the
+rising trip, starting from 8 uA. The figure delay_2ua_estimate_ns is the worse of the delay
+bench's 8 to 12 uA and 12 to 8 uA steps.
 
 The jitter is an estimate, and every place that prints it says so. ngspice devices are silent in
 a transient, so the rms input noise current is taken from .noise and divided by the slew of the
@@ -55,62 +93,61 @@ latch's own noise would add to it.
 
 ## Parameters
 
-| parameter | meaning | block run |
+| parameter | meaning | source |
 |---|---|---|
-| ith | threshold mirror output into b | operating: halic_thr, halic_tsw and halic_core, .dc of the sense source 7 to 13 uA and back |
-| k_sense, k_threshold | Mn3 over Mn1, Mn4 over Mn2, at each fold | operating, device currents at the last point before each flip |
-| share | share current over kT Ith, at each fold | operating |
-| fold, ceiling, pin | c - d, the ceiling offset and the isns pin at each fold | operating |
-| alpha | cross devices over the compared load at the load's bias | ratio: copies of the latch devices from the extracted netlist, biased at the fold voltages |
+| ith | threshold mirror output into b | fold_point |
+| k_sense, k_threshold | Mn3 over Mn1, Mn4 over Mn2, at each fold | fold_point |
+| share | share current over kT Ith, at each fold | fold_point |
+| pin | isns pin at each trip | fold_point |
+| fold, ceiling | c - d and the ceiling offset at each fold | model solution on the latch_table run |
+| alpha | cross device over the compared load at the load's bias | ratio |
 | gds, gm | secant conductances of the cross device over its drain and source offsets | ratio |
 | off | alpha times the other node's cross device less the falling node's load | ratio |
-| node_c, node_d | gate and drain capacitance at c and d plus the extracted wiring | operating (device cgg and cdd) and the extracted netlist |
-| swing | held c - d at the step's start level | operating |
-| tau_a, lag_a | fitted settling of the Mn1 current after an 8 to 10 uA step | step: the same blocks and halic_obuf, transient |
-| stage_up, stage_down | c = d crossing to out at vdd/2 | step, 8 to 12 uA and back |
-| noise, latch_bandwidth | rms input noise current, and the pole it is seen through | noise: .noise with the source 0.5 uA below the falling trip, so one state exists |
+| node_c, node_d | gate and drain capacitance at c and d plus the extracted wiring | fold_point and the extracted netlist |
+| swing | held c - d at the delay bench's start level | model solution |
+| tau_a, lag_a | fitted settling of the Mn1 current after an 8 to 10 uA step | input |
+| stage_up, stage_down | c = d crossing to out at vdd/2 | stage |
+| noise, latch_bandwidth | rms input noise current, and the pole it is seen through | noise, and gm of the load at the rising fold |
 
-Devices are found in the extracted netlist by their gate and channel nets, since extraction
-renumbers them, and the ratio run copies them with their extracted geometry. The bench writes
-every parameter, the delay curve and its figures to model.json in the run folder.
-`python3 -m halic.model predict model.json` prints the predictions of such a file again, and
-refuses a file that is missing, garbled or short of a parameter.
+The bench writes every parameter, the runs, the folds it solved, the delay curve and its figures
+to model.json in the run folder. `python3 -m halic.model predict model.json` prints the
+predictions of such a file again, and refuses a file that is missing, garbled, short of a
+parameter or without its record of block runs.
 
 ## Results
 
 Model bench at each corner (`signoff sim signoff/halic.toml model --corner CORNER`), with the
-extracted core and the other blocks as schematics. hyst_tran_ua is dc_trip's sweep on the whole
-circuit inside the same bench. The transistor delay is the delay bench's worst_ns on the same
+extracted core and the other blocks as schematics. The transistor figures are dc_trip's sweep on
+the whole circuit inside the same bench. The trip error is the trips' mean less 10 uA. The delay
+bench column is worst_ns of `signoff sim signoff/halic.toml delay --corner CORNER` on the same
 netlists.
 
-| corner | model hysteresis | transistors | error | model trip error | delay estimate | delay bench | jitter estimate |
-|---|---|---|---|---|---|---|---|
-| tt | 1.043 uA | 1.048 uA | 0.49 % | 0.008 uA | 15.6 ns | 17.96 ns | 46 ps |
-| ss_cold | 0.997 uA | 1.002 uA | 0.51 % | -0.015 uA | 15.6 ns | 18.68 ns | 34 ps |
-| ss_hot | 0.924 uA | 0.910 uA | 1.55 % | -0.033 uA | 17.7 ns | 21.06 ns | 54 ps |
-| ff_hot | 0.951 uA | 0.954 uA | 0.33 % | 0.031 uA | 17.2 ns | 18.89 ns | 55 ps |
-| ff_hot_low | 0.858 uA | 0.842 uA | 1.93 % | -0.009 uA | 17.0 ns | 19.11 ns | 53 ps |
+| corner | model hysteresis | transistors | error | model trip error | transistor trip error | delay estimate | delay bench | jitter estimate |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.044 uA | 1.048 uA | 0.41 % | 0.007 uA | 0.007 uA | 16.5 ns | 17.96 ns | 46 ps |
+| ss_cold | 1.000 uA | 1.002 uA | 0.16 % | -0.016 uA | -0.016 uA | 17.4 ns | 18.68 ns | 33 ps |
+| ss_hot | 0.926 uA | 0.910 uA | 1.74 % | -0.032 uA | -0.038 uA | 18.5 ns | 21.06 ns | 53 ps |
+| ff_hot | 0.952 uA | 0.954 uA | 0.22 % | 0.031 uA | 0.036 uA | 17.3 ns | 18.89 ns | 55 ps |
+| ff_hot_low | 0.860 uA | 0.842 uA | 2.10 % | -0.011 uA | -0.004 uA | 17.1 ns | 19.11 ns | 52 ps |
 
-Note that the operating run finds each fold by sweeping the core itself, so the block run
-already holds the core's trips (10.530 and 9.484 uA at tt, against 10.531 and 9.483 uA in
-dc_trip). The model's own content is the split of each trip into the ideal latch and the fold
-terms. Its agreement with dc_trip shows that the split leaves nothing out and that the blocks
-around the core do not move the hysteresis, and it is not an independent prediction of the folds.
+Each trip of the model lies within 0.016 uA of dc_trip's. The model solved rising folds with
+c - d of 0.19 (ss_cold) to 0.24 V (ss_hot) and ceiling offsets of 3.3 to 5.6 mV. With the
+schematic core (`--schematic`, tt) the model gives 1.044 uA against 1.048 uA. The ideal equation
+with the same alpha (1.29 to 1.30) and share (0.74 to 0.78) gives 1.17 to 1.38 uA, so the fold
+terms are what bring the model to the transistors. The mirror ratio kS falls by about 1 % per
+microamp of sense current, so it is taken at each fold's own current. The delay estimate is 7 to
+12 % below the delay bench, the most at ss_hot, because the one-node charge budget is optimistic
+about the latch.
 
-The ideal equation with the measured alpha (1.29 to 1.30) and share (0.74 to 0.78) gives 1.18 to
-1.38 uA, so the fold terms are what bring the model to the transistors. The delay estimate is 9
-to 16 % below the delay bench at every corner. In the step run at tt the Mn1 current reaches the
-rising trip 4.2 ns after the step, where the model gives 4.35 ns, but the latch then takes 8.6 ns
-to bring c to d, where the model gives 6.7 ns. The one-node charge budget is therefore the
-optimistic part.
+The bench takes 43 to 52 s a corner on one core. The latch table takes 16 to 24 s of it and
+dc_trip's comparison sweep 13 to 15 s, and the input and stage transients about 5 s each.
 
 ## Planted fault
 
 tests/faults/core_latch_ratio.patch draws each cross pair as four 0.5/0.7 um units, the loads'
-size, in the schematic and the layout script, so alpha is 1. On a patched copy at tt (after
-`make gds`) dc_trip gives 0.308 uA and the model 0.306 uA, so both the hysteresis row and the
-row on the model's own hysteresis fail (0.6 to 1.4 uA). The hysteresis that remains comes from
-the ceilings. At each fold the steering copy on the low node's side loads that side's ceiling,
-which lowers the source of the compared load and favours the cross device (Vceil of -2.6 mV
-rising and -9.7 mV falling in the model's run). At ff_hot_low the patched copy gives 0.142 uA in
-dc_trip and 0.158 uA in the model.
+size, in the schematic and the layout script, so alpha is 1. On a patched copy (after `make gds`)
+the model gives 0.308 uA at tt against 0.308 uA from dc_trip, and 0.160 uA at ff_hot_low against
+0.142 uA, so both the hysteresis row and the row on the model's own hysteresis fail (0.6 to
+1.4 uA). The hysteresis that remains comes from the ceilings. At each fold the steering copy on
+the low node's side loads that side's ceiling, which lowers the source of the compared load and
+favours the cross device.
