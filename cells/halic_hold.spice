@@ -21,18 +21,39 @@ xmrd r n vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcr r vss cap_cmim w=17u l=17u
 
 * SUPPLY LEVEL
-* good rises once vdd exceeds a PMOS diode drop plus an NMOS threshold. The diode is fed by a
-* resistor rather than a MOS load, because a load gated by vdd is as weak as the diode below
-* one threshold and the hot corners then never hold.
-* rhigh 1000 um, 3.2 MOhm at tt (4.7 MOhm ss_cold, 1.9 MOhm ff_hot), 0.23 uA at 1.2 V
-* diode 0.6 uA/um at L 1u, gm/ID 14 at tt, Vsg 0.44 V
-xmlp v v vdd vdd sg13_lv_pmos w=0.4u l=1u
-xrl v vss vss rhigh w=0.5u l=100u b=9
+* A replica of one core stack (ceiling, latch load, cascode and mirror unit) takes about ith / 100
+* once vdd leaves it room. room rises once a copy of its load current exceeds 89 % of the current
+* of the same stack kept in saturation, so the release follows the core's own headroom over the
+* corners instead of two thresholds.
+* ceiling from p, about twice the load and copy current, as the core's ceiling is to its half
+xmyc ty p vdd vdd sg13_lv_pmos w=0.17u l=0.5u
+* load 0.1 uA, 0.33 uA/um at L 5.2u, gm/ID 9 at tt, near the core's load density
+xmyl y y ty vdd sg13_lv_pmos w=0.3u l=5.2u
+* The cascode gate is on vdd, because the core's vcas sits within about 0.1 V of vdd below 0.9 V.
+xmyk my vdd y vss sg13_lv_nmos w=0.15u l=7.5u
+* mirror unit 0.1 uA at the core's mirror density, gm/ID 10 at tt, in two strings of two
+xmyma my b ya vss sg13_lv_nmos w=0.15u l=8.6u
+xmymb ya b vss vss sg13_lv_nmos w=0.15u l=8.6u
+xmymc my b yb vss sg13_lv_nmos w=0.15u l=8.6u
+xmymd yb b vss vss sg13_lv_nmos w=0.15u l=8.6u
 
-* half copy of the diode current against a weak detector
-* The detector's strength sets the release level most at ff_hot (0.46 V at L 20u, 0.54 V at L 30u).
-xmlu low v vdd vdd sg13_lv_pmos w=0.4u l=2u
-xmln low v vss vss sg13_lv_nmos w=0.6u l=30u
+* DETECTOR
+* The reference is 8.6/9.7 of the replica unit behind its own cascode, so both units see a
+* similar drain voltage at the release. Without that cascode the release rose by 0.06 V at ff_hot,
+* where the units' current still grows with drain voltage. The ratio is set by length at the least
+* width, since single 0.3 um wide units took the ss_cold release to 0.94 V.
+* unit pairs of 5.2 um2 (NMOS) and 1.6 um2 (PMOS), an estimated 3 % sigma on the ratio and
+* 20 to 35 mV on the release
+xmru room y ty vdd sg13_lv_pmos w=0.3u l=5.2u
+xmrk room vdd mr vss sg13_lv_nmos w=0.15u l=7.5u
+xmrna mr b ra vss sg13_lv_nmos w=0.15u l=9.7u
+xmrnb ra b vss vss sg13_lv_nmos w=0.15u l=9.7u
+xmrnc mr b rb vss sg13_lv_nmos w=0.15u l=9.7u
+xmrnd rb b vss vss sg13_lv_nmos w=0.15u l=9.7u
+
+* low until the stack has room
+xmip low room vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xmin low room vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * good and reset
 xmkp good low vdd vdd sg13_lv_pmos w=0.3u l=0.5u
@@ -53,7 +74,8 @@ xmhn hold r h vss sg13_lv_nmos w=0.3u l=0.5u
 xmhm h good vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * ROUTING ESTIMATES
-xwv v vss cparasitic c=2f
+xwy y vss cparasitic c=2f
+xwroom room vss cparasitic c=1f
 xwlow low vss cparasitic c=1f
 xwr r vss cparasitic c=1f
 xwhold hold vss cparasitic c=2f

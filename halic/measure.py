@@ -28,6 +28,9 @@ SETTLE_BAND = 0.02               # share of the pin's step
 FINAL_SPAN = 100e-9              # the pin's final level is its mean over this span before the fall
 EDGE_GUARD = 5e-9                # kept clear of each source edge
 
+# POWER-UP BENCH
+RAMP_FLOOR = 0.3                 # V; below it no output level is judged
+
 
 def edge_delays(time, wave, out, wave_level, out_level):
     """Delay from each crossing of the source wave to the output edge of the same sense.
@@ -171,6 +174,40 @@ def pin_step_figures(plot):
     }
 
 
+def _judged(plot):
+    """Time, out and vdd from the first sample with vdd at RAMP_FLOOR or above."""
+    time = np.real(plot.scale)
+    out = np.real(plot["v(out)"])
+    supply = np.real(plot["v(vdd)"])
+    judged = np.nonzero(supply >= RAMP_FLOOR)[0]
+    if len(judged) == 0:
+        raise MeasureError(f"vdd never reaches {RAMP_FLOOR} V")
+    start = judged[0]
+    return time[start:], out[start:], supply[start:]
+
+
+def false_high_samples(plot):
+    """Samples of out above v(vdd)/2 once vdd has reached RAMP_FLOOR."""
+    _, out, supply = _judged(plot)
+    return int(np.count_nonzero(out > supply / 2))
+
+
+def release_supply(plot):
+    """vdd at the last rise of out through v(vdd)/2, which must leave out high to the end."""
+    time, out, supply = _judged(plot)
+    margin = out - supply / 2
+    if margin[-1] <= 0:
+        raise MeasureError("out is low at the end of the run")
+    rises = [where for where, sense in waves.crossings(time, margin, 0.0) if sense > 0]
+    if not rises:
+        raise MeasureError(f"out is high from vdd = {RAMP_FLOOR} V on, so no rise is seen")
+    return float(np.interp(rises[-1], time, supply))
+
+
+def powerup_figures(below, above):
+    return {"false_high": false_high_samples(below), "release_vdd_v": release_supply(above)}
+
+
 def ripple_figures(quiet, rippled, vdd):
     """Largest shift of either trip between a quiet and a rippled ramp, in uA."""
     found = []
@@ -194,7 +231,7 @@ def ripple_figures(quiet, rippled, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the transient benches")
-    parser.add_argument("bench", choices=("delay", "supply", "ripple", "pin_step"))
+    parser.add_argument("bench", choices=("delay", "supply", "ripple", "pin_step", "powerup"))
     parser.add_argument("--stop", type=float, required=True, help="planned stop time of each run (s)")
     parser.add_argument("--level", nargs=3, type=float, action="append", metavar=("UA", "START", "STOP"),
                         default=[], help="supply: a held sense current and its averaging window")
@@ -218,6 +255,9 @@ def main(argv=None):
             figures = supply_figures(raw.read_one(folder / "supply.raw", stop=args.stop), levels, cycle)
         elif args.bench == "pin_step":
             figures = pin_step_figures(raw.read_one(folder / "pin_step.raw", stop=args.stop))
+        elif args.bench == "powerup":
+            figures = powerup_figures(raw.read_one(folder / "below.raw", stop=args.stop),
+                                      raw.read_one(folder / "above.raw", stop=args.stop))
         else:
             figures = ripple_figures(raw.read_one(folder / "quiet.raw", stop=args.stop),
                                      raw.read_one(folder / "rippled.raw", stop=args.stop), vdd)

@@ -335,3 +335,104 @@ def test_pin_step_command(tmp_path, capsys):
     assert "pin_headroom_v = 0.09000" in capsys.readouterr().out
     assert measure.main(["pin_step", "--stop", "4e-6", "--dir", str(tmp_path), "--vdd", "1.08"]) == 1
     assert "short of its planned end" in capsys.readouterr().err
+
+
+# POWER-UP BENCH
+RAMP = 500e-6
+POWERUP_STOP = 520e-6
+
+
+def powerup_plot(tmp_path, name, out_of_supply, vdd=1.08, columns=None):
+    """vdd ramped from 0 over RAMP and held, out given as a function of the live vdd."""
+    time = np.linspace(0, POWERUP_STOP, 5201)
+    supply = vdd * np.clip(time / RAMP, 0, 1)
+    data = {"time": time, "v(out)": out_of_supply(supply), "v(vdd)": supply}
+    if columns is not None:
+        data = {key: data[key] for key in ["time"] + columns}
+    rawfile.write(tmp_path / name, data, plotname="Transient Analysis",
+                  kinds=["time"] + ["voltage"] * (len(data) - 1))
+    return raw.read_one(tmp_path / name, stop=POWERUP_STOP)
+
+
+def rising_at(level):
+    return lambda supply: np.where(supply >= level, supply, 0.0)
+
+
+def test_false_high_counts_samples_that_follow_vdd(tmp_path):
+    # out follows vdd from 0.55 to 0.59 V: 0.04 V of a 1.08 V ramp over 500 us is 18.5 us, 185 samples
+    follows = lambda supply: np.where((supply > 0.55) & (supply < 0.59), supply, 0.0)
+    count = measure.false_high_samples(powerup_plot(tmp_path, "below.raw", follows))
+    assert abs(count - 185) <= 2
+
+
+def test_false_high_ignores_the_ramp_below_the_floor(tmp_path):
+    early = lambda supply: np.where(supply < 0.29, supply, 0.0)
+    assert measure.false_high_samples(powerup_plot(tmp_path, "below.raw", early)) == 0
+    late = lambda supply: np.where(supply < 0.31, supply, 0.0)
+    assert measure.false_high_samples(powerup_plot(tmp_path, "below.raw", late)) > 0
+
+
+def test_false_high_zero_when_out_stays_low(tmp_path):
+    plot = powerup_plot(tmp_path, "below.raw", lambda supply: np.zeros(len(supply)))
+    assert measure.false_high_samples(plot) == 0
+
+
+@pytest.mark.parametrize("level", [0.45, 0.9])
+def test_release_supply_known_answer(tmp_path, level):
+    plot = powerup_plot(tmp_path, "above.raw", rising_at(level))
+    assert measure.release_supply(plot) == pytest.approx(level, abs=2e-3)
+
+
+def test_release_supply_takes_the_last_rise(tmp_path):
+    glitch = lambda supply: np.where(((supply > 0.4) & (supply < 0.45)) | (supply >= 0.85), supply, 0.0)
+    plot = powerup_plot(tmp_path, "above.raw", glitch)
+    assert measure.release_supply(plot) == pytest.approx(0.85, abs=2e-3)
+
+
+def test_release_supply_refused_without_a_rise(tmp_path):
+    never = powerup_plot(tmp_path, "above.raw", lambda supply: np.zeros(len(supply)))
+    with pytest.raises(measure.MeasureError, match="low at the end"):
+        measure.release_supply(never)
+    always = powerup_plot(tmp_path, "above.raw", lambda supply: supply)
+    with pytest.raises(measure.MeasureError, match="no rise is seen"):
+        measure.release_supply(always)
+    fallen = powerup_plot(tmp_path, "above.raw", lambda supply: np.where(supply > 0.8, 0.0, supply))
+    with pytest.raises(measure.MeasureError, match="low at the end"):
+        measure.release_supply(fallen)
+
+
+def test_powerup_refused_without_supply(tmp_path):
+    plot = powerup_plot(tmp_path, "above.raw", rising_at(0.8), columns=["v(out)"])
+    with pytest.raises(raw.RawError, match="no vector v"):
+        measure.release_supply(plot)
+    low = powerup_plot(tmp_path, "below.raw", rising_at(0.8), vdd=0.2)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        measure.false_high_samples(low)
+
+
+def test_powerup_command(tmp_path, capsys):
+    arguments = ["powerup", "--stop", "520e-6", "--dir", str(tmp_path), "--vdd", "1.08"]
+    powerup_plot(tmp_path, "below.raw", lambda supply: np.zeros(len(supply)))
+    powerup_plot(tmp_path, "above.raw", rising_at(0.82))
+    assert measure.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert "false_high = 0.00000" in printed
+    assert "release_vdd_v = 0.82" in printed
+
+
+def test_powerup_command_fails_on_bad_input(tmp_path, capsys):
+    arguments = ["powerup", "--stop", "520e-6", "--dir", str(tmp_path), "--vdd", "1.08"]
+    powerup_plot(tmp_path, "below.raw", lambda supply: np.zeros(len(supply)))
+    assert measure.main(arguments) == 1
+    assert "no such file" in capsys.readouterr().err
+    powerup_plot(tmp_path, "above.raw", rising_at(0.82))
+    blob = (tmp_path / "above.raw").read_bytes()
+    (tmp_path / "above.raw").write_bytes(blob[: len(blob) * 2 // 3])
+    assert measure.main(arguments) == 1
+    assert "cut short" in capsys.readouterr().err
+    (tmp_path / "above.raw").write_bytes(b"Title: garbled\nNo. Variables: two\n")
+    assert measure.main(arguments) == 1
+    assert "garbled" in capsys.readouterr().err
+    powerup_plot(tmp_path, "above.raw", rising_at(0.82))
+    assert measure.main(["powerup", "--stop", "600e-6", "--dir", str(tmp_path), "--vdd", "1.08"]) == 1
+    assert "short of its planned end" in capsys.readouterr().err

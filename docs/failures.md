@@ -170,6 +170,44 @@ all five corners).
 third and half of their size, a 0.14 uA pull-up and a half copy in the detector, 0.89 uA at tt. A
 detector L of 30 um instead of 20 um raised the ff_hot release from 0.46 to 0.54 V.
 
+**Slow power-up bench quiet with the hold at two thresholds.** With vdd ramped over 500 us,
+iref at full current from 0.5 V and isns at 9.0 uA, the hold that released at 0.54 to 0.81 V gave
+no false high at any of the five corners (powerup, extracted core), unlike the false highs that
+the review of the drawn circuit reported for R21. At its release the latch nodes already sat 20
+to 50 mV apart in the right sense (c above d), so the margin was small but positive. The bench
+still fails where it must. With the supply-level hold removed in a copy of the cell (bias-good and
+its timer only), it counted 469 samples at ff_hot and 566 at ff_hot_low, with out high from 0.30
+to 0.54 V while iref was still rising. With the old hold and isns at 9.3 uA it counted 93 samples
+at ff_hot_low (0.546 to 0.576 V). The same copy without the supply-level hold shows where the core
+starts to decide. Out rises with isns at 11 uA from 0.59 V (tt, ss_hot) and 0.71 V (ss_cold), and
+the latch first regenerates (c more than 0.2 V above d with isns at 9 uA) at 0.70 to 0.71 V (ff_hot,
+ff_hot_low), 0.75 V (tt), 0.77 V (ss_cold) and 0.80 V (ss_hot). Fix: the supply-level hold follows
+the core's headroom (next entry), and hold_supply's lower bound is 0.76 V.
+
+**Supply-level hold by core replica, attempts.** The hold now releases once a replica of one core
+stack (ceiling, latch load, cascode with its gate on vdd, mirror unit) carries a set share of the
+current of the same stack kept in saturation. Each variant below was judged with hold_dc at the five
+corners (schematic).
+1. room fed the good inverter directly. The polarity was inverted and the hold never released. Fix:
+   an inverter gives low from room.
+2. Reference unit at a different length from the replica unit, without a cascode: 0.72 V (ss_cold)
+   to 0.80 V (ss_hot) at 80 %, and 0.76 to 0.86 V at 86 %, with ff_hot above tt. The reference's
+   drain sat 0.2 V or more above the replica unit's, and at 125 C the units' current still grows
+   with drain voltage. The cascode alone took ff_hot from 0.84 to 0.78 V. Fix: the reference behind
+   its own cascode, the ratio set by length.
+3. Units of 0.3/17.2 and 0.3/19.4 um instead of 0.15/8.6 and 0.15/9.7 um: 0.94 V at ss_cold and
+   0.70 V at ff_hot. At ss_cold the replica current rose against the ceiling's, and the ceiling
+   dropped 0.18 V.
+4. A ceiling of 0.15/0.6 um, weaker than the load and copy together: room stopped near mid-rail, the
+   release reached 1.25 V at tt, and the cell drew 3.3 uA through the inverter.
+5. A replica at the core's own lengths (mirror unit 0.15/2.5 um, cascode 0.15/0.5 um, load
+   0.15/0.7 um, 0.34 uA): 0.72 V (ss_cold) to 0.78 V (ss_hot, ff_hot), below 0.76 V at tt and ss_cold, and
+   the cell drew 1.25 uA at tt.
+The chosen cell (ratio 8.6/9.7, two strings of two 0.15/8.6 um units, 0.3/5.2 um load, 0.17/0.5 um
+ceiling) releases at 0.789 V (ss_cold), 0.811 V (ff_hot, ff_hot_low), 0.835 V (tt) and 0.875 V
+(ss_hot), and draws 0.784 uA at tt (hold_dc, schematic). The ratio's mismatch was not simulated.
+From the unit areas we estimate 3 % of sigma on the current ratio, 20 to 35 mV on the release.
+
 ## Threshold mirror (halic_thr)
 
 **Slow settling at ss_cold with rhigh.** The first gate filter (rhigh, 0.5/150 um, with an 8 by 8 um
