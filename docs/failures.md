@@ -201,8 +201,8 @@ corners (schematic).
 4. A ceiling of 0.15/0.6 um, weaker than the load and copy together: room stopped near mid-rail, the
    release reached 1.25 V at tt, and the cell drew 3.3 uA through the inverter.
 5. A replica at the core's own lengths (mirror unit 0.15/2.5 um, cascode 0.15/0.5 um, load
-   0.15/0.7 um, 0.34 uA): 0.72 V (ss_cold) to 0.78 V (ss_hot, ff_hot), below 0.76 V at tt and ss_cold, and
-   the cell drew 1.25 uA at tt.
+   0.15/0.7 um, 0.34 uA): 0.72 V (ss_cold) to 0.78 V (ss_hot, ff_hot), below 0.76 V at tt and
+   ss_cold, and the cell drew 1.25 uA at tt.
 The chosen cell (ratio 8.6/9.7, two strings of two 0.15/8.6 um units, 0.3/5.2 um load, 0.17/0.5 um
 ceiling) releases at 0.789 V (ss_cold), 0.811 V (ff_hot, ff_hot_low), 0.835 V (tt) and 0.875 V
 (ss_hot), and draws 0.784 uA at tt (hold_dc, schematic). The ratio's mismatch was not simulated.
