@@ -29,15 +29,20 @@ xr_cas gate cas vdd rppd w=0.5u l=14u b=9
 * The iref pin is held from vss by a common gate, so a supply step no longer moves it. When the
 * pin followed vdd, the source's 0.2 pF charged through the input diode on every supply edge,
 * and the filtered gate moved ith by 0.37 to 0.52 uA for a 0.24 V step in 100 ns.
-* common gate: 1.25 uA/um, gm/ID 20 at tt, Vds 0.16 V at ss_hot
-xm_pin cas bias iref vss sg13_lv_nmos w=2u l=0.5u
+* The pin sits about 0.2 V above vss at every corner, which a cascoded NMOS sink in the reference
+* needs to stay saturated, and the common gate keeps 0.13 V of Vds at ss_cold and 1.08 V.
+* common gate: 0.42 uA/um, gm/ID 25 at tt (weak inversion, so its Vgs tracks the replica's)
+xm_pin cas bias iref vss sg13_lv_nmos w=6u l=0.5u
 * bias about 0.9 uA from the filtered gate, at the units' density
 xm_bias_copy bias gate_filt vdd vdd sg13_lv_pmos w=4u l=4u
 * Start-up. Without it the copy and the common gate can both rest at zero current against a
 * sink that saturates near vss. 0.14 uA at tt.
 xm_start bias vss vdd vdd sg13_lv_pmos w=0.15u l=40u
-* long diode, 0.52 V at tt, which puts the pin at 0.12 (ss_cold) to 0.28 V (ff_hot)
-xm_bias bias bias vss vss sg13_lv_nmos w=0.6u l=10u
+* The gate of the common gate is a replica of it at its own density, 2u/0.5u at 1 uA against
+* 6u/0.5u at 2.5 uA (gm/ID 24 and 25 at tt), over a resistor: the pin sits at its drop, 1 uA * 200 kOhm.
+* 200 kOhm at tt
+xr_bias bias bias_rep vss rppd w=0.5u l=38u b=9
+xm_bias bias_rep bias_rep vss vss sg13_lv_nmos w=2u l=0.5u
 
 * GATE FILTER
 * The capacitor returns to vdd so the output gates follow the supply. Ripple current injected

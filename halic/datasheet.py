@@ -136,6 +136,14 @@ CHARACTERISTICS = (
                    "extracted core, halic_hold schematic", digits=1),
     Characteristic("Supply-level hold release", "hold_dc", "release_vdd_v", "V",
                    "halic_hold schematic", digits=2),
+    Characteristic("Supply at release, 500 us power-up ramp", "powerup", "release_vdd_v", "V",
+                   WHOLE, digits=2),
+    Characteristic("Samples of out high in that ramp, isns 9 uA", "powerup", "false_high", "samples",
+                   WHOLE, digits=0),
+    Characteristic("False edges, supply step 1.08 to 1.32 V in 100 ns", "supply_step",
+                   "false_edges", "edges", WHOLE, digits=0),
+    Characteristic("False edges, supply step 1.08 to 1.32 V in 10 ns", "supply_step",
+                   "false_edges_10ns", "edges", WHOLE, digits=0),
 )
 
 # mismatch rows of the run: (label, row, unit, statistic)

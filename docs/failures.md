@@ -255,7 +255,7 @@ The iref pin sits at 0.769 V at ff_hot (0.797 V before). thr_step still shows no
 corner, and dc_trip gives a centre error of 0.090 uA at tt and 0.106 uA at ff_hot (0.084 and
 0.098 uA before, schematic).
 
-**A supply step moved the threshold (open, supply_step missed at ss_cold).** With vdd stepped
+**A supply step moved the threshold (open after three attempts, supply_step missed at ss_cold).** With vdd stepped
 from the corner's supply to the other end of the range and back in 100 ns, and the sense current
 0.2 uA inside a trip, out rose falsely on the down-step and fell falsely on the up-step (supply_step,
 extracted core, other blocks schematic). False edges with 100 ns and 10 ns edges: tt 0 and 1,
@@ -278,18 +278,40 @@ that is the latch answering a threshold that moved. Probes of the ss_cold deck s
 - halic_thr alone with vdd stepped between 1.08 and 1.32 V in 100 ns moved ith by 0.37 (ss_cold)
   to 0.52 uA (ff_hot) on the first cut.
 
-Fix: the iref pin is now held from vss by an NMOS common gate, biased by a long NMOS diode that a
-copy of the mirror and a start-up source feed. The pin sits at 0.12 V (ss_cold) to 0.28 V
-(ff_hot) and moves by about 20 mV over the supply range instead of 0.24 V, and the cascode gates
-take the lower end of the cascode bias resistor. halic_thr alone now moves ith by 0.15 to 0.18 uA
-for the same step. The rest is the 5 fF wiring estimate to vss on the filtered gate (about
-0.06 uA, tried away in a probe copy), and the drain junction of the output cascode, which
-couples the ramp into b. A 40 by 40 um filter capacitor with half the resistor took 0.02 uA off
-that and did not clear ss_cold, so it was not kept. supply_step now gives no false edge at tt,
-ss_hot, ff_hot_low and ff_hot, and one at ss_cold, a false fall 78 ns after the 100 ns up-step
-inside the falling trip. There d, the held-high node, lags vdd by 0.13 V at the end of the ramp
-while the share reference p moves by 12 mV with the supply, so the next step is the latch's and
-the share's own response to the step, as the plan expected.
+Attempts, each run with supply_step at ss_cold (extracted core, other blocks schematic):
+1. The iref pin held from vss by an NMOS common gate, biased by a long NMOS diode that a copy of
+   the mirror and a start-up source feed (kept). The pin then moved by about 20 mV over the supply
+   range instead of 0.24 V, and halic_thr alone moved ith by 0.15 to 0.18 uA for the same step
+   instead of 0.37 to 0.52 uA. supply_step gave no false edge at tt, ss_hot, ff_hot_low and ff_hot,
+   and one at ss_cold, a false fall 78 ns after the 100 ns up-step inside the falling trip.
+2. A 40 by 40 um filter capacitor with half the resistor, to dilute the 5 fF wiring estimate to
+   vss on the filtered gate (about 0.06 uA, tried away in a probe copy). It took 0.02 uA off and
+   did not clear ss_cold, so it was not kept.
+3. A cascode bias branch of its own (a PMOS diode at the units' density over 160 kOhm, sunk by a
+   copy of the replica's current) with 1 pF from the cascode gates to vdd, so that the cascode
+   gates' charge on a step would come from vdd and not through the input diode. The down-step then
+   drew 85 nA out of the input diode through the common gate's drain, and the cascode gates, fed
+   by 1 uA, relaxed over microseconds after each excursion, so the bias settled 60 mV off between
+   the holds. ss_cold gave one false edge with 100 ns and one with 10 ns edges, as before, and a
+   down-step false rise in the first version without the 1 pF, so it was not kept. The same 1 pF
+   on the first attempt's cascode line stopped the bench's up sweep at the fold: ngspice's
+   transient fallback failed there.
+
+What stays: at ss_cold the falling trip itself moves from 9.473 uA at 1.08 V to 9.597 uA at
+1.32 V (supply_step at ss_cold with `--at vdd=1.32`), so a hold 0.2 uA inside it at 1.08 V is
+0.076 uA inside it at 1.32 V, while ith runs 0.13 uA high for the filter's 0.64 us after the
+up-step (10.015 to 10.143 uA, probe of the same deck): the input diode carries the charge of the
+cascode line's capacitance to vss during the ramp, and the filtered gate keeps 1 mV of it. The
+rising trip moves by 0.03 uA over the same range. The falling trip's move is the core's, whose
+hysteresis shrinks from 1.000 to 0.846 uA at the top of the range at that corner; the core is
+the next place to work. supply_step stays on signoff/pending with its best figure, one false edge
+at ss_cold with 100 ns edges.
+
+The pin's level was then set for the reference source: the common gate's gate is now a replica
+at the common gate's own density over 200 kOhm, so the pin sits at 0.19 (ff_hot_low) to 0.21 V
+(ff_hot) at every corner (pins, schematic), where a cascoded NMOS sink stays saturated, instead
+of 0.12 V at ss_cold; the common gate keeps 0.13 V of Vds at ss_cold and 1.08 V. With it,
+supply_step at ss_cold still gives one false edge with 100 ns and one with 10 ns edges.
 
 ## Test switches and output buffer (halic_tsw, halic_obuf)
 
