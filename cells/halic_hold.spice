@@ -27,8 +27,10 @@ xcr r vss cap_cmim w=17u l=17u
 * corners instead of two thresholds.
 * ceiling from p, about twice the load and copy current, as the core's ceiling is to its half
 xmyc ty p vdd vdd sg13_lv_pmos w=0.17u l=0.5u
-* load 0.1 uA, 0.33 uA/um at L 5.2u, gm/ID 9 at tt, near the core's load density
-xmyl y y ty vdd sg13_lv_pmos w=0.3u l=5.2u
+* load 0.1 uA at 0.3/20 um, about four times the core's load density (1.7 uA/um at L 4 um in the
+* gm/ID table's terms, gm/ID about 5 at tt), so that its Vsg asks for the headroom that the
+* detector's lower ratio gives back (DETECTOR)
+xmyl y y ty vdd sg13_lv_pmos w=0.3u l=20u
 * The cascode gate is on vdd, because the core's vcas sits within about 0.1 V of vdd below 0.9 V.
 xmyk my vdd y vss sg13_lv_nmos w=0.15u l=7.5u
 * mirror unit 0.1 uA at the core's mirror density, gm/ID 10 at tt, in two strings of two
@@ -38,18 +40,19 @@ xmymc my b yb vss sg13_lv_nmos w=0.15u l=8.6u
 xmymd yb b vss vss sg13_lv_nmos w=0.15u l=8.6u
 
 * DETECTOR
-* The reference is 8.6/9.7 of the replica unit behind its own cascode, so both units see a
-* similar drain voltage at the release. Without that cascode the release rose by 0.06 V at ff_hot,
-* where the units' current still grows with drain voltage. The ratio is set by length at the least
-* width, since single 0.3 um wide units took the ss_cold release to 0.94 V.
-* unit pairs of 5.2 um2 (NMOS) and 1.6 um2 (PMOS), an estimated 3 % sigma on the ratio and
-* 20 to 35 mV on the release
-xmru room y ty vdd sg13_lv_pmos w=0.3u l=5.2u
+* The reference is 8.6/14.3 (0.60) of the replica unit behind its own cascode, so both units see a
+* similar drain voltage at the release. At 60 % the replica's unit is about one thermal voltage
+* into saturation, where its current still climbs steeply with the headroom, so a few percent of
+* ratio error moves the release by millivolts. The first cell compared at 89 %, on the flat knee:
+* 30 mismatch samples at ss_cold spread its release from 0.73 to 1.06 V and one never released.
+* The ratio is set by length at the least width, since single 0.3 um wide units took the ss_cold
+* release to 0.94 V. The copy matches the load (0.3/20 um, 6 um2 each).
+xmru room y ty vdd sg13_lv_pmos w=0.3u l=20u
 xmrk room vdd mr vss sg13_lv_nmos w=0.15u l=7.5u
-xmrna mr b ra vss sg13_lv_nmos w=0.15u l=9.7u
-xmrnb ra b vss vss sg13_lv_nmos w=0.15u l=9.7u
-xmrnc mr b rb vss sg13_lv_nmos w=0.15u l=9.7u
-xmrnd rb b vss vss sg13_lv_nmos w=0.15u l=9.7u
+xmrna mr b ra vss sg13_lv_nmos w=0.15u l=14.3u
+xmrnb ra b vss vss sg13_lv_nmos w=0.15u l=14.3u
+xmrnc mr b rb vss sg13_lv_nmos w=0.15u l=14.3u
+xmrnd rb b vss vss sg13_lv_nmos w=0.15u l=14.3u
 
 * low until the stack has room
 xmip low room vdd vdd sg13_lv_pmos w=0.3u l=0.5u
