@@ -58,6 +58,14 @@ xmrnd rb b vss vss sg13_lv_nmos w=0.15u l=14.3u
 xmip low room vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xmin low room vss vss sg13_lv_nmos w=0.3u l=0.5u
 
+* SNAP
+* Once low falls, a quarter copy of the load current (0.15/40 against 0.3/20 um) joins the copy
+* into room, so room snaps high and stays there through millivolts of supply noise. It vanishes
+* with the replica's own current as the supply falls. Without it room crossed the inverter's
+* threshold only as fast as a slow supply ramp moved it, and both inverters sat near mid-rail.
+xmsn sn y ty vdd sg13_lv_pmos w=0.15u l=40u
+xmss room low sn vdd sg13_lv_pmos w=0.3u l=0.5u
+
 * good and reset
 xmkp good low vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xmkn good low vss vss sg13_lv_nmos w=0.3u l=0.5u

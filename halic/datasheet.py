@@ -146,12 +146,15 @@ CHARACTERISTICS = (
                    "false_edges_10ns", "edges", WHOLE, digits=0),
 )
 
-# mismatch rows of the run: (label, row, unit, statistic)
+# mismatch rows of the run: (label, row, unit, statistic, bench and netlist)
 MISMATCH = (
-    ("Trip centre mismatch, one sigma", "trip_sigma", "uA", "sigma"),
-    ("Rising trip mismatch, one sigma", "trip_up_sigma", "uA", "sigma"),
-    ("Falling trip mismatch, one sigma", "trip_down_sigma", "uA", "sigma"),
-    ("Hysteresis, mean plus and minus three sigma", "hyst_mismatch", "uA", "3sigma"),
+    ("Trip centre mismatch, one sigma", "trip_sigma", "uA", "sigma", f"dc_trip, {WHOLE}"),
+    ("Rising trip mismatch, one sigma", "trip_up_sigma", "uA", "sigma", f"dc_trip, {WHOLE}"),
+    ("Falling trip mismatch, one sigma", "trip_down_sigma", "uA", "sigma", f"dc_trip, {WHOLE}"),
+    ("Hysteresis, mean plus and minus three sigma", "hyst_mismatch", "uA", "3sigma",
+     f"dc_trip, {WHOLE}"),
+    ("Supply-level hold release, mean plus and minus three sigma", "hold_supply_mismatch", "V",
+     "3sigma", "hold_dc, halic_hold schematic"),
 )
 
 
@@ -193,7 +196,7 @@ def characteristics_table(run, rows):
         where = "tt" if item.corners == ("tt",) else "five"
         lines.append(f"| {item.label} | {number(least, item.digits)} | {number(typical, item.digits)} | "
                      f"{number(greatest, item.digits)} | {item.unit} | {where} | {item.bench}, {item.source} |")
-    for label, row, unit, statistic in MISMATCH:
+    for label, row, unit, statistic, source in MISMATCH:
         found = mismatch_values(rows, row)
         corners = ", ".join(found)
         if statistic == "3sigma":
@@ -205,7 +208,7 @@ def characteristics_table(run, rows):
             greatest = max(values[0] for values in found.values())
             typical = found["tt"][0] if "tt" in found else None
         lines.append(f"| {label} | {number(least, 3)} | {number(typical, 3)} | {number(greatest, 3)} | "
-                     f"{unit} | {corners}, 30 samples | dc_trip, {WHOLE} |")
+                     f"{unit} | {corners}, 30 samples | {source} |")
     return "\n".join(lines)
 
 

@@ -116,6 +116,25 @@ of 0.573 uA at ff_hot_low (extracted core). The means spread from 0.77 uA (ff_ho
 (core_dc probe, schematic), and alpha raised from 1.25 to 1.3. The band is now 0.68 to 1.33 uA over
 tt, ss_cold, ff_hot and ff_hot_low (dc_trip, 30 samples each, extracted core).
 
+**Hysteresis band at 1.402 uA on the fixed draw.** The CI run after the threshold pin's common gate
+gave mean plus three sigma of 1.402 uA at ss_cold (dc_trip, 30 samples, extracted core) with the
+nominal hysteresis unchanged at 1.000 uA. The common gate and the replica hold add devices ahead of
+the core in the netlist, so every later mismatch draw moved. Other draws of the same circuit
+(signoff sim --seed 2 and --seed 3 at ss_cold) gave 1.279 and 1.296 uA, so the upper edge at
+ss_cold sits near 1.32 uA, and a 30-sample figure of mean plus three sigma scatters by about
+0.045 uA; ff_hot_low's lower edge was 0.669 uA. From the means and sigmas, a part at ss_cold
+sits 3.6 sigma under 1.4 uA and one at ff_hot_low 3.9 sigma over 0.6 uA. Fix: alpha 1.29 (cross
+units 0.515 um) instead of 1.3, which the drawing and extraction take from the netlist. The
+extractor numbers the redrawn devices anew, so the draw moved again: the band is now 0.695 to
+1.257 uA at ss_cold and 0.624 to 1.018 uA at ff_hot_low (signoff sim dc_trip, 30 samples), 4.2 and
+3.5 sigma. The expected yield is the same within the estimate, and the edge with least room is now
+ff_hot_low's lower one. Room on both sides needs less latch mismatch, which costs latch capacitance
+and delay. With the new core and hold, sample 28 at ss_cold stopped dc_trip's up sweep at
+10.566 uA, where ngspice's transient fallback for the point past the fold ended on a step too
+small. A narrower sweep of the same sample passed the fold, and so did the full sweep with 200
+iterations a DC step instead of 50, without the fallback. Fix: dc_trip sets itl1 = 500 and
+itl2 = 200 (the testmode entry in Benches tried itl6, not itl2).
+
 **Supply above 80 uA with isns at 100 uA.** Once the supply bench held isns at 100 uA, the core at
 k = 2 without a cap drew 134 uA in all (supply, tt). Attempts:
 1. Narrow output cascodes as the cap. At 0.3/1 um the core fell to 69 uA at 100 uA, but the
@@ -207,6 +226,39 @@ The chosen cell (ratio 8.6/9.7, two strings of two 0.15/8.6 um units, 0.3/5.2 um
 ceiling) releases at 0.789 V (ss_cold), 0.811 V (ff_hot, ff_hot_low), 0.835 V (tt) and 0.875 V
 (ss_hot), and draws 0.784 uA at tt (hold_dc, schematic). The ratio's mismatch was not simulated.
 From the unit areas we estimate 3 % of sigma on the current ratio, 20 to 35 mV on the release.
+
+**Supply-level hold that never released in a mismatch sample.** The CI run with the cell above
+and the threshold pin's common gate gave a hysteresis band of 1.402 uA at ss_cold (entry in Core),
+and dc_trip at ss_cold on the commit before that common gate, with the same hold, lost two of its
+30 samples: out never rose between 6 and 14 uA (signoff sim dc_trip, ss_cold, 30 samples,
+extracted core). A probe of sample 14 showed the latch flipping at 10.7 uA while hold stayed at
+vdd. The cell alone with the kit's mismatch models (hold_dc deck, 30 seeds at ss_cold) spread the
+release from 0.731 to 1.061 V, and one seed did not release below 1.4 V. The copy of the load
+current reached the 89 % reference at 0.79 V but exceeded it by only 7.9 % at 1.08 V (probe of the
+nominal cell with room held at vdd/2): the replica's unit there is about 2.6 thermal voltages into
+saturation, where its current barely moves with headroom, so a few percent of ratio error moved the
+release by tenths of a volt. The 3 % estimate above left out the kit's 4 nm width sigma, which is
+2.7 % of current for a 0.15 um unit. Tried, nominal release from hold_dc's deck (ss_cold to ss_hot)
+and the sigma of 30 seeds:
+1. Reference at 0.65 (8.6/13.2 um), load and copy at 0.3/17 um: 0.795 to 0.889 V, 16 mV (ss_cold)
+   and 12 mV (ss_hot).
+2. Reference at 0.60 (8.6/14.3 um), load and copy at 0.3/20 um: 0.795 to 0.887 V, 12 mV (ss_cold)
+   and 11 mV (ss_hot, tt, ff_hot_low). Kept.
+3. Reference at 0.50 with the same load: 0.757 to 0.823 V, under the row's 0.76 V at ss_cold. A
+   cascode of 0.15/15 um on top raised ss_hot by 26 mV and ss_cold by 12 mV, and a 0.3/26 um load
+   raised ss_hot more than ss_cold too: the spread over temperature grows with either.
+At 60 % the unit is about one thermal voltage into saturation, where its current still climbs
+steeply. A quarter copy of the load current now joins room once the hold releases (snap), so room
+no longer crosses the inverter's threshold at the pace of the supply ramp; it moved the ff_hot
+release from 0.855 to 0.825 V. The new row hold_supply_mismatch takes mean plus three sigma of 30
+samples at every corner, at most 0.95 V. On the old cell it is not measured, because two of 30
+samples at ss_cold give no release (signoff sim hold_dc, ss_cold, 30 samples, schematic).
+
+**Power-up bench stopped on a step too small.** With the new hold, the 11 uA power-up run at tt
+stopped at 359 us (vdd 0.862 V) with "timestep too small" at supply_fed, as room began to cross the
+first inverter's threshold; with the snap added, ff_hot stopped the same way at 318.8 us. The same
+deck with a 0.1 or 0.05 us maximum step instead of 0.2 us ran through, and so did a 1 ns step at tt.
+Fix: the powerup deck's maximum step is 0.1 us.
 
 ## Threshold mirror (halic_thr)
 
