@@ -120,20 +120,23 @@ tt, ss_cold, ff_hot and ff_hot_low (dc_trip, 30 samples each, extracted core).
 gave mean plus three sigma of 1.402 uA at ss_cold (dc_trip, 30 samples, extracted core) with the
 nominal hysteresis unchanged at 1.000 uA. The common gate and the replica hold add devices ahead of
 the core in the netlist, so every later mismatch draw moved. Other draws of the same circuit
-(signoff sim --seed 2 and --seed 3 at ss_cold) gave 1.279 and 1.296 uA, so the upper edge at
-ss_cold sits near 1.32 uA, and a 30-sample figure of mean plus three sigma scatters by about
-0.045 uA; ff_hot_low's lower edge was 0.669 uA. From the means and sigmas, a part at ss_cold
-sits 3.6 sigma under 1.4 uA and one at ff_hot_low 3.9 sigma over 0.6 uA. Fix: alpha 1.29 (cross
-units 0.515 um) instead of 1.3, which the drawing and extraction take from the netlist. The
-extractor numbers the redrawn devices anew, so the draw moved again: the band is now 0.695 to
-1.257 uA at ss_cold and 0.624 to 1.018 uA at ff_hot_low (signoff sim dc_trip, 30 samples), 4.2 and
-3.5 sigma. The expected yield is the same within the estimate, and the edge with least room is now
-ff_hot_low's lower one. Room on both sides needs less latch mismatch, which costs latch capacitance
-and delay. With the new core and hold, sample 28 at ss_cold stopped dc_trip's up sweep at
-10.566 uA, where ngspice's transient fallback for the point past the fold ended on a step too
-small. A narrower sweep of the same sample passed the fold, and so did the full sweep with 200
-iterations a DC step instead of 50, without the fallback. Fix: dc_trip sets itl1 = 500 and
-itl2 = 200 (the testmode entry in Benches tried itl6, not itl2).
+(signoff sim --seed 2 and --seed 3 at ss_cold) gave 1.279 and 1.296 uA. Attempt: alpha 1.29 (cross
+units 0.515 um) instead of 1.3. The extractor numbers the redrawn devices anew, so the draw moved
+again: 0.695 to 1.257 uA at ss_cold and 0.624 to 1.018 uA at ff_hot_low (signoff sim dc_trip, 30
+samples), and once the hold gained its snap, the CI run gave 0.588 to 1.340 uA at ss_cold, under
+0.6 uA. Over the six draws the hysteresis sigma at ss_cold ran from 0.081 to 0.126 uA, 0.104 uA on
+average, so the edge of a 30-sample band scatters by about 0.05 uA between draws. With that sigma a
+part at ss_cold sits about 3.8 sigma inside either limit at alpha 1.3 (mean near 1.0 uA), and at
+alpha 1.29 (mean 0.97 uA) 3.4 sigma over 0.6 uA, so 1.29 was no better and alpha is back at 1.3.
+The row passes on the present draw (README), but its margin is about one draw's scatter. More room
+needs a latch with less mismatch, which costs latch capacitance and delay.
+
+**A mismatch sample lost the rising fold.** With the alpha 1.29 core and the new hold, sample 28 at
+ss_cold stopped dc_trip's up sweep at 10.566 uA, where ngspice's transient fallback for the point
+past the fold ended on a step too small, and supply_step at ff_hot_low stopped the same way at
+10.374 uA (CI run). A narrower sweep of the same sample passed the fold, and so did the full sweep
+with 200 iterations a DC step instead of 50, without the fallback. Fix: dc_trip and supply_step set
+itl1 = 500 and itl2 = 200 (the testmode entry in Benches tried itl6, not itl2).
 
 **Supply above 80 uA with isns at 100 uA.** Once the supply bench held isns at 100 uA, the core at
 k = 2 without a cap drew 134 uA in all (supply, tt). Attempts:
