@@ -46,10 +46,16 @@ are light. A common-gate PMOS keeps the source's 0.2 pF off the mirror node a1. 
 through a weak-inversion PMOS ceiling of about 20 uA, which caps the sense-side copy when isns is far
 above the threshold. A current-steering stage turns the small latch swing into a rail-to-rail signal.
 
-halic_hold holds cmp low while vdd is below about two thresholds (0.54 V at ff_hot to 0.81 V at
-ss_cold, hold_dc) and while ith is absent, and releases it 4.8 to 9.9 us after ith appears
-(core_bias, five corners), once the threshold filter has settled. Neither hold stores charge across
-a power-down.
+halic_thr sinks iref through a common-gate NMOS biased from a replica of itself, so the iref pin
+sits about 0.2 V above vss at every corner and a supply step does not move the reference's pin.
+
+halic_hold holds cmp low while ith is absent and while the supply leaves the core too little
+headroom to decide. Its supply-level part is a replica of one core stack (ceiling, latch load,
+cascode and mirror unit) at about a hundredth of the current, whose load current is compared with
+60 % of the same unit's. It releases at 0.795 V (ss_cold) to 0.885 V (ss_hot) (hold_dc) and snaps
+high once released. The bias-good part releases cmp 5.2 to 11.0 us after ith appears (core_bias,
+five corners), once the threshold filter has settled. Neither hold stores charge across a
+power-down, and every n-well is on vdd.
 
 The core is drawn by layout/halic_core.py (gdstk): the input mirrors, the latch pairs and the share
 sources in common-centroid rows with end dummies, inside a substrate guard ring. `make gds` writes
@@ -65,22 +71,22 @@ tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32
 ff_hot_low (1.08 V, 125 C). The core is the extracted layout and the other blocks are schematic,
 and the whole-circuit benches on `halic_top` run the synthesised controller as sg13g2 cells.
 Each figure is the worst corner unless a range is given, and mismatch rows use 30 fixed-seed
-samples. The run is the CI run of this tree, which took 10 minutes 55 seconds on 8 cores.
+samples. The run is the CI run of this tree, which took 13 minutes 2 seconds on 8 cores.
 
 | row | limit | result | corner | state |
 |---|---|---|---|---|
-| trip centre minus 10 uA | within 0.3 uA | -0.038 to 0.036 uA (dc_trip) | ss_hot, ff_hot | met, extracted core |
-| trip mismatch sigma | at most 0.4 uA | 0.293 uA (dc_trip) | ss_cold | met |
-| hysteresis | 0.6 to 1.4 uA | 0.842 to 1.048 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
-| delay, 2 uA overdrive | at most 15 ns | 21.1 ns, 18.0 ns at tt (delay) | ss_hot | missed, pending |
-| supply current | at most 80 uA at tt | 73.2 uA with isns at 100 uA (supply) | tt | met |
+| trip centre minus 10 uA | within 0.3 uA | -0.053 to -0.008 uA (dc_trip) | ss_hot, ff_hot | met, extracted core |
+| trip mismatch sigma | at most 0.4 uA | 0.220 uA (dc_trip) | ss_cold | met |
+| hysteresis | 0.6 to 1.4 uA | 0.840 to 1.044 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
+| delay, 2 uA overdrive | at most 15 ns | 21.2 ns, 18.1 ns at tt (delay) | ss_hot | missed, pending |
+| supply current | at most 80 uA at tt | 74.0 uA with isns at 100 uA (supply) | tt | met |
 | trip shift, test mode | at most 0.15 uA | 0.06 uA (testmode) | ss_cold | met |
-| stretch: delay | at most 5 ns | 21.1 ns (delay) | ss_hot | missed (stretch) |
-| stretch: trip shift under ripple | at most 0.1 uA | 0.094 uA (ripple) | ff_hot_low | met (stretch) |
+| stretch: delay | at most 5 ns | 21.2 ns (delay) | ss_hot | missed (stretch) |
+| stretch: trip shift under ripple | at most 0.1 uA | 0.050 uA (ripple) | ss_cold | met (stretch) |
 | function at typical (zcd errors) | 0 | 0 (zcd on halic_top) | tt | met |
 | function at every corner | 0 | 0 (zcd on halic_top) | all | met |
-| threshold overshoot | at most 10 % | 0 % (thr_step) | all | met |
-| model hysteresis against transistors | at most 15 % | 1.93 % (model) | ff_hot_low | met, model and extracted core |
+| threshold overshoot | at most 10 % | 0.001 % (thr_step) | ss_cold | met |
+| model hysteresis against transistors | at most 15 % | 2.13 % (model) | ff_hot_low | met, model predicts from block runs, extracted core |
 | controller bench failures | 0 | 0 of 21757 checks (tmc_sim) | RTL in Icarus | met |
 | controller unknown outputs after reset | 0 | 0 (tmc_sim) | RTL in Icarus | met |
 | controller setup slack | at least 0 | 15.25 ns (tmc_flow) | flow's slow corner, 5 % derate | met, routed |
@@ -95,12 +101,13 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 
 | row | limit | result | corner |
 |---|---|---|---|
-| hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.680 to 1.332 uA | ff_hot_low, tt |
-| rising and falling trip sigma | at most 0.4 uA | 0.316 and 0.276 uA | ss_cold |
-| model's own hysteresis | 0.6 to 1.4 uA | 0.858 to 1.043 uA (model) | ff_hot_low, tt |
-| tester trips against dc_trip | at most 0.05 uA | 0.029 uA (tester) | ff_hot |
+| hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.674 to 1.235 uA | ff_hot_low, tt |
+| rising and falling trip sigma | at most 0.4 uA | 0.228 and 0.219 uA | ss_cold |
+| model's own hysteresis | 0.6 to 1.4 uA | 0.858 to 1.040 uA (model) | ff_hot_low, tt |
+| tester trips against dc_trip | at most 0.05 uA | 0.030 uA (tester) | ff_hot_low |
 | isns pin at 10 uA | at most 0.75 V | 0.661 V (pins) | ss_cold |
-| iref pin with 2.5 uA sunk | at most 0.875 V | 0.769 V (pins) | ff_hot |
+| iref pin with 2.5 uA sunk | at most 0.875 V | 0.213 V (pins) | ff_hot |
+| iref pin above vss, so a cascoded sink stays saturated | at least 0.15 V | 0.191 V (pins) | ff_hot_low |
 | current-steering stage from each rail | at most 0.1 V | 32 mV (core_dc) | ss_hot |
 | input loop step response, a1 overshoot | at most 10 % | below 0 % (core_delay) | all |
 | sense and test gate on-resistance, 10 and 100 uA | at most 5 kOhm | 1.06 kOhm (tsw_ron) | ss_cold |
@@ -108,10 +115,14 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 | isns pin below vdd at 100 uA | at least 0.1 V | 0.176 V (tsw_ron) | ss_hot |
 | isns pin after a 0 to 100 uA step: headroom, overshoot, settling | 0.1 V, 10 %, 25 ns | 0.114 V, 5.2 %, 20.3 ns (pin_step) | ss_hot |
 | output buffer delay, tout into 5 pF | 1 ns, 100 ns | 0.22 ns, 25.9 ns (obuf_delay) | ss_hot |
-| threshold ratio error, compliance | 0.2 %, 0.3 % | 0.019 %, 0.190 % (thr_dc) | tt, ff_hot |
-| bias-good release | at most 20 us | 9.9 us (core_bias) | ss_hot |
-| supply-level hold release | 0.45 to 0.9 V | 0.54 to 0.81 V (hold_dc) | ff_hot, ss_cold |
-| hold cell current | at most 1 uA at tt | 0.89 uA (hold_dc) | tt |
+| threshold ratio error, compliance | 0.2 %, 0.3 % | 0.022 %, 0.190 % (thr_dc) | tt, ff_hot |
+| bias-good release | at most 20 us | 11.0 us (core_bias) | ss_hot |
+| supply-level hold release | 0.76 to 0.9 V | 0.795 to 0.885 V (hold_dc) | ss_cold, ss_hot |
+| supply-level hold release over mismatch, mean plus 3 sigma | at most 0.95 V | 0.923 V (hold_dc, 30 samples) | ss_hot |
+| hold cell current | at most 1 uA at tt | 0.746 uA (hold_dc) | tt |
+| out above v(vdd)/2 in a 500 us power-up, isns 9 uA | 0 samples | 0 (powerup) | all |
+| supply at which out rises in that power-up, isns 11 uA | at most 0.95 V | 0.932 V (powerup) | ss_hot |
+| false edges, supply stepped 1.08 to 1.32 V and back in 100 ns | 0 | 1 (supply_step), missed, pending | ss_cold |
 
 Four planted faults, each a patch applied to a copy, fail the rows they aim at: tm's polarity
 inverted in halic_tsw (function_tt), the cross devices drawn at the loads' size (hysteresis and the
@@ -119,11 +130,11 @@ model's own hysteresis), the key compared LSB first (tmc_bench), and a crossed l
 layout (LVS of halic_core).
 
 The list of what is not met or not built is signoff/pending, which CI prints. It holds the delay
-row and the specification's own script for two of the kit's rules (LU.b and the wide-metal
-spacing), which is not written because signoff's DRC runs the kit's deck and the project writes no
-check that signoff makes. The failure log is docs/failures.md, the review table docs/review.md,
-the model note docs/model.md, the test mode with the controller and the tester procedure
-docs/testmode.md, and the datasheet docs/datasheet.md.
+row, the supply-step row (one false edge at ss_cold), and the specification's own script for two of
+the kit's rules (LU.b and the wide-metal spacing), which is not written because signoff's DRC runs
+the kit's deck and the project writes no check that signoff makes. The failure log is
+docs/failures.md, the review table docs/review.md, the model note docs/model.md, the test mode with
+the controller and the tester procedure docs/testmode.md, and the datasheet docs/datasheet.md.
 
 ![Trips at tt](docs/figures/transfer_tt.png)
 

@@ -127,7 +127,7 @@ samples), and once the hold gained its snap, the CI run gave 0.588 to 1.340 uA a
 0.6 uA. Over the six draws the hysteresis sigma at ss_cold ran from 0.081 to 0.126 uA, 0.104 uA on
 average, so the edge of a 30-sample band scatters by about 0.05 uA between draws. With that sigma a
 part at ss_cold sits about 3.8 sigma inside either limit at alpha 1.3 (mean near 1.0 uA), and at
-alpha 1.29 (mean 0.97 uA) 3.4 sigma over 0.6 uA, so 1.29 was no better and alpha is back at 1.3.
+alpha 1.29 (mean 0.97 uA) 3.6 sigma over 0.6 uA, so 1.29 was no better and alpha is back at 1.3.
 The row passes on the present draw (README), but its margin is about one draw's scatter. More room
 needs a latch with less mismatch, which costs latch capacitance and delay.
 
@@ -147,12 +147,12 @@ k = 2 without a cap drew 134 uA in all (supply, tt). Attempts:
    ss_cold sample lost its operating point (dc_trip, 30 samples).
 3. Ceilings: each latch half and its steering copy draw through a weak-inversion PMOS source of
    20 uA. The core alone drew about 60 uA at 100 uA instead of 98 uA (tt), and the whole circuit now
-   draws 73.2 uA at its worst level (supply, tt, extracted core). The cost is about 1.6 ns on the
+   draws 74.0 uA at its worst level (supply, tt, extracted core). The cost is about 1.6 ns on the
    falling edge at ss_hot (core_delay probe, schematic, 15.0 to 16.6 ns). This is the fix.
 
-**Delay above 15 ns on the extracted core (open, delay row pending).** The delay bench gives 18.0 ns
-at tt, 18.7 ns at ss_cold, 18.9 ns at ff_hot, 19.1 ns at ff_hot_low and 21.1 ns at ss_hot (extracted
-core); the falling edge is the slower at every corner. Attempts with the share latch:
+**Delay above 15 ns on the extracted core (open, delay row pending).** The delay bench gives 18.1 ns
+at tt, 18.8 ns at ss_cold, 19.2 ns at ff_hot, 19.3 ns at ff_hot_low and 21.2 ns at ss_hot (extracted
+core, CI run); the falling edge is the slower at every corner. Attempts with the share latch:
 1. Share into c and d, 0.7/0.5 um latch units, short steering copies: 12.9 ns at ss_hot in
    core_delay (schematic), but the hysteresis collapsed at the fast corners (entry above).
 2. Share below the cascodes and the common-gate input: 13.3 ns at ss_hot in core_delay

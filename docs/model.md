@@ -116,23 +116,22 @@ parameter or without its record of block runs.
 
 ## Results
 
-Model bench at each corner (`signoff sim signoff/halic.toml model --corner CORNER`), with the
+Model bench at each corner in the CI run of this tree (`signoff run signoff/halic.toml`), with the
 extracted core and the other blocks as schematics. The transistor figures are dc_trip's sweep on
 the whole circuit inside the same bench. The trip error is the trips' mean less 10 uA. The delay
-bench column is worst_ns of `signoff sim signoff/halic.toml delay --corner CORNER` on the same
-netlists.
+bench column is worst_ns of the delay bench in the same run.
 
 | corner | model hysteresis | transistors | error | model trip error | transistor trip error | delay estimate | delay bench | jitter estimate |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.044 uA | 1.048 uA | 0.41 % | 0.007 uA | 0.007 uA | 16.5 ns | 17.96 ns | 46 ps |
-| ss_cold | 1.000 uA | 1.002 uA | 0.16 % | -0.016 uA | -0.016 uA | 17.4 ns | 18.68 ns | 33 ps |
-| ss_hot | 0.926 uA | 0.910 uA | 1.74 % | -0.032 uA | -0.038 uA | 18.5 ns | 21.06 ns | 53 ps |
-| ff_hot | 0.952 uA | 0.954 uA | 0.22 % | 0.031 uA | 0.036 uA | 17.3 ns | 18.89 ns | 55 ps |
-| ff_hot_low | 0.860 uA | 0.842 uA | 2.10 % | -0.011 uA | -0.004 uA | 17.1 ns | 19.11 ns | 52 ps |
+| tt | 1.040 uA | 1.044 uA | 0.36 % | -0.019 uA | -0.019 uA | 16.6 ns | 18.11 ns | 45 ps |
+| ss_cold | 0.999 uA | 1.000 uA | 0.10 % | -0.026 uA | -0.027 uA | 17.5 ns | 18.75 ns | 33 ps |
+| ss_hot | 0.925 uA | 0.908 uA | 1.85 % | -0.047 uA | -0.053 uA | 18.6 ns | 21.16 ns | 52 ps |
+| ff_hot | 0.948 uA | 0.950 uA | 0.22 % | -0.013 uA | -0.008 uA | 17.6 ns | 19.15 ns | 53 ps |
+| ff_hot_low | 0.858 uA | 0.840 uA | 2.13 % | -0.038 uA | -0.033 uA | 17.3 ns | 19.28 ns | 51 ps |
 
-Each trip of the model lies within 0.016 uA of dc_trip's. The model solved rising folds with
+Each trip of the model lies within 0.014 uA of dc_trip's. The model solved rising folds with
 c - d of 0.19 (ss_cold) to 0.24 V (ss_hot) and ceiling offsets of 3.3 to 5.6 mV. With the
-schematic core (`--schematic`, tt) the model gives 1.044 uA against 1.048 uA. The ideal equation
+schematic core (`--schematic`, tt) the model gives 1.040 uA against 1.044 uA. The ideal equation
 with the same alpha (1.29 to 1.30) and share (0.74 to 0.78) gives 1.17 to 1.38 uA, so the fold
 terms are what bring the model to the transistors. The mirror ratio kS falls by about 1 % per
 microamp of sense current, so it is taken at each fold's own current. The delay estimate is 7 to
