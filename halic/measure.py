@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from halic import raw, trip, waves
+from halic.zcd import RAMP_FLOOR
 
 
 class MeasureError(ValueError):
@@ -34,9 +35,6 @@ HOLD_TOLERANCE_UA = 0.01         # between the deck's trips and the sweeps' trip
 SUPPLY_TOLERANCE = 1e-3          # V, a supply excursion starts once vdd leaves its level by this
 SLOW_EDGE = 30e-9                # ramps longer than this are the slow (100 ns) edges
 MIN_HOLD = 200e-9                # shortest hold of the sense source
-
-# POWER-UP BENCH
-RAMP_FLOOR = 0.3                 # V; below it no output level is judged
 
 
 def edge_delays(time, wave, out, wave_level, out_level):
