@@ -1,5 +1,6 @@
 halic_hold supply-level release and supply current
-vsup vsup 0 {vdd}
+* The supply falls to 0.6 V in 100 ns once the timer has filled.
+vsup vsup 0 dc {vdd} pwl(0 {vdd} 40u {vdd} 40.1u 0.6 41.1u 0.6)
 vidd vsup vdd 0
 
 * THRESHOLD SOURCE
@@ -24,14 +25,15 @@ meas dc release_at when hold_mid=0 fall=1 from=0.3
 if good_at > 0
   echo "good_vdd_v = $&good_at"
 end
+set loss_level = "$&release_at"
 if release_at > 0
   echo "release_vdd_v = $&release_at"
 end
 
 * SUPPLY CURRENT
 * Taken from a transient after the release timer has filled, since a failed operating point
-* would pass unseen.
-tran 50n 40u
+* would pass unseen. The run goes on into the supply drop.
+tran 1n 40.4u 0 50n
 let idd = 1
 let hold_end = -1
 meas tran idd avg i(vidd) from=30u to=40u
@@ -42,6 +44,22 @@ if idd < 1
 end
 if hold_end > -1
   echo "hold_end_v = $&hold_end"
+end
+
+* ASSERT TIME
+* From vdd falling through the release level of the sweep to hold above v(vdd)/2
+if $loss_level > 0
+  let hold_up = v(hold) - v(vdd)/2
+  let t_loss = -1
+  let t_hold = -1
+  meas tran t_loss when v(vdd)=$loss_level fall=1 from=40u
+  meas tran t_hold when hold_up=0 rise=1 from=40u
+  if t_loss > 0
+    if t_hold > 0
+      let hold_assert_ns = (t_hold - t_loss) * 1e9
+      echo "hold_assert_ns = $&hold_assert_ns"
+    end
+  end
 end
 .endc
 .end

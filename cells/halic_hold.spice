@@ -77,12 +77,33 @@ xmtn reset good vss vss sg13_lv_nmos w=0.3u l=0.5u
 * kept through the power-down.
 xmrz r reset vss vss sg13_lv_nmos w=0.3u l=0.13u
 
+* SUPPLY DROP
+* The replica cannot follow a fast supply loss. A 100 ns edge couples its gate line y to about
+* 0.1 V below vss, and room stays high for about 0.5 us while the load's 0.1 uA brings y back. Here a
+* PMOS with its gate at vss pulls k up against a copy of ith, so k falls as soon as vdd no longer
+* gives that PMOS the copy's current. In a DC sweep this happens at 0.75 V (tt, ss_cold, ff) to
+* 0.85 V (ss_hot), below the replica's release, and every node is small and driven. drop also
+* empties r, so the timer starts again after any supply drop.
+* The least width, because the channel charge that the falling vdd pushes into k sets the delay.
+xmdp k vss vdd vdd sg13_lv_pmos w=0.15u l=7u
+* about 0.17 uA at tt. A 0.15 um wide copy takes twice the share of ith at ff_hot as at ss_cold, and
+* its level rises above the replica's release at ff.
+xmdn k b vss vss sg13_lv_nmos w=0.3u l=10.5u
+* small inverter, since its gates load k
+xmep drop k vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmen drop k vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmop ok drop vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xmon ok drop vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmrx r drop vss vss sg13_lv_nmos w=0.15u l=0.13u
+
 * HOLD GATE
-* hold = not (r and good)
+* hold = not (r and good and ok)
 xmhp hold r vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xmhg hold good vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+xmho hold ok vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmhn hold r h vss sg13_lv_nmos w=0.3u l=0.5u
-xmhm h good vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmhm h good hk vss sg13_lv_nmos w=0.3u l=0.5u
+xmhk hk ok vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * ROUTING ESTIMATES
 xwy y vss cparasitic c=2f
@@ -90,4 +111,7 @@ xwroom room vss cparasitic c=1f
 xwlow low vss cparasitic c=1f
 xwr r vss cparasitic c=1f
 xwhold hold vss cparasitic c=2f
+xwk k vss cparasitic c=1f
+xwdrop drop vss cparasitic c=1f
+xwok ok vss cparasitic c=1f
 .ends

@@ -36,6 +36,9 @@ SUPPLY_TOLERANCE = 1e-3          # V, a supply excursion starts once vdd leaves 
 SLOW_EDGE = 30e-9                # ramps longer than this are the slow (100 ns) edges
 MIN_HOLD = 200e-9                # shortest hold of the sense source
 
+# BROWNOUT BENCH
+BROWNOUT_PARTS = 3               # dip, power-down and up, dip with the sense current raised
+
 
 def edge_delays(time, wave, out, wave_level, out_level):
     """Delay from each crossing of the source wave to the output edge of the same sense.
@@ -327,6 +330,102 @@ def supply_step_figures(plot, trips):
     }
 
 
+def time_above(time, first, second, start, stop):
+    """Time from start to stop in which first and second are both above zero, each taken as
+    linear between samples."""
+    time = np.real(np.asarray(time, dtype=float))
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    spans = []
+    for wave in (first, second):
+        values = np.interp(points, time, np.real(wave))
+        before, after = values[:-1], values[1:]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            cross = np.where(before != after, before / (before - after), 0.0)
+        low = np.where(before > 0, 0.0, np.where(after > 0, cross, 1.0))
+        high = np.where(after > 0, 1.0, np.where(before > 0, cross, 0.0))
+        spans.append((low, high))
+    (low_a, high_a), (low_b, high_b) = spans
+    share = np.clip(np.minimum(high_a, high_b) - np.maximum(low_a, low_b), 0.0, 1.0)
+    return float(np.sum(share * np.diff(points)))
+
+
+def supply_parts(time, supply):
+    """The supply's excursions below its level after the first power-up, as (start, end).
+
+    The level is the highest supply in the run, and an excursion lasts while the supply is more
+    than SUPPLY_TOLERANCE below it.
+    """
+    level = float(np.max(supply))
+    edges = waves.crossings(time, supply, level - SUPPLY_TOLERANCE)
+    if edges and edges[0][1] > 0:
+        edges = edges[1:]
+    if len(edges) % 2 or any(sense != (-1 if index % 2 == 0 else 1)
+                             for index, (_, sense) in enumerate(edges)):
+        raise MeasureError("the supply does not end at its level after every excursion")
+    return [(edges[index][0], edges[index + 1][0]) for index in range(0, len(edges), 2)]
+
+
+def brownout_figures(plot):
+    """False highs through a dip and a power-down with the sense current below the trips, and
+    the recovery after a dip with it above.
+
+    The supply must leave its level exactly BROWNOUT_PARTS times: a dip, a power-down below
+    RAMP_FLOOR with its power-up, and a dip again after the source copy has stepped up.
+    false_high_ns is the time of out above v(vdd)/2 with vdd above RAMP_FLOOR, from the start
+    of the first dip to the source's step. recovery_us runs from the end of the last dip to the
+    last rise of out, which must stay high to the end, and is zero if out never fell.
+    """
+    time = np.real(plot.scale)
+    out = np.real(plot["v(out)"])
+    vdd = np.real(plot["v(vdd)"])
+    supply = np.real(plot["v(supply)"])
+    wave = np.real(plot["v(iwave)"])
+
+    # PARTS
+    parts = supply_parts(time, supply)
+    if len(parts) != BROWNOUT_PARTS:
+        raise MeasureError(f"expected {BROWNOUT_PARTS} supply excursions, found {len(parts)}")
+    (dip_start, dip_end), (down_start, down_end), (last_start, last_end) = parts
+    inside = (time >= down_start) & (time <= down_end)
+    if np.min(supply[inside]) >= RAMP_FLOOR:
+        raise MeasureError(f"the second supply excursion stays above {RAMP_FLOOR} V, so it is no "
+                           f"power-down")
+
+    # SOURCE STEP
+    below, above = np.interp([dip_start, last_start], time, wave)
+    if above <= below:
+        raise MeasureError(f"the sense source does not rise before the last dip ({below:.4g} then "
+                           f"{above:.4g})")
+    steps = waves.crossings(time, wave, (below + above) / 2)
+    if len(steps) != 1 or not down_end < steps[0][0] < last_start:
+        raise MeasureError("the sense source must step up once, between the power-up and the "
+                           "last dip")
+    step = steps[0][0]
+
+    # FALSE HIGHS
+    margin = out - vdd / 2
+    powered = vdd - RAMP_FLOOR
+    dip_ns = time_above(time, margin, powered, dip_start, down_start) * 1e9
+    down_ns = time_above(time, margin, powered, down_start, step) * 1e9
+
+    # RECOVERY
+    if margin[-1] <= 0:
+        raise MeasureError("out is low at the end of the run")
+    after = time >= last_end
+    rises = [where for where, sense in waves.crossings(time[after], margin[after], 0.0) if sense > 0]
+    recovery = rises[-1] - last_end if rises else 0.0
+
+    return {
+        "false_high_dip_ns": dip_ns,
+        "false_high_down_ns": down_ns,
+        "false_high_ns": dip_ns + down_ns,
+        "recovery_us": recovery * 1e6,
+    }
+
+
 def supply_step_trips(folder, vdd):
     """Trips of the bench's own up and down sweeps, in the source copy's unit (uA)."""
     found = trip.from_raw(folder / "up.raw", folder / "down.raw", "v(out)", vdd / 2, (6e-6, 14e-6))
@@ -335,7 +434,8 @@ def supply_step_trips(folder, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the transient benches")
-    parser.add_argument("bench", choices=("delay", "supply", "ripple", "pin_step", "supply_step", "powerup"))
+    parser.add_argument("bench", choices=("delay", "supply", "ripple", "pin_step", "supply_step", "powerup",
+                                              "brownout"))
     parser.add_argument("--stop", type=float, required=True, help="planned stop time of each run (s)")
     parser.add_argument("--level", nargs=3, type=float, action="append", metavar=("UA", "START", "STOP"),
                         default=[], help="supply: a held sense current and its averaging window")
@@ -365,6 +465,8 @@ def main(argv=None):
         elif args.bench == "powerup":
             figures = powerup_figures(raw.read_one(folder / "below.raw", stop=args.stop),
                                       raw.read_one(folder / "above.raw", stop=args.stop))
+        elif args.bench == "brownout":
+            figures = brownout_figures(raw.read_one(folder / "brownout.raw", stop=args.stop))
         else:
             figures = ripple_figures(raw.read_one(folder / "quiet.raw", stop=args.stop),
                                      raw.read_one(folder / "rippled.raw", stop=args.stop), vdd)

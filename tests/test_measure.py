@@ -565,3 +565,115 @@ def test_powerup_command_fails_on_bad_input(tmp_path, capsys):
     powerup_plot(tmp_path, "above.raw", rising_at(0.82))
     assert measure.main(["powerup", "--stop", "600e-6", "--dir", str(tmp_path), "--vdd", "1.08"]) == 1
     assert "short of its planned end" in capsys.readouterr().err
+
+
+# BROWNOUT BENCH
+# The supply of benches/brownout.sp at 1.08 V: power-up, a dip at 30 us, a power-down at 40 us with
+# a power-up from 42 us, the sense current stepped at 75 us and the dip again at 80 us.
+BROWNOUT_STOP = 111.2e-6
+BROWNOUT_SUPPLY = [(0, 0), (10e-6, 1.08), (30e-6, 1.08), (30.1e-6, 0.6), (31.1e-6, 0.6), (31.2e-6, 1.08),
+                   (40e-6, 1.08), (41e-6, 0), (42e-6, 0), (52e-6, 1.08),
+                   (80e-6, 1.08), (80.1e-6, 0.6), (81.1e-6, 0.6), (81.2e-6, 1.08), (BROWNOUT_STOP, 1.08)]
+BROWNOUT_SOURCE = [(0, 9.0), (75e-6, 9.0), (75.1e-6, 11.0), (BROWNOUT_STOP, 11.0)]
+
+
+def brownout_plot(tmp_path, highs, supply_points=BROWNOUT_SUPPLY, source=BROWNOUT_SOURCE, columns=None):
+    """out at vdd inside each (start, stop) of highs and 0 V elsewhere, 1 ns samples."""
+    time = np.linspace(0, BROWNOUT_STOP, 111201)
+    supply = pwl(time, supply_points)
+    high = np.zeros(len(time), dtype=bool)
+    for start, stop in highs:
+        high |= (time >= start) & (time < stop)
+    data = {"time": time, "v(out)": np.where(high, supply, 0.0), "v(vdd)": supply, "v(supply)": supply,
+            "v(iwave)": pwl(time, source)}
+    if columns is not None:
+        data = {key: data[key] for key in ["time"] + columns}
+    rawfile.write(tmp_path / "brownout.raw", data, plotname="Transient Analysis",
+                  kinds=["time"] + ["voltage"] * (len(data) - 1))
+    return raw.read_one(tmp_path / "brownout.raw", stop=BROWNOUT_STOP)
+
+
+# high after the step, then low through the last dip and high again 7 us after it
+RECOVERED = [(76e-6, 80.05e-6), (88.2e-6, BROWNOUT_STOP + 1e-6)]
+
+
+def test_brownout_known_answer(tmp_path):
+    # 40 ns in the dip; in the power-down vdd falls through 0.3 V at 40.7222 us, so 120 ns of the
+    # span from 40.6022 us count and the rest below 0.3 V does not
+    highs = [(30.5e-6, 30.54e-6), (40.6022e-6, 40.9e-6)] + RECOVERED
+    figures = measure.brownout_figures(brownout_plot(tmp_path, highs))
+    assert figures["false_high_dip_ns"] == pytest.approx(40.0, abs=1.5)
+    assert figures["false_high_down_ns"] == pytest.approx(120.0, abs=1.5)
+    assert figures["false_high_ns"] == pytest.approx(160.0, abs=2.5)
+    assert figures["recovery_us"] == pytest.approx(7.0, abs=0.01)
+
+
+@pytest.mark.parametrize("dip, down", [(80e-9, 20e-9), (20e-9, 80e-9)], ids=["dip longer", "power-down longer"])
+def test_brownout_parts_in_both_orders(tmp_path, dip, down):
+    highs = [(30.5e-6, 30.5e-6 + dip), (40.2e-6, 40.2e-6 + down)] + RECOVERED
+    figures = measure.brownout_figures(brownout_plot(tmp_path, highs))
+    assert figures["false_high_dip_ns"] == pytest.approx(dip * 1e9, abs=1.5)
+    assert figures["false_high_down_ns"] == pytest.approx(down * 1e9, abs=1.5)
+    assert figures["false_high_ns"] == pytest.approx(100.0, abs=2.5)
+
+
+def test_brownout_counts_the_power_up_and_stops_at_the_step(tmp_path):
+    # 2 us high after the power-up counts; out high from the step on is the right decision
+    figures = measure.brownout_figures(brownout_plot(tmp_path, [(60e-6, 62e-6)] + RECOVERED))
+    assert figures["false_high_ns"] == pytest.approx(2000.0, abs=2.5)
+    clean = measure.brownout_figures(brownout_plot(tmp_path, [(75.06e-6, 80.05e-6)] + RECOVERED[1:]))
+    assert clean["false_high_ns"] == 0.0
+
+
+@pytest.mark.parametrize("highs, recovery", [
+    ([(76e-6, 80.05e-6), (82e-6, 82.5e-6), (90.2e-6, BROWNOUT_STOP + 1e-6)], 9.0),
+    ([(76e-6, 80.05e-6), (83.2e-6, 90e-6), (90.2e-6, BROWNOUT_STOP + 1e-6)], 9.0),
+    ([(76e-6, BROWNOUT_STOP + 1e-6)], 0.0),
+], ids=["glitch first", "early rise that falls again", "never fell"])
+def test_brownout_recovery_takes_the_last_rise(tmp_path, highs, recovery):
+    figures = measure.brownout_figures(brownout_plot(tmp_path, highs))
+    assert figures["recovery_us"] == pytest.approx(recovery, abs=0.01)
+
+
+def test_brownout_refused_on_a_wrong_run(tmp_path):
+    with pytest.raises(measure.MeasureError, match="low at the end"):
+        measure.brownout_figures(brownout_plot(tmp_path, [(76e-6, 80.05e-6)]))
+    with pytest.raises(measure.MeasureError, match="expected 3 supply excursions, found 2"):
+        measure.brownout_figures(brownout_plot(tmp_path, RECOVERED, supply_points=BROWNOUT_SUPPLY[:10]
+                                               + [(BROWNOUT_STOP, 1.08)]))
+    shallow = [(time, max(level, 0.5)) if 40e-6 < time < 52e-6 else (time, level)
+               for time, level in BROWNOUT_SUPPLY]
+    with pytest.raises(measure.MeasureError, match="no power-down"):
+        measure.brownout_figures(brownout_plot(tmp_path, RECOVERED, supply_points=shallow))
+    with pytest.raises(measure.MeasureError, match="does not rise before the last dip"):
+        measure.brownout_figures(brownout_plot(tmp_path, RECOVERED, source=[(0, 9.0), (BROWNOUT_STOP, 9.0)]))
+    late = [(0, 9.0), (85e-6, 9.0), (85.1e-6, 11.0), (BROWNOUT_STOP, 11.0)]
+    with pytest.raises(measure.MeasureError, match="does not rise before the last dip"):
+        measure.brownout_figures(brownout_plot(tmp_path, RECOVERED, source=late))
+    with pytest.raises(measure.MeasureError, match="does not end at its level"):
+        measure.brownout_figures(brownout_plot(tmp_path, RECOVERED, supply_points=BROWNOUT_SUPPLY[:-2]
+                                               + [(BROWNOUT_STOP, 0.6)]))
+    with pytest.raises(raw.RawError, match="no vector v"):
+        measure.brownout_figures(brownout_plot(tmp_path, RECOVERED, columns=["v(out)", "v(vdd)", "v(iwave)"]))
+
+
+def test_brownout_command(tmp_path, capsys):
+    arguments = ["brownout", "--stop", "111.2e-6", "--dir", str(tmp_path), "--vdd", "1.08"]
+    assert measure.main(arguments) == 1
+    assert "no such file" in capsys.readouterr().err
+    (tmp_path / "brownout.raw").write_bytes(b"Title: garbled\nNo. Variables: two\n")
+    assert measure.main(arguments) == 1
+    assert "garbled" in capsys.readouterr().err
+    brownout_plot(tmp_path, [(30.5e-6, 30.54e-6)] + RECOVERED)
+    blob = (tmp_path / "brownout.raw").read_bytes()
+    (tmp_path / "brownout.raw").write_bytes(blob[: len(blob) // 2])
+    assert measure.main(arguments) == 1
+    assert "cut short" in capsys.readouterr().err
+    brownout_plot(tmp_path, [(30.5e-6, 30.54e-6)] + RECOVERED)
+    assert measure.main(["brownout", "--stop", "120e-6", "--dir", str(tmp_path), "--vdd", "1.08"]) == 1
+    assert "short of its planned end" in capsys.readouterr().err
+    assert measure.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert "false_high_ns = 40.0" in printed
+    recovery = [line for line in printed.splitlines() if line.startswith("recovery_us = ")]
+    assert float(recovery[0].split("=")[1]) == pytest.approx(7.0, abs=0.01)
