@@ -15,16 +15,20 @@ xmby a a a1 vss sg13_lv_nmos w=6u l=0.13u
 xmrl g p vdd vdd sg13_lv_pmos w=1u l=2u
 
 * INPUT MIRRORS
-* 2.2u/2.5u units at 5 uA, 2.27 uA/um, gm/ID 10 at tt
+* The a1 side is the lighter one. Its unit errors only move the centre, while those of the b side
+* reach the hysteresis about four times magnified through the latch current.
+* a1 side: 1.7u/1.7u units at 5 uA, 2.94 uA/um, gm/ID 10.4 at tt
+* unit sigma 10.4 x 3.9 mV um / sqrt(2.89 um2) = 2.39 %, two units into four: 2.07 %, 0.21 uA
+* W/L stays near 1, since a1 at 100 uA rises with the units' inversion and the isns pin must stay
+* 0.1 V below vdd.
+xmn1a a1 a1 vss vss sg13_lv_nmos w=1.7u l=1.7u
+xmn1b a1 a1 vss vss sg13_lv_nmos w=1.7u l=1.7u
+xmn3a sa a1 vss vss sg13_lv_nmos w=1.7u l=1.7u
+xmn3b sa a1 vss vss sg13_lv_nmos w=1.7u l=1.7u
+xmn3c sa a1 vss vss sg13_lv_nmos w=1.7u l=1.7u
+xmn3d sa a1 vss vss sg13_lv_nmos w=1.7u l=1.7u
+* b side: 2.2u/2.5u units at 5 uA, 2.27 uA/um, gm/ID 10 at tt
 * unit sigma 10 x 3.9 mV um / sqrt(5.5 um2) = 1.66 %, two units into four: 1.44 %, 0.14 uA
-* Half-width units (gm/ID 7) took a1 to 1.05 V at 100 uA, and the isns pin came within 0.1 V
-* of vdd.
-xmn1a a1 a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
-xmn1b a1 a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
-xmn3a sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
-xmn3b sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
-xmn3c sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
-xmn3d sa a1 vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn2a b b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn2b b b vss vss sg13_lv_nmos w=2.2u l=2.5u
 xmn4a sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
