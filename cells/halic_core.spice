@@ -86,12 +86,15 @@ xmxdd d c td vdd sg13_lv_pmos w=0.52u l=0.7u
 xmxde d c td vdd sg13_lv_pmos w=0.52u l=0.7u
 
 * CURRENT-STEERING STAGE
-* Copies at the loads' length and half a load's current. At L 0.13u their threshold sat above
-* the loads' at ss_cold and the falling edge took 2.5 ns longer.
-xmsc f c tc vdd sg13_lv_pmos w=1u l=0.7u
-xmsd s d td vdd sg13_lv_pmos w=1u l=0.7u
-xmfa f f vss vss sg13_lv_nmos w=1u l=0.5u
-xmfb s f vss vss sg13_lv_nmos w=1u l=0.5u
+* Copies at L 0.5u and W/L 1.4, near half a load's current, so their pull on the ceilings keeps
+* the hysteresis. At L 0.13u their threshold sat above the loads' at ss_cold and the falling edge
+* took 2.5 ns longer. The d-side copy is twice the c-side one, so s goes high and cmp low when
+* both latch nodes starve at a low supply.
+xmsc f c tc vdd sg13_lv_pmos w=0.7u l=0.5u
+xmsd s d td vdd sg13_lv_pmos w=1.4u l=0.5u
+* unity mirror, short to keep f light
+xmfa f f vss vss sg13_lv_nmos w=0.7u l=0.35u
+xmfb s f vss vss sg13_lv_nmos w=0.7u l=0.35u
 
 * CASCODE BIAS
 * 1 uA replica at the mirror density, folded into a long diode that holds sa near 0.42 V at tt.
