@@ -86,11 +86,12 @@ xmxdd d c td vdd sg13_lv_pmos w=0.52u l=0.7u
 xmxde d c td vdd sg13_lv_pmos w=0.52u l=0.7u
 
 * CURRENT-STEERING STAGE
-* Copies at L 0.5u and W/L 1.4, near half a load's current, so their pull on the ceilings keeps
-* the hysteresis. At L 0.13u their threshold sat above the loads' at ss_cold and the falling edge
-* took 2.5 ns longer. The d-side copy is twice the c-side one, so s goes high and cmp low when
-* both latch nodes starve at a low supply.
-xmsc f c tc vdd sg13_lv_pmos w=0.7u l=0.5u
+* Copies at half a load's current. The c-side copy stays at the loads' length, because its pull
+* on the ceiling is part of the hysteresis. At L 0.13u the copies' threshold sat above the loads'
+* at ss_cold and the falling edge took 2.5 ns longer.
+xmsc f c tc vdd sg13_lv_pmos w=1u l=0.7u
+* Twice the c-side copy, at its gate area, so that s goes high and cmp low when both latch nodes
+* starve at a low supply.
 xmsd s d td vdd sg13_lv_pmos w=1.4u l=0.5u
 * unity mirror, short to keep f light
 xmfa f f vss vss sg13_lv_nmos w=0.7u l=0.35u
