@@ -97,9 +97,9 @@ xmsc f c tc vdd sg13_lv_pmos w=1u l=0.7u
 * Twice the c-side copy, at its gate area, so that s goes high and cmp low when both latch nodes
 * starve at a low supply.
 xmsd s d td vdd sg13_lv_pmos w=1.4u l=0.5u
-* unity mirror, short to keep f light
-xmfa f f vss vss sg13_lv_nmos w=0.7u l=0.35u
-xmfb s f vss vss sg13_lv_nmos w=0.7u l=0.35u
+* unity mirror at the least length that leaves room for the stubs beside its gates
+xmfa f f vss vss sg13_lv_nmos w=0.7u l=0.5u
+xmfb s f vss vss sg13_lv_nmos w=0.7u l=0.5u
 
 * CASCODE BIAS
 * 1 uA replica at the mirror density, folded into a long diode that holds sa near 0.42 V at tt.

@@ -502,7 +502,7 @@ def main(argv=None):
                             DUMMY], abut=True),
         Row("nmos", "vss", [DUMMY, "xmn4a", "xmn3a", "xmn1a", "xmn3b", "xmn2a", "xmn4b", DUMMY],
             flip=True, abut=True),
-        Row("nmos", "vss", ["xmby/3", 2.17, DUMMY, "xmn4d", "xmn2b", "xmn3d", "xmn1b", "xmn3c",
+        Row("nmos", "vss", ["xmby/3", 2.0, DUMMY, "xmn4d", "xmn2b", "xmn3d", "xmn1b", "xmn3c",
                             "xmn4c", "xmn5", DUMMY], abut=True, join=True),
         Row("pmos", "vdd", ["xmrl", "xmcg/4", "xmgp", "xmkp"], flip=True, abut=True),
         Row("nmos", "vss", ["xmra", "xmgb", "xmce"], flip=True),
