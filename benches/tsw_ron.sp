@@ -23,7 +23,7 @@ ctest10 tsrc10 0 5p
 vdd10 vdd vdd10 0
 xsw10 vdd10 0 isns10 tsrc10 tm_low a10 halic_tsw
 vmn10 a10 d10 0
-xmn10 d10 d10 0 0 sg13_lv_nmos w=4.4u l=2.5u
+xmn10 d10 d10 0 0 sg13_lv_nmos w=3.4u l=1.7u
 
 * SENSE PATH AT 100 UA
 isns100 0 src100 100u
@@ -35,7 +35,7 @@ rtest100 tsrc100 0 100meg
 ctest100 tsrc100 0 5p
 xsw100 vdd 0 isns100 tsrc100 tm_low a100 halic_tsw
 vmn100 a100 d100 0
-xmn100 d100 d100 0 0 sg13_lv_nmos w=4.4u l=2.5u
+xmn100 d100 d100 0 0 sg13_lv_nmos w=3.4u l=1.7u
 
 * TEST PATH AT 10 UA
 isnst 0 srct 0
@@ -47,7 +47,7 @@ ctestt itestt_pin 0 5p
 vddt vdd vddt 0
 xswt vddt 0 srct itestt_pin tm_high at halic_tsw
 vmnt at dt 0
-xmnt dt dt 0 0 sg13_lv_nmos w=4.4u l=2.5u
+xmnt dt dt 0 0 sg13_lv_nmos w=3.4u l=1.7u
 
 * FIGURES
 * leak_na is read from the test gate's channel currents, because the diode park keeps that leakage

@@ -22,7 +22,7 @@ xcr r vss cap_cmim w=17u l=17u
 
 * SUPPLY LEVEL
 * A replica of one core stack (ceiling, latch load, cascode and mirror unit) takes about ith / 100
-* once vdd leaves it room. room rises once a copy of its load current exceeds 89 % of the current
+* once vdd leaves it room. room rises once a copy of its load current exceeds 60 % of the current
 * of the same stack kept in saturation, so the release follows the core's own headroom over the
 * corners instead of two thresholds.
 * ceiling from p, about twice the load and copy current, as the core's ceiling is to its half

@@ -20,8 +20,8 @@ xtest_p itest tm_b a vdd sg13_lv_pmos w=12u l=0.13u
 * parked current only, the pin clamp limits the drop at 100 uA
 xpark_n isns tm dummy vss sg13_lv_nmos w=2u l=0.13u
 xpark_p isns tm_b dummy vdd sg13_lv_pmos w=4u l=0.13u
-* copy of Mn1, two 2.2u/2.5u units at 10 uA
-xdummy dummy dummy vss vss sg13_lv_nmos w=4.4u l=2.5u
+* copy of Mn1, two 1.7u/1.7u units at 10 uA
+xdummy dummy dummy vss vss sg13_lv_nmos w=3.4u l=1.7u
 
 * TEST PARKING
 * itest returns to vss through a minimum diode. The off test gate's own leakage then lifts itest

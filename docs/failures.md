@@ -150,9 +150,9 @@ k = 2 without a cap drew 134 uA in all (supply, tt). Attempts:
    draws 74.0 uA at its worst level (supply, tt, extracted core). The cost is about 1.6 ns on the
    falling edge at ss_hot (core_delay probe, schematic, 15.0 to 16.6 ns). This is the fix.
 
-**Delay above 15 ns on the extracted core (open, delay row pending).** The delay bench gives 18.1 ns
-at tt, 18.8 ns at ss_cold, 19.2 ns at ff_hot, 19.3 ns at ff_hot_low and 21.2 ns at ss_hot (extracted
-core, CI run); the falling edge is the slower at every corner. Attempts with the share latch:
+**Delay above 15 ns with the first share latch.** The delay bench gave 18.1 ns at tt, 18.8 ns at
+ss_cold, 19.2 ns at ff_hot, 19.3 ns at ff_hot_low and 21.2 ns at ss_hot (extracted core, CI run of
+that core); the falling edge was the slower at every corner. Attempts with the share latch:
 1. Share into c and d, 0.7/0.5 um latch units, short steering copies: 12.9 ns at ss_hot in
    core_delay (schematic), but the hysteresis collapsed at the fast corners (entry above).
 2. Share below the cascodes and the common-gate input: 13.3 ns at ss_hot in core_delay
@@ -165,6 +165,54 @@ A probe of the extracted ss_hot deck shows where the falling edge goes. a1 settl
 0.27 V back to the fold, because the load diodes that recharge it lose their current as it rises.
 The steering stage adds about 4 ns, and faster steering mirrors (0.5/0.26 um) gave back only
 0.4 ns. Closing the last 6 ns needs a latch node that is held nearer the fold in both states.
+
+**Delay above 15 ns on the budgeted design (open, delay row pending).** The plan's budget at ss_hot
+on the schematic core is input 3 ns, latch 5.5 ns and stage 2 ns. core_delay now prints each part
+(input_ns: source step to a1 at its trip level, from dc_trip-like .dc sweeps of a1 in the same deck;
+latch_ns: to the c = d crossing; stage_ns: crossing to cmp at half the supply). On the core before
+this work it gave at ss_hot, extracted core, 16.8 ns rising and 19.9 ns falling: input 4.3 and
+4.7 ns, latch 9.4 and 10.6 ns, stage 3.1 and 4.6 ns. Attempts, in core_delay at ss_hot unless named:
+1. Input. The a1-side units (Mn1 and Mn3) were scaled at a constant current with the b side kept,
+   since a1-side errors only move the centre while b-side errors reach the hysteresis about four
+   times magnified. Rising and falling input parts, schematic: 1.55/1.75 um 3.11/3.22 ns;
+   1.4/1.6 um 2.92/2.99 ns; 1.3/1.5 um 2.82/2.84 ns, but a trip sigma of 0.369 uA at ss_cold and an
+   isns pin headroom of 0.086 V after the 0 to 100 uA step (pin_step, ss_hot); 1.1/1.25 um 2.58/2.54
+   ns; 2.2/1.25 um 2.45/3.01 ns; 1.6/1.6 um, sigma 0.349 uA. Kept: 1.7/1.7 um, 3.03/3.22 ns, a trip
+   sigma of 0.335 uA at ss_cold (30 samples, schematic) and a headroom of 0.119 V. The common-gate
+   loop is nearly open at ss_hot (its amplifier xmra in triode, loop gain about 0.3), but a longer
+   amplifier (1/4 um), a wider common gate (24, 8 and 9 um) and a smaller or absent bypass moved the
+   input by 0.05 ns at most. b-side units of 3.1/3.5 um were dropped: b moved by 15 to 16 mV, which
+   shifts the ceilings, the cascode replica and the hold's replicas with it.
+2. Stage. A steering mirror output (Mfb) at half of Mfa gave no gain, and smaller steering
+   copies of 0.5/0.7 um were slower. A c-side copy of 0.35/0.5 um gave a hysteresis of 0.758 uA at
+   ss_hot and 0.71 uA at ff_hot_low (schematic), because its pull on the ceiling is part of the
+   hysteresis; 0.7/0.5 um took the hysteresis band to 0.623 uA. Kept: the c-side copy at
+   1/0.7 um, the d-side copy at 1.4/0.5 um, twice its current at the same gate area (which also
+   resolves the starved state low, entry in Holds), and the steering mirror at 0.7/0.5 um. At
+   0.7/0.35 um its gate stubs broke the kit's M1.b spacing.
+3. Latch. Units of 0.35/0.5 um instead of 0.5/0.7 um: 9.90 and 10.70 ns in core_delay
+   (schematic), but the hysteresis band over mismatch reached 0.585 to 1.424 uA and left the window
+   at ff_hot_low and ss_cold. Units of 0.42/0.6 um (cross 0.437 um): 10.89 and 11.71 ns, band 0.620
+   to 1.371 uA, with less margin than the kept units. 0.35/0.5 um with the share reference drawn as
+   2 by 2 series-parallel units: nominal ss_cold hysteresis 1.124 uA and band 0.548 to 1.553 uA,
+   worse. Also tried: 0.3/0.4, 0.4/0.6, 0.3/0.8, 0.25/0.7 and 0.2/0.9 um (the last with a
+   hysteresis of 0.646 uA and a centre of -0.18 uA), and PMOS diode clamps of 2/0.3 um between c and d
+   (ff_hot_low hysteresis 0.734 uA). The band is set by the b-side terms (Mn5 and Mn4 against Mn2,
+   about 0.07 uA each, magnified about four times) as much as by the latch pairs (about 0.064 uA),
+   so lighter latch units spend the band before they buy the time. The latch units stay 0.5/0.7 um.
+4. Wiring. The redrawn core keeps the common centroid; the extracted wiring on c (10.6 fF) and d
+   (9.0 fF) adds about 2 ns to the latch part.
+The result, core_delay at ss_hot: schematic 12.10 ns rising and 12.94 ns falling (input 3.03 and
+3.22, latch 6.46 and 7.36, stage 2.61 and 2.36 ns); extracted 14.61 and 15.47 ns (input 2.99 and
+3.17, latch 8.22 and 9.32, stage 3.40 and 2.97 ns). The delay bench gives 14.70 ns at tt, 15.38 ns
+at ff_hot_low, 15.48 ns at ff_hot, 15.53 ns at ss_cold and 16.71 ns at ss_hot (signoff run, extracted
+core), against 15 ns: met at tt only. The latch part is over its budget by about 2 ns on the
+schematic and 4 ns extracted, and every lighter latch spent the hysteresis band first. The row stays
+pending with its best figure, 16.71 ns at ss_hot. In the same run the hysteresis band over mismatch
+is 0.643 uA (ff_hot_low) to 1.303 uA (ss_cold), against 0.674 to 1.235 uA before: the hysteresis
+sigma at ss_cold is 0.093 uA (0.081 to 0.126 uA over the earlier draws), and the nominal ff_hot_low
+hysteresis fell from 0.840 to 0.822 uA. The trip sigma at ss_cold rose from 0.220 to 0.305 uA
+(dc_trip, 30 samples, extracted core), inside the 0.35 uA that the delay work may spend.
 
 ## Holds (halic_hold)
 
@@ -262,6 +310,35 @@ stopped at 359 us (vdd 0.862 V) with "timestep too small" at supply_fed, as room
 first inverter's threshold; with the snap added, ff_hot stopped the same way at 318.8 us. The same
 deck with a 0.1 or 0.05 us maximum step instead of 0.2 us ran through, and so did a 1 ns step at tt.
 Fix: the powerup deck's maximum step is 0.1 us.
+
+**Late hold after a fast supply loss.** vdd falling from the corner's supply to 0.6 V in 100 ns,
+1 us there and back in 100 ns, with isns at 9 uA and iref fading below 0.5 V, gave out above v(vdd)/2
+for 450 ns at ss_hot, 75 ns at ff_hot and 34 ns at ff_hot_low, and a power-down to 0 V in 1 us gave
+117 to 250 ns. Near 0.6 V both latch nodes starve, s sits below half the supply and the output NOR
+drives cmp high. The replica hold asserted about 0.5 us late: the supply edge coupled its gate
+line y to about -0.11 V, and only the replica's 0.1 uA brought it back (hold_dc deck with a 100 ns
+edge, old cell: 533 to 623 ns). Fix, in two parts:
+- A supply-drop detector in halic_hold: a 0.15/7 um PMOS with its gate at vss pulls k up against a
+  0.3/10.5 um copy of ith (about 0.17 uA at tt), so k falls as soon as vdd no longer gives that PMOS
+  the copy's current. Its inverters give drop and ok, drop empties the timer r, and hold is now
+  NAND(r, good, ok). hold_dc prints the time from vdd falling through the hold's release level to
+  hold above v(vdd)/2: 39.6 ns at tt, 48.1 ns at ss_cold, 37.8 ns at ss_hot, 31.9 ns at ff_hot and
+  37.7 ns at ff_hot_low (row hold_assert, at most 50 ns, schematic cell).
+- The d-side steering copy at twice the c-side copy's current, so that with both latch nodes starved
+  s goes high and cmp low. A core-alone deck through the same power-down held cmp below v(vdd)/2 at
+  all five corners, where the old core went 0.22 V above it at ff_hot (schematic).
+Attempts on the detector, hold_dc deck with the 100 ns edge: PMOS gate-at-vss detectors with other
+copies of ith; an inverter-less hold gate driven from k (51 to 62 ns); feedback and a cascode on k,
+which gained nothing. The delay is set by the channel charge that the falling vdd pushes into k, so
+the PMOS is at the least width. 1 fF wiring estimates on k, drop and ok took ss_cold from 41.6 to
+48.1 ns. Not met with margin over mismatch: 30 samples at ss_cold gave 42.1 to 56.2 ns (hold_dc deck,
+30 seeds, schematic), so some samples exceed 50 ns; the row is judged on the nominal cell and the
+mismatch spread was not taken further. The cell's current rose from 0.746 to 0.955 uA at tt (row
+hold_idd, at most 1 uA).
+Result: the brownout bench (dip, 1 us power-down and 10 us power-up with isns 9 uA, then the dip
+with isns 11 uA) gives no time of out above v(vdd)/2 at any corner and a recovery of 7.1 us
+(ff_hot_low) to 12.1 us (ss_hot) against 20 us (signoff run, extracted core). hold_supply,
+hold_supply_mismatch and powerup are unchanged (0.795 to 0.885 V, 0.923 V, no false high).
 
 ## Threshold mirror (halic_thr)
 
