@@ -20,7 +20,7 @@ The supply range is 1.08 to 1.32 V and the temperature range is -40 to 125 C.
  itest --+   (tm)          b: Mn2 diode, mirror x2 --> sb -> d          | alpha 1.3, |
                            share sources s = 0.75 into sa and sb, latch ceilings    |
                            current-steering stage, output NOR ---------------- cmp ---+
-                 halic_hold: bias-good and supply-level holds -- hold --^          |
+               halic_hold: bias-good, supply-level, drop holds - hold --^          |
                                           halic_obuf: out = cmp, tout = cmp and tm --+--> out, tout
  tclk, tdi, rst_n --> halic_tmc (sg13g2 cells): key 8'hB2 --> tm (to halic_tsw and halic_obuf)
 ```
@@ -36,7 +36,9 @@ The supply range is 1.08 to 1.32 V and the temperature range is -40 to 125 C.
 | output buffer | cells/halic_obuf.spice | vdd vss cmp tm out tout |
 | test-mode controller | rtl/halic_tmc.sv | tclk tdi rst_n tm |
 
-The core mirrors the sense and threshold currents by k = 2 towards the latch nodes c and d. PMOS
+The core mirrors the sense and threshold currents by k = 2 towards the latch nodes c and d. The
+sense side's mirror units (1.7/1.7 um) are lighter than the threshold side's (2.2/2.5 um), because
+their errors only move the trip centre, while the threshold side's reach the hysteresis. PMOS
 share sources, copied from b through a diode, supply three quarters of k Ith at the cascode sources
 sa and sb, so the latch itself carries only a quarter of the current near the trip. Each latch node
 has a diode-connected PMOS load and a cross-coupled PMOS 1.3 times its size, and the latch trips up
@@ -44,7 +46,9 @@ at about Ith + (alpha - 1)(1 - s) Ith and down at about Ith - (1 - 1/alpha)(1 - 
 share, the latch pairs can be small for the same hysteresis spread over mismatch, so the latch nodes
 are light. A common-gate PMOS keeps the source's 0.2 pF off the mirror node a1. Each latch half draws
 through a weak-inversion PMOS ceiling of about 20 uA, which caps the sense-side copy when isns is far
-above the threshold. A current-steering stage turns the small latch swing into a rail-to-rail signal.
+above the threshold. A current-steering stage turns the small latch swing into a rail-to-rail signal. Its d-side copy
+carries twice the c side's current, so that cmp goes low by itself when both latch nodes starve at
+a low supply.
 
 halic_thr sinks iref through a common-gate NMOS biased from a replica of itself, so the iref pin
 sits about 0.2 V above vss at every corner and a supply step does not move the reference's pin.
@@ -53,9 +57,12 @@ halic_hold holds cmp low while ith is absent and while the supply leaves the cor
 headroom to decide. Its supply-level part is a replica of one core stack (ceiling, latch load,
 cascode and mirror unit) at about a hundredth of the current, whose load current is compared with
 60 % of the same unit's. It releases at 0.795 V (ss_cold) to 0.885 V (ss_hot) (hold_dc) and snaps
-high once released. The bias-good part releases cmp 5.2 to 11.0 us after ith appears (core_bias,
-five corners), once the threshold filter has settled. Neither hold stores charge across a
-power-down, and every n-well is on vdd.
+high once released. A supply-drop detector, a minimum-width PMOS with its gate at vss against a
+copy of ith, asserts the hold 31.9 ns (ff_hot) to 48.1 ns (ss_cold) after a 100 ns supply fall
+passes the release level (hold_dc), where the replica's own gates would keep it released for about
+half a microsecond. The bias-good part releases cmp 5.8 to 11.3 us after ith appears (core_bias,
+five corners), once the threshold filter has settled. No hold stores charge across a power-down,
+and every n-well is on vdd.
 
 The core is drawn by layout/halic_core.py (gdstk): the input mirrors, the latch pairs and the share
 sources in common-centroid rows with end dummies, inside a substrate guard ring. `make gds` writes
@@ -75,18 +82,18 @@ samples. The run is the CI run of this tree, which took 13 minutes 2 seconds on 
 
 | row | limit | result | corner | state |
 |---|---|---|---|---|
-| trip centre minus 10 uA | within 0.3 uA | -0.053 to -0.008 uA (dc_trip) | ss_hot, ff_hot | met, extracted core |
-| trip mismatch sigma | at most 0.4 uA | 0.220 uA (dc_trip) | ss_cold | met |
-| hysteresis | 0.6 to 1.4 uA | 0.840 to 1.044 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
-| delay, 2 uA overdrive | at most 15 ns | 21.2 ns, 18.1 ns at tt (delay) | ss_hot | missed, pending |
-| supply current | at most 80 uA at tt | 74.0 uA with isns at 100 uA (supply) | tt | met |
+| trip centre minus 10 uA | within 0.3 uA | -0.150 to 0.092 uA (dc_trip) | ff_hot, ss_cold | met, extracted core |
+| trip mismatch sigma | at most 0.4 uA | 0.305 uA (dc_trip) | ss_cold | met |
+| hysteresis | 0.6 to 1.4 uA | 0.822 to 1.054 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
+| delay, 2 uA overdrive | at most 15 ns | 16.71 ns; 14.70 ns at tt, 15.38 to 15.53 ns elsewhere (delay) | ss_hot | missed, pending |
+| supply current | at most 80 uA at tt | 74.2 uA with isns at 100 uA (supply) | tt | met |
 | trip shift, test mode | at most 0.15 uA | 0.06 uA (testmode) | ss_cold | met |
-| stretch: delay | at most 5 ns | 21.2 ns (delay) | ss_hot | missed (stretch) |
-| stretch: trip shift under ripple | at most 0.1 uA | 0.050 uA (ripple) | ss_cold | met (stretch) |
+| stretch: delay | at most 5 ns | 16.71 ns (delay) | ss_hot | missed (stretch) |
+| stretch: trip shift under ripple | at most 0.1 uA | 0.042 uA (ripple) | ss_cold | met (stretch) |
 | function at typical (zcd errors) | 0 | 0 (zcd on halic_top) | tt | met |
 | function at every corner | 0 | 0 (zcd on halic_top) | all | met |
 | threshold overshoot | at most 10 % | 0.001 % (thr_step) | ss_cold | met |
-| model hysteresis against transistors | at most 15 % | 2.13 % (model) | ff_hot_low | met, model predicts from block runs, extracted core |
+| model hysteresis against transistors | at most 15 % | 2.17 % (model) | ff_hot_low | met, model predicts from block runs, extracted core |
 | controller bench failures | 0 | 0 of 21757 checks (tmc_sim) | RTL in Icarus | met |
 | controller unknown outputs after reset | 0 | 0 (tmc_sim) | RTL in Icarus | met |
 | controller setup slack | at least 0 | 15.25 ns (tmc_flow) | flow's slow corner, 5 % derate | met, routed |
@@ -101,28 +108,31 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 
 | row | limit | result | corner |
 |---|---|---|---|
-| hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.674 to 1.235 uA | ff_hot_low, tt |
-| rising and falling trip sigma | at most 0.4 uA | 0.228 and 0.219 uA | ss_cold |
-| model's own hysteresis | 0.6 to 1.4 uA | 0.858 to 1.040 uA (model) | ff_hot_low, tt |
-| tester trips against dc_trip | at most 0.05 uA | 0.030 uA (tester) | ff_hot_low |
+| hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.643 to 1.303 uA | ff_hot_low, ss_cold |
+| rising and falling trip sigma | at most 0.4 uA | 0.322 and 0.294 uA | ss_cold |
+| model's own hysteresis | 0.6 to 1.4 uA | 0.840 to 1.051 uA (model) | ff_hot_low, tt |
+| tester trips against dc_trip | at most 0.05 uA | 0.030 uA (tester) | ff_hot |
 | isns pin at 10 uA | at most 0.75 V | 0.661 V (pins) | ss_cold |
 | iref pin with 2.5 uA sunk | at most 0.875 V | 0.213 V (pins) | ff_hot |
 | iref pin above vss, so a cascoded sink stays saturated | at least 0.15 V | 0.191 V (pins) | ff_hot_low |
 | current-steering stage from each rail | at most 0.1 V | 32 mV (core_dc) | ss_hot |
 | input loop step response, a1 overshoot | at most 10 % | below 0 % (core_delay) | all |
-| sense and test gate on-resistance, 10 and 100 uA | at most 5 kOhm | 1.06 kOhm (tsw_ron) | ss_cold |
+| sense and test gate on-resistance, 10 and 100 uA | at most 5 kOhm | 1.20 kOhm (tsw_ron) | ss_cold |
 | off test gate leakage into node a | at most 10 nA | 4.5 nA (tsw_ron) | ff_hot_low |
-| isns pin below vdd at 100 uA | at least 0.1 V | 0.176 V (tsw_ron) | ss_hot |
-| isns pin after a 0 to 100 uA step: headroom, overshoot, settling | 0.1 V, 10 %, 25 ns | 0.114 V, 5.2 %, 20.3 ns (pin_step) | ss_hot |
+| isns pin below vdd at 100 uA | at least 0.1 V | 0.186 V (tsw_ron) | ss_hot |
+| isns pin after a 0 to 100 uA step: headroom, overshoot, settling | 0.1 V, 10 %, 25 ns | 0.118 V, 5.8 %, 15.9 ns (pin_step) | ss_hot |
 | output buffer delay, tout into 5 pF | 1 ns, 100 ns | 0.22 ns, 25.9 ns (obuf_delay) | ss_hot |
 | threshold ratio error, compliance | 0.2 %, 0.3 % | 0.022 %, 0.190 % (thr_dc) | tt, ff_hot |
-| bias-good release | at most 20 us | 11.0 us (core_bias) | ss_hot |
+| bias-good release | at most 20 us | 11.3 us (core_bias) | ss_hot |
 | supply-level hold release | 0.76 to 0.9 V | 0.795 to 0.885 V (hold_dc) | ss_cold, ss_hot |
 | supply-level hold release over mismatch, mean plus 3 sigma | at most 0.95 V | 0.923 V (hold_dc, 30 samples) | ss_hot |
-| hold cell current | at most 1 uA at tt | 0.746 uA (hold_dc) | tt |
+| hold cell current | at most 1 uA at tt | 0.955 uA (hold_dc) | tt |
+| supply-drop hold, 100 ns fall to 0.6 V: vdd past the release level to hold high | at most 50 ns | 48.1 ns (hold_dc) | ss_cold |
 | out above v(vdd)/2 in a 500 us power-up, isns 9 uA | 0 samples | 0 (powerup) | all |
 | supply at which out rises in that power-up, isns 11 uA | at most 0.95 V | 0.932 V (powerup) | ss_hot |
 | false edges, supply stepped 1.08 to 1.32 V and back in 100 ns | 0 | 1 (supply_step), missed, pending | ss_cold |
+| out above v(vdd)/2 through a dip to 0.6 V and a 1 us power-down, isns 9 uA | 0 ns | 0 ns (brownout) | all |
+| end of a dip to 0.6 V to out high, isns 11 uA | at most 20 us | 12.1 us (brownout) | ss_hot |
 
 Four planted faults, each a patch applied to a copy, fail the rows they aim at: tm's polarity
 inverted in halic_tsw (function_tt), the cross devices drawn at the loads' size (hysteresis and the
@@ -132,7 +142,8 @@ layout (LVS of halic_core).
 The list of what is not met or not built is signoff/pending, which CI prints. It holds the delay
 row, the supply-step row (one false edge at ss_cold), and the specification's own script for two of
 the kit's rules (LU.b and the wide-metal spacing), which is not written because signoff's DRC runs
-the kit's deck and the project writes no check that signoff makes. The failure log is
+the kit's deck and the project writes no check that signoff makes, and the threshold trim, which is
+not built yet. The failure log is
 docs/failures.md, the review table docs/review.md, the model note docs/model.md, the test mode with
 the controller and the tester procedure docs/testmode.md, and the datasheet docs/datasheet.md.
 

@@ -444,6 +444,11 @@ at the common gate's own density over 200 kOhm, so the pin sits at 0.19 (ff_hot_
 (ff_hot) at every corner (pins, schematic), where a cascoded NMOS sink stays saturated, instead
 of 0.12 V at ss_cold; the common gate keeps 0.13 V of Vds at ss_cold and 1.08 V. With it,
 supply_step at ss_cold still gives one false edge with 100 ns and one with 10 ns edges.
+The core of the budgeted delay (entry in Core) does not close it either: supply_step at ss_cold
+gives one false edge with 100 ns and one with 10 ns edges, and ff_hot one with 10 ns edges
+(signoff run, extracted core). The falling trip at ss_cold moves from 9.581 uA at 1.08 V to
+9.681 uA at 1.32 V (dc_trip at ss_cold, with `--at vdd=1.32` for the second), and the hysteresis
+from 1.022 to 0.864 uA.
 
 ## Test switches and output buffer (halic_tsw, halic_obuf)
 

@@ -30,7 +30,7 @@ term Ioff takes from the falling side. With the latch current IL = (1 - s) kT It
     Iloss        = gds (Vfold + Vceil) + gm Vceil
 
 The gds part of Iloss is the gds term. It narrows the hysteresis by 0.10 uA (ss_cold) to 0.20 uA
-(ff_hot). Every trip is referred to the sense source's own current, so Vpin / 10 MOhm is added to
+(ff_hot, ff_hot_low). Every trip is referred to the sense source's own current, so Vpin / 10 MOhm is added to
 each, and the trip error is their mean less 10 uA.
 
 ## Folds
@@ -123,30 +123,31 @@ bench column is worst_ns of the delay bench in the same run.
 
 | corner | model hysteresis | transistors | error | model trip error | transistor trip error | delay estimate | delay bench | jitter estimate |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.040 uA | 1.044 uA | 0.36 % | -0.019 uA | -0.019 uA | 16.6 ns | 18.11 ns | 45 ps |
-| ss_cold | 0.999 uA | 1.000 uA | 0.10 % | -0.026 uA | -0.027 uA | 17.5 ns | 18.75 ns | 33 ps |
-| ss_hot | 0.925 uA | 0.908 uA | 1.85 % | -0.047 uA | -0.053 uA | 18.6 ns | 21.16 ns | 52 ps |
-| ff_hot | 0.948 uA | 0.950 uA | 0.22 % | -0.013 uA | -0.008 uA | 17.6 ns | 19.15 ns | 53 ps |
-| ff_hot_low | 0.858 uA | 0.840 uA | 2.13 % | -0.038 uA | -0.033 uA | 17.3 ns | 19.28 ns | 51 ps |
+| tt | 1.051 uA | 1.054 uA | 0.27 % | -0.035 uA | -0.036 uA | 13.7 ns | 14.70 ns | 42 ps |
+| ss_cold | 1.021 uA | 1.022 uA | 0.13 % | 0.093 uA | 0.092 uA | 15.5 ns | 15.53 ns | 35 ps |
+| ss_hot | 0.917 uA | 0.902 uA | 1.62 % | -0.041 uA | -0.046 uA | 15.2 ns | 16.71 ns | 49 ps |
+| ff_hot | 0.938 uA | 0.938 uA | 0.03 % | -0.155 uA | -0.150 uA | 14.1 ns | 15.48 ns | 43 ps |
+| ff_hot_low | 0.840 uA | 0.822 uA | 2.17 % | -0.125 uA | -0.118 uA | 13.6 ns | 15.38 ns | 43 ps |
 
-Each trip of the model lies within 0.014 uA of dc_trip's. The model solved rising folds with
-c - d of 0.19 (ss_cold) to 0.24 V (ss_hot) and ceiling offsets of 3.3 to 5.6 mV. With the
-schematic core (`--schematic`, tt) the model gives 1.040 uA against 1.044 uA. The ideal equation
-with the same alpha (1.29 to 1.30) and share (0.74 to 0.78) gives 1.17 to 1.38 uA, so the fold
-terms are what bring the model to the transistors. The mirror ratio kS falls by about 1 % per
-microamp of sense current, so it is taken at each fold's own current. The delay estimate is 7 to
-12 % below the delay bench, the most at ss_hot, because the one-node charge budget is optimistic
-about the latch.
+Each trip of the model lies within 0.016 uA of dc_trip's. The model solved rising folds with c - d
+of 0.19 (ss_cold) to 0.24 V (ss_hot) and ceiling offsets of 3.5 to 5.7 mV. With the schematic core
+(`signoff sim signoff/halic.toml model --corner tt --schematic`) the model gives 1.051 uA against
+1.054 uA, as with the extracted core, whose extraction adds capacitance only. The ideal equation
+with the same alpha (1.29 to 1.30) and share (0.74 to 0.78) gives 1.17 to 1.38 uA, so the fold terms
+are what bring the model to the transistors. The mirror ratio kS falls by about 1 % per microamp of
+sense current, so it is taken at each fold's own current. The delay estimate is 0.3 % (ss_cold) to
+12 % (ff_hot_low) below the delay bench, because the one-node charge budget is optimistic about the
+latch.
 
-The bench takes 43 to 52 s a corner on one core. The latch table takes 16 to 24 s of it and
-dc_trip's comparison sweep 13 to 15 s, and the input and stage transients about 5 s each.
+The bench took 43 s at tt on one core (the `--schematic` run above); the latch table and dc_trip's
+comparison sweep take most of it.
 
 ## Planted fault
 
-tests/faults/core_latch_ratio.patch draws each cross pair as four 0.5/0.7 um units, the loads'
-size, in the schematic and the layout script, so alpha is 1. On a patched copy (after `make gds`)
-the model gives 0.308 uA at tt against 0.308 uA from dc_trip, and 0.160 uA at ff_hot_low against
-0.142 uA, so both the hysteresis row and the row on the model's own hysteresis fail (0.6 to
-1.4 uA). The hysteresis that remains comes from the ceilings. At each fold the steering copy on
-the low node's side loads that side's ceiling, which lowers the source of the compared load and
-favours the cross device.
+tests/faults/core_latch_ratio.patch draws each cross pair as four 0.5/0.7 um units, the loads' size,
+in the schematic and the layout script, so alpha is 1. On a patched copy (after `make gds`) the
+model gives 0.329 uA at tt against 0.330 uA from dc_trip, and 0.191 uA at ff_hot_low against 0.180
+uA (the fault run of `signoff run signoff/halic.toml`), so both the hysteresis row and the row on
+the model's own hysteresis fail (0.6 to 1.4 uA). The hysteresis that remains comes from the
+ceilings. At each fold the steering copy on the low node's side loads that side's ceiling, which
+lowers the source of the compared load and favours the cross device.
