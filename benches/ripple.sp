@@ -10,6 +10,10 @@ bisns 0 isns i=v(iwave)*1u
 iiref iref_sink 0 2.5u
 vtm tm_drive 0 0
 
+* Gear lost the step where the latch flips under the ripple at ff_hot_low (timestep too small at
+* supply_fed) with the default charge tolerance. A tighter one shortens the steps into the flip.
+.option chgtol=1e-16
+
 .control
 save v(out) v(iwave)
 tran 10n 330u 0 50n

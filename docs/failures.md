@@ -532,6 +532,13 @@ clock pin left open, ran through. Attempts that cured one corner and lost anothe
 routes (kept, as every route carries one). Fix: chgtol = 1e-16 in both decks (the default is
 1e-14), which shortens the steps into each edge. zcd takes 77 s and the tester bench 165 s at tt.
 
+**Ripple bench stopped where the latch flips.** After the parked path's dummy diode followed Mn1's
+1.7/1.7 um units, the rippled run of the ripple bench at ff_hot_low stopped at 61.8 us with
+"timestep too small" at supply_fed, where the slow ramp reaches the rising trip (CI run; the same
+deck had run through with the 4.4/2.5 um dummy). signoff printed the stretch row as not measured.
+Fix: chgtol = 1e-16 in the deck, as in zcd and the tester bench. The shift is then 0.018 (ff_hot)
+to 0.042 uA (ss_cold) at all five corners (signoff sim ripple, extracted core).
+
 **Tester trips against dc_trip over 0.05 uA.** The tester procedure's trips differ from dc_trip's
 by 0.056 uA at tt, 0.066 uA at ss_cold and 0.058 uA at ss_hot (tester bench, extracted core, other
 blocks schematic). The .dc sweeps in the same deck shift by 0.052 to 0.060 uA between the modes,
