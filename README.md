@@ -78,13 +78,13 @@ tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32
 ff_hot_low (1.08 V, 125 C). The core is the extracted layout and the other blocks are schematic,
 and the whole-circuit benches on `halic_top` run the synthesised controller as sg13g2 cells.
 Each figure is the worst corner unless a range is given, and mismatch rows use 30 fixed-seed
-samples. The run is the CI run of this tree, which took 13 minutes 2 seconds on 8 cores.
+samples. The run is the CI run of this tree, which took 18 minutes 56 seconds on 8 cores.
 
 | row | limit | result | corner | state |
 |---|---|---|---|---|
 | trip centre minus 10 uA | within 0.3 uA | -0.150 to 0.092 uA (dc_trip) | ff_hot, ss_cold | met, extracted core |
 | trip mismatch sigma | at most 0.4 uA | 0.305 uA (dc_trip) | ss_cold | met |
-| hysteresis | 0.6 to 1.4 uA | 0.822 to 1.054 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
+| hysteresis | 0.6 to 1.4 uA | 0.824 to 1.054 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
 | delay, 2 uA overdrive | at most 15 ns | 16.71 ns; 14.70 ns at tt, 15.38 to 15.53 ns elsewhere (delay) | ss_hot | missed, pending |
 | supply current | at most 80 uA at tt | 74.2 uA with isns at 100 uA (supply) | tt | met |
 | trip shift, test mode | at most 0.15 uA | 0.06 uA (testmode) | ss_cold | met |
@@ -93,7 +93,7 @@ samples. The run is the CI run of this tree, which took 13 minutes 2 seconds on 
 | function at typical (zcd errors) | 0 | 0 (zcd on halic_top) | tt | met |
 | function at every corner | 0 | 0 (zcd on halic_top) | all | met |
 | threshold overshoot | at most 10 % | 0.001 % (thr_step) | ss_cold | met |
-| model hysteresis against transistors | at most 15 % | 2.17 % (model) | ff_hot_low | met, model predicts from block runs, extracted core |
+| model hysteresis against transistors | at most 15 % | 1.92 % (model) | ff_hot_low | met, model predicts from block runs, extracted core |
 | controller bench failures | 0 | 0 of 21757 checks (tmc_sim) | RTL in Icarus | met |
 | controller unknown outputs after reset | 0 | 0 (tmc_sim) | RTL in Icarus | met |
 | controller setup slack | at least 0 | 15.25 ns (tmc_flow) | flow's slow corner, 5 % derate | met, routed |
@@ -101,7 +101,7 @@ samples. The run is the CI run of this tree, which took 13 minutes 2 seconds on 
 | controller route violations | 0 | 0 (tmc_flow) | routed | met |
 
 `signoff run signoff/halic_core.toml` judges the drawn core alone: no DRC error, an LVS match, and a
-hysteresis of 0.84 (ff_hot_low) to 1.04 uA on the extracted core (core_dc). A planted crossed gate in
+hysteresis of 0.82 (ff_hot_low) to 1.05 uA on the extracted core (core_dc). A planted crossed gate in
 the layout script fails its LVS, as it must.
 
 The project adds rows of its own in signoff/halic.toml, from the same run:
@@ -111,7 +111,7 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 | hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.643 to 1.303 uA | ff_hot_low, ss_cold |
 | rising and falling trip sigma | at most 0.4 uA | 0.322 and 0.294 uA | ss_cold |
 | model's own hysteresis | 0.6 to 1.4 uA | 0.840 to 1.051 uA (model) | ff_hot_low, tt |
-| tester trips against dc_trip | at most 0.05 uA | 0.030 uA (tester) | ff_hot |
+| tester trips against dc_trip | at most 0.05 uA | 0.029 uA (tester) | ff_hot |
 | isns pin at 10 uA | at most 0.75 V | 0.661 V (pins) | ss_cold |
 | iref pin with 2.5 uA sunk | at most 0.875 V | 0.213 V (pins) | ff_hot |
 | iref pin above vss, so a cascoded sink stays saturated | at least 0.15 V | 0.191 V (pins) | ff_hot_low |

@@ -150,6 +150,19 @@ k = 2 without a cap drew 134 uA in all (supply, tt). Attempts:
    draws 74.0 uA at its worst level (supply, tt, extracted core). The cost is about 1.6 ns on the
    falling edge at ss_hot (core_delay probe, schematic, 15.0 to 16.6 ns). This is the fix.
 
+**No room yet for the trim's top code (open, with the trim).** The trim's top code raises ith by
+12.4 %. Two scratch copies of the supply bench at tt with iref at 2.81 uA instead of 2.5 uA stand in
+for it (not in the project): 83.0 uA with the present circuit (extracted core), and 82.4 uA with the
+ceilings and the cascode bias taken from an untrimmed 1 uA copy (schematic core, the copy modelled
+by an ideal source into a 0.44/2.5 um diode). The supply row allows 80 uA, and the budgeted-delay
+core draws 74.2 uA at code 32 (signoff run). So the ceiling option alone gives back only 0.6 uA: the
+rest of the growth is in the branches that scale with ith by design, the two share sources of
+15 uA and the threshold mirror's output, which the trim must move. Neither a core at about 71 uA nor
+the ceiling copy is built yet; the supply at codes 32 and 63 is the trim's row, and its room is
+listed with the trim on signoff/pending. A lower ceiling (17 uA instead of 20 uA) would give back
+about 3 uA at 100 uA isns, since only the sense side's ceiling is at its cap there; it was not
+simulated.
+
 **Delay above 15 ns with the first share latch.** The delay bench gave 18.1 ns at tt, 18.8 ns at
 ss_cold, 19.2 ns at ff_hot, 19.3 ns at ff_hot_low and 21.2 ns at ss_hot (extracted core, CI run of
 that core); the falling edge was the slower at every corner. Attempts with the share latch:
@@ -211,7 +224,7 @@ schematic and 4 ns extracted, and every lighter latch spent the hysteresis band 
 pending with its best figure, 16.71 ns at ss_hot. In the same run the hysteresis band over mismatch
 is 0.643 uA (ff_hot_low) to 1.303 uA (ss_cold), against 0.674 to 1.235 uA before: the hysteresis
 sigma at ss_cold is 0.093 uA (0.081 to 0.126 uA over the earlier draws), and the nominal ff_hot_low
-hysteresis fell from 0.840 to 0.822 uA. The trip sigma at ss_cold rose from 0.220 to 0.305 uA
+hysteresis fell from 0.840 to 0.824 uA. The trip sigma at ss_cold rose from 0.220 to 0.305 uA
 (dc_trip, 30 samples, extracted core), inside the 0.35 uA that the delay work may spend.
 
 ## Holds (halic_hold)

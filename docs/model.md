@@ -127,9 +127,9 @@ bench column is worst_ns of the delay bench in the same run.
 | ss_cold | 1.021 uA | 1.022 uA | 0.13 % | 0.093 uA | 0.092 uA | 15.5 ns | 15.53 ns | 35 ps |
 | ss_hot | 0.917 uA | 0.902 uA | 1.62 % | -0.041 uA | -0.046 uA | 15.2 ns | 16.71 ns | 49 ps |
 | ff_hot | 0.938 uA | 0.938 uA | 0.03 % | -0.155 uA | -0.150 uA | 14.1 ns | 15.48 ns | 43 ps |
-| ff_hot_low | 0.840 uA | 0.822 uA | 2.17 % | -0.125 uA | -0.118 uA | 13.6 ns | 15.38 ns | 43 ps |
+| ff_hot_low | 0.840 uA | 0.824 uA | 1.92 % | -0.125 uA | -0.119 uA | 13.6 ns | 15.38 ns | 43 ps |
 
-Each trip of the model lies within 0.016 uA of dc_trip's. The model solved rising folds with c - d
+Each trip of the model lies within 0.014 uA of dc_trip's. The model solved rising folds with c - d
 of 0.19 (ss_cold) to 0.24 V (ss_hot) and ceiling offsets of 3.5 to 5.7 mV. With the schematic core
 (`signoff sim signoff/halic.toml model --corner tt --schematic`) the model gives 1.051 uA against
 1.054 uA, as with the extracted core, whose extraction adds capacitance only. The ideal equation

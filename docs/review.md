@@ -14,14 +14,14 @@ another run is named.
 | R2 | Input-mirror rules contradicted each other | sizing comments of the input mirrors in cells/halic_core.spice cite tables/gmid.csv (gm/ID 10.4 at tt for the sense side's 1.7/1.7 um units and 10 for the threshold side's 2.2/2.5 um units) | handled |
 | R3 | Trips referred to the pin hid the source loading | dc_trip and testmode sweep the Norton source's own current (10 MOhm, 100 MOhm) | handled: the isns and iref pin voltages per corner are in the datasheet (pins bench, rows sense_pin and reference_pin), and the tester refers its trips to the 10 MOhm source with the itest pin voltage (tester bench) |
 | R4 | No pair or inverter follows the latch nodes | current-steering stage in halic_core; rows stage_low and stage_high (core_dc) | handled: within 32 mV of each rail at every corner |
-| R5 | Channel-length modulation narrows the hysteresis | alpha 1.3 and s = 0.75 from dc_trip and core_dc; hysteresis row at every corner | handled: 0.822 uA (ff_hot_low) to 1.054 uA (tt); the model carries the gds term, 0.10 uA (ss_cold) to 0.20 uA (ff_hot, ff_hot_low) of narrowing (model bench) |
+| R5 | Channel-length modulation narrows the hysteresis | alpha 1.3 and s = 0.75 from dc_trip and core_dc; hysteresis row at every corner | handled: 0.824 uA (ff_hot_low) to 1.054 uA (tt); the model carries the gds term, 0.10 uA (ss_cold) to 0.20 uA (ff_hot, ff_hot_low) of narrowing (model bench) |
 | R6 | Mismatch arithmetic and ss_cold target | trip_sigma, 30 samples at tt and ss_cold | handled: 0.250 uA (tt), 0.305 uA (ss_cold) |
 | R7 | Sweep too narrow for mismatch samples | dc_trip sweeps 6 to 14 uA in 2 nA steps; tests/test_trip.py refuses a trip below the range and one at the last step | handled |
 | R8 | A run that stops early read as a pass | tests/test_raw.py (cut on a record boundary, short of its stop time); tests/test_zcd.py (a run cut at 50 us owes every later event); tests/test_measure.py (missing edge) | handled |
 | R9 | Test mode never ran on transistors | zcd test segment with tout into 5 pF; planted fault tsw_tm_polarity fails function_tt | handled: zcd runs on `halic_top` and enters test mode by shifting the key into the synthesised controller at every corner |
 | R10 | A .dc bench cannot shift the key | .dc benches use `halic` with tm driven through sg13g2_buf_1 | handled |
 | R11 | Non-physical iref at power-up, out undefined | zcd first power-up (iref rising with vdd) and second power-up (iref 5 us late); bias-good and supply-level holds in halic_hold | handled: zcd 0 errors at every corner |
-| R12 | Ripple through the iref pin | RC gate filter in halic_thr; ripple bench; thr_step | handled: ripple shift 0.019 to 0.042 uA (stretch 0.1 uA); overshoot at most 0.001 % |
+| R12 | Ripple through the iref pin | RC gate filter in halic_thr; ripple bench; thr_step | handled: ripple shift 0.018 to 0.042 uA (stretch 0.1 uA); overshoot at most 0.001 % |
 | R13 | Systematic centre budget | trip_centre at every corner | handled on the extracted core: -0.150 (ff_hot) to 0.092 uA (ss_cold) |
 | R14 | Switch Ron only specified at 100 uA | rows sense_ron, sense_ron_peak, test_ron (tsw_ron) | handled: at most 1.20 kOhm (ss_cold) |
 
@@ -40,7 +40,7 @@ another run is named.
 |---|---|---|---|
 | R15 | out follows a low vdd during power-up, because the supply-loss reset holds only when vdd falls fast | zcd at every corner, with a fast and a 20 us power-down; halic_hold's supply-level hold and row hold_supply (hold_dc) | fixed: no stored charge, every n-well on vdd, release at 0.795 V (ss_cold) to 0.885 V (ss_hot), now from a replica of the core's stack (R21); zcd 0 errors at every corner, where the old cell gave 97 errors at tt and 212 at ff_hot |
 | R16 | zcd cannot see an out that follows a low vdd | halic/zcd.py judges out against the live v(vdd)/2 from vdd = 0.3 V until bias is good; tests/test_zcd.py with a synthetic out that follows vdd during a ramp | fixed |
-| R17 | The hysteresis falls below 0.6 uA at fast, hot and low supply | fifth corner ff_hot_low in the locked limits; hysteresis row at five corners; hyst_mismatch at tt, ss_cold, ff_hot and ff_hot_low | fixed: 0.822 uA at ff_hot_low, band 0.643 uA at its lowest |
+| R17 | The hysteresis falls below 0.6 uA at fast, hot and low supply | fifth corner ff_hot_low in the locked limits; hysteresis row at five corners; hyst_mismatch at tt, ss_cold, ff_hot and ff_hot_low | fixed: 0.824 uA at ff_hot_low, band 0.643 uA at its lowest |
 | R18 | The supply row was measured only where it passes | supply bench: isns held at 0, 8, 12 and 100 uA and the mean over one zcd buck cycle, worst as idd_ua; latch ceilings in halic_core | fixed: 40.5, 60.1, 70.5 and 74.2 uA, 66.3 uA over the cycle (tt) |
 | R19 | Four block benches run no row | project rows obuf_delay, obuf_tout, thr_ratio, thr_compliance, bias_release, pin_headroom, pin_settle and pin_overshoot at every corner | fixed: every one met (README) |
 | R20 | The first-cut latch cannot meet the delay with its hysteresis held over mismatch | the share latch in halic_core; delay at every corner on the extracted core; hyst_mismatch | open: 16.71 ns at ss_hot against 15 ns with the band held; row pending with the attempts in the failure log |
@@ -51,7 +51,7 @@ another run is named.
 |---|---|---|---|
 | R21 | In a slow power-up out goes high below the falling trip, because the supply-level hold released at about two thresholds, below the supply at which the core decides | powerup bench at every corner (500 us ramp, isns 9.0 and 11.0 uA), rows powerup_false_high and powerup_release; halic_hold's replica of one core stack, rows hold_supply (0.76 to 0.9 V) and hold_supply_mismatch (hold_dc, 30 samples a corner); tests/test_measure.py for the power-up figures | fixed: no sample of out high at any corner, out rises at 0.842 V (ss_cold) to 0.932 V (ss_hot); the hold releases at 0.795 to 0.885 V, 0.923 V at most at mean plus three sigma. The bench as specified gave no false high with the old hold; it fails with the supply-level hold removed and with the old hold at isns 9.3 uA (failure log). The first replica compared at 89 % of its unit and did not release at all in one mismatch sample of 30 at ss_cold; it now compares at 60 % |
 | R22 | A supply step flips the latch falsely | supply_step bench at every corner (100 ns and 10 ns edges, both trip states), row supply_step; the threshold pin's common gate in halic_thr; row reference_pin_low (pins) | open at ss_cold: the path was the source's capacitance on the iref pin, charged through the input diode on every supply edge, which moved ith by 0.37 to 0.52 uA; the common gate holds the pin at 0.19 to 0.21 V. No false edge with 100 ns edges at tt, ss_hot, ff_hot and ff_hot_low; one at ss_cold, where the falling trip itself moves by 0.10 uA between 1.08 and 1.32 V; row pending after three recorded attempts. With 10 ns edges: one at ss_cold and one at ff_hot |
-| R23 | The model's agreement row cannot fail, because its block runs took the folds from sweeps that close the latch | halic/model.py with every latch node held in its block runs and the folds as roots of its equations; rows model_hysteresis and model_own_hysteresis at every corner; planted fault latch_ratio_model; tests/test_model.py (known trips, a change of alpha and of s, a parameter file without its held runs refused) | fixed: the prediction lies within 2.17 % of dc_trip at every corner (ff_hot_low worst), and the latch-ratio fault fails both the hysteresis row and the model's own hysteresis row |
+| R23 | The model's agreement row cannot fail, because its block runs took the folds from sweeps that close the latch | halic/model.py with every latch node held in its block runs and the folds as roots of its equations; rows model_hysteresis and model_own_hysteresis at every corner; planted fault latch_ratio_model; tests/test_model.py (known trips, a change of alpha and of s, a parameter file without its held runs refused) | fixed: the prediction lies within 1.92 % of dc_trip at every corner (ff_hot_low worst), and the latch-ratio fault fails both the hysteresis row and the model's own hysteresis row |
 | R24 | The delay's parts, measured: a1 about 4 ns, the latch about 10 ns and the stage 4.5 ns of the 19.9 ns falling edge at ss_hot | core_delay at every corner prints input_ns, latch_ns and stage_ns for each edge; delay bench at every corner, extracted core; the a1-side mirror units at 1.7/1.7 um, the d-side steering copy at twice the c side's current, the redrawn core; hysteresis, hyst_mismatch and trip_sigma rows | open: core_delay at ss_hot gives 14.61 ns rising and 15.47 ns falling on the extracted core (input 2.99 and 3.17, latch 8.22 and 9.32, stage 3.40 and 2.97 ns), 12.10 and 12.94 ns on the schematic (`signoff sim signoff/halic.toml core_delay --corner ss_hot --schematic`; input 3.03 and 3.22, latch 6.46 and 7.36, stage 2.61 and 2.36 ns), against a schematic budget of 3, 5.5 and 2 ns. The delay bench gives 14.70 ns at tt to 16.71 ns at ss_hot against 15 ns, so the row stays pending after the three recorded attempts (input, stage, latch) in the failure log. The latch is the part over budget: every lighter latch spent the hysteresis band first. The band is 0.643 to 1.303 uA and the trip sigma 0.305 uA at ss_cold |
 
 ## Review of the safe start and the predictive model
