@@ -1,4 +1,4 @@
-halic_hold supply-level release and supply current
+halic_hold supply-level release, supply current and assert time after a supply drop
 * The supply falls to 0.6 V in 100 ns once the timer has filled.
 vsup vsup 0 dc {vdd} pwl(0 {vdd} 40u {vdd} 40.1u 0.6 41.1u 0.6)
 vidd vsup vdd 0

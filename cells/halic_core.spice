@@ -90,9 +90,9 @@ xmxdd d c td vdd sg13_lv_pmos w=0.52u l=0.7u
 xmxde d c td vdd sg13_lv_pmos w=0.52u l=0.7u
 
 * CURRENT-STEERING STAGE
-* Copies at half a load's current. The c-side copy stays at the loads' length, because its pull
-* on the ceiling is part of the hysteresis. At L 0.13u the copies' threshold sat above the loads'
-* at ss_cold and the falling edge took 2.5 ns longer.
+* The c-side copy carries half a load's current at the loads' length, because its pull on the
+* ceiling is part of the hysteresis. At L 0.13u its threshold sat above the loads' at ss_cold
+* and the falling edge took 2.5 ns longer.
 xmsc f c tc vdd sg13_lv_pmos w=1u l=0.7u
 * Twice the c-side copy, at its gate area, so that s goes high and cmp low when both latch nodes
 * starve at a low supply.
