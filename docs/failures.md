@@ -80,6 +80,13 @@ The extracted wiring is now 9.0 fF on c, 7.9 on d, 2.5 on s, 2.8 on f, 2.6 on g,
 core). The area fell from 6550 to 2249 um2. Most of the remaining gap is the latch row, whose c
 and d tracks must span all 18 units.
 
+**Redraw for the lighter input units.** With the a1-side units at 1.7/1.7 um in the mixed mirror
+rows, two stubs collided in the mirror row that starts with the bypass fingers and a 2.17 um spacer,
+and the steering mirror at 0.7/0.35 um broke the kit's M1.b spacing beside its gates (DRC of signoff
+run signoff/halic_core.toml for the second). Fix: the spacer is 2.0 um and the steering mirror
+0.7/0.5 um. The centroids of the rows are unchanged, and the redrawn core gives DRC 0, an LVS match
+and an area of 2932.5 um2 (same run); its extracted wiring is 10.6 fF on c and 9.0 fF on d.
+
 **Share at the latch nodes starved at 125 C.** The first share latch took its share current into
 c and d. The held-high node sits within about 0.3 V of vdd at ff_hot, where the share sources leave
 saturation, so the share fell exactly where the latch decides. With 4 um share sources the ff_hot
