@@ -1,4 +1,4 @@
-HALIC supply current at held sense currents and over one buck cycle
+HALIC supply current at held sense currents and over one buck cycle, at trim codes 32 and 63
 .include $ROOT/cells/halic.spice
 .include $ROOT/benches/environment.inc
 
@@ -18,5 +18,10 @@ bisns 0 isns i=v(iwave)*1u
 save i(vmeter_vdd) i(vmeter_iref) v(iwave)
 tran 1n 11.6u 0 5n
 write supply.raw i(vmeter_vdd) i(vmeter_iref) v(iwave)
+
+* The core copies ith, so the top code draws most.
+alter vtrim_code dc = 63
+tran 1n 11.6u 0 5n
+write supply_top.raw i(vmeter_vdd) i(vmeter_iref) v(iwave)
 .endc
 .end

@@ -14,7 +14,8 @@ iref_src ref_src vss 2.5u
 rref ref_src vss 50meg
 cref ref_src vss 0.2p
 vpin iref ref_src 0
-xthr vdd vss iref ith halic_thr
+* trim at code 32
+xthr vdd vss iref vdd vss vss vss vss vss ith halic_thr
 vith ith out 0
 vout out vss 0
 vdiode out b 0
@@ -24,7 +25,7 @@ xmn2 b b vss vss sg13_lv_nmos w=4.4u l=2.5u
 iref_late ref_late vss pwl(0 0 1u 0 1.001u 2.5u)
 rref_late ref_late vss 50meg
 cref_late ref_late vss 0.2p
-xthr_late vdd_late vss ref_late ith_late halic_thr
+xthr_late vdd_late vss ref_late vdd_late vss vss vss vss vss ith_late halic_thr
 vith_late ith_late b_late 0
 xmn2_late b_late b_late vss vss sg13_lv_nmos w=4.4u l=2.5u
 

@@ -12,7 +12,8 @@ cref iref vss 0.2p
 
 * THRESHOLD MIRROR INTO THE CORE
 * The top is split here only to put an ammeter on the threshold line.
-xthr vdd vss iref ith halic_thr
+* trim at code 32
+xthr vdd vss iref vdd vss vss vss vss vss ith halic_thr
 vith ith b 0
 xhold vdd vss b hold halic_hold
 xcore vdd vss a b hold cmp halic_core

@@ -40,11 +40,16 @@ xmn4d sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 * Three quarters of k Ith enter below the cascodes, where the sources keep 0.5 V or more of Vsd.
 * At the latch nodes they fell out of saturation at 125 C and the ff_hot hysteresis dropped
 * to 0.02 uA.
-* reference one mirror unit from b, left without a cascode: with one on vcas the hysteresis
-* spread from 0.78 uA (ff_hot_low) to 1.06 uA (ss_cold)
-xmn5 p b vss vss sg13_lv_nmos w=2.2u l=2.5u
+* reference two b-side units in series, left without a cascode: with one on vcas the hysteresis
+* spread from 0.78 uA (ff_hot_low) to 1.06 uA (ss_cold). In series they carry 2.5 uA into a
+* stacked diode at the sources' density, which saves 2.6 uA at the top trim code.
+xmn5a p b n5 vss sg13_lv_nmos w=2.2u l=2.5u
+xmn5b n5 b vss vss sg13_lv_nmos w=2.2u l=2.5u
+* The two stacks together gave 2.3 % less share current at tt than a single unit and diode, so
+* the diode is 2.3 % narrow.
+xmspa p p sp vdd sg13_lv_pmos w=1.955u l=2u
+xmspb sp p vdd vdd sg13_lv_pmos w=1.955u l=2u
 * 2u/2u units at 5 uA, gm/ID 7 at tt, sigma 0.8 % a unit
-xmsp p p vdd vdd sg13_lv_pmos w=2u l=2u
 xmsca sa p vdd vdd sg13_lv_pmos w=2u l=2u
 xmscb sa p vdd vdd sg13_lv_pmos w=2u l=2u
 xmscc sa p vdd vdd sg13_lv_pmos w=2u l=2u
@@ -102,11 +107,9 @@ xmfa f f vss vss sg13_lv_nmos w=0.7u l=0.5u
 xmfb s f vss vss sg13_lv_nmos w=0.7u l=0.5u
 
 * CASCODE BIAS
-* 1 uA replica at the mirror density, folded into a long diode that holds sa near 0.42 V at tt.
+* 1 uA from the ceilings' replica, folded into a long diode that holds sa near 0.42 V at tt.
 * With vcas 0.3 V lower, Mn3 sat at the edge of saturation and the delay grew by 4 ns.
-xmgb q b vss vss sg13_lv_nmos w=0.44u l=2.5u
-xmgp q q vdd vdd sg13_lv_pmos w=1u l=1u
-xmkp vcas q vdd vdd sg13_lv_pmos w=1u l=1u
+xmkp vcas pc vdd vdd sg13_lv_pmos w=1u l=1u
 xmkn vcas vcas vss vss sg13_lv_nmos w=0.3u l=30u
 
 * OUTPUT NOR

@@ -39,6 +39,12 @@ MIN_HOLD = 200e-9                # shortest hold of the sense source
 # BROWNOUT BENCH
 BROWNOUT_PARTS = 3               # dip, power-down and up, dip with the sense current raised
 
+# TRIM DAC BENCH
+TRIM_CODES = 64
+TRIM_MIDDLE = 32                 # the untrimmed threshold
+CODE_TOLERANCE = 1e-6
+ITH_METER = "i(v.xdut.vith)"     # from the DAC into the core
+
 
 def edge_delays(time, wave, out, wave_level, out_level):
     """Delay from each crossing of the source wave to the output edge of the same sense.
@@ -136,6 +142,51 @@ def supply_figures(plot, levels, cycle):
 
     figures["idd_ua"] = max(figures.values())
     return figures
+
+
+def trim_supply_figures(middle, top):
+    """The supply figures at the middle code, with the worst at the top code added as idd_top_ua.
+
+    idd_ua becomes the worse of the two codes, and idd_middle_ua keeps the middle code's.
+    """
+    figures = dict(middle)
+    figures["idd_middle_ua"] = middle["idd_ua"]
+    figures["idd_top_ua"] = top["idd_ua"]
+    figures["idd_ua"] = max(middle["idd_ua"], top["idd_ua"])
+    return figures
+
+
+def trim_dac_figures(plot):
+    """Steps and range of the threshold current over the 64 trim codes, from a sweep of the code.
+
+    Steps are in LSB, where the LSB is the mean step from code 0 to code 63. range_low_ua and
+    range_high_ua are ith at codes 0 and 63 less ith at the middle code. Either sweep direction is
+    read, and each step is named by the upper of its two codes.
+    """
+    codes = np.real(plot.scale)
+    ith = np.real(plot[ITH_METER]) * 1e6
+    order = np.argsort(codes)
+    codes, ith = codes[order], ith[order]
+    if len(codes) != TRIM_CODES or np.max(np.abs(codes - np.arange(TRIM_CODES))) > CODE_TOLERANCE:
+        raise MeasureError(f"the sweep must hold each code from 0 to {TRIM_CODES - 1} once, "
+                           f"found {len(codes)} points")
+    if ith[TRIM_MIDDLE] <= 0:
+        raise MeasureError(f"ith at code {TRIM_MIDDLE} is {ith[TRIM_MIDDLE]:.4g} uA, not a "
+                           f"current into the core")
+    lsb = (ith[-1] - ith[0]) / (TRIM_CODES - 1)
+    if lsb <= 0:
+        raise MeasureError("ith does not rise from code 0 to the top code")
+    steps = np.diff(ith) / lsb
+    return {
+        "ith_middle_ua": float(ith[TRIM_MIDDLE]),
+        "lsb_na": float(lsb * 1e3),
+        "step_min_lsb": float(np.min(steps)),
+        "step_min_code": int(np.argmin(steps)) + 1,
+        "step_max_lsb": float(np.max(steps)),
+        "step_max_code": int(np.argmax(steps)) + 1,
+        "range_low_ua": float(ith[0] - ith[TRIM_MIDDLE]),
+        "range_high_ua": float(ith[-1] - ith[TRIM_MIDDLE]),
+    }
 
 
 def pin_step_figures(plot):
@@ -435,16 +486,20 @@ def supply_step_trips(folder, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the transient benches")
     parser.add_argument("bench", choices=("delay", "supply", "ripple", "pin_step", "supply_step", "powerup",
-                                              "brownout"))
-    parser.add_argument("--stop", type=float, required=True, help="planned stop time of each run (s)")
+                                              "brownout", "trim_dac"))
+    parser.add_argument("--stop", type=float, help="planned stop time of each run (s)")
     parser.add_argument("--level", nargs=3, type=float, action="append", metavar=("UA", "START", "STOP"),
                         default=[], help="supply: a held sense current and its averaging window")
     parser.add_argument("--cycle", nargs=3, type=float, metavar=("PEAK_UA", "START", "STOP"),
                         help="supply: the peak and the span of one buck cycle")
+    parser.add_argument("--top-code", action="store_true",
+                        help="supply: also read supply_top.raw, the run at the top trim code")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args(argv)
     folder = Path(args.dir)
+    if args.bench != "trim_dac" and args.stop is None:
+        parser.error(f"{args.bench} needs --stop")
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     try:
         if args.bench == "delay":
@@ -457,6 +512,9 @@ def main(argv=None):
                 levels[current] = (start, stop)
             cycle = tuple(args.cycle) if args.cycle else None
             figures = supply_figures(raw.read_one(folder / "supply.raw", stop=args.stop), levels, cycle)
+            if args.top_code:
+                top = supply_figures(raw.read_one(folder / "supply_top.raw", stop=args.stop), levels, cycle)
+                figures = trim_supply_figures(figures, top)
         elif args.bench == "supply_step":
             plot = raw.read_one(folder / "step.raw", stop=args.stop)
             figures = supply_step_figures(plot, supply_step_trips(folder, vdd))
@@ -467,6 +525,8 @@ def main(argv=None):
                                       raw.read_one(folder / "above.raw", stop=args.stop))
         elif args.bench == "brownout":
             figures = brownout_figures(raw.read_one(folder / "brownout.raw", stop=args.stop))
+        elif args.bench == "trim_dac":
+            figures = trim_dac_figures(raw.read_one(folder / "trim_dac.raw"))
         else:
             figures = ripple_figures(raw.read_one(folder / "quiet.raw", stop=args.stop),
                                      raw.read_one(folder / "rippled.raw", stop=args.stop), vdd)

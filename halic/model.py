@@ -648,7 +648,7 @@ BLOCK_ENVIRONMENT = """vsupply vdd 0 {vdd}
 iiref iref 0 2.5u
 riref iref 0 50meg
 ciref iref 0 0.2p
-xthr vdd 0 iref ith halic_thr
+xthr vdd 0 iref vdd 0 0 0 0 0 ith halic_thr
 vmeter_ith ith b 0
 risns isns 0 10meg
 cisns isns 0 0.2p

@@ -677,3 +677,112 @@ def test_brownout_command(tmp_path, capsys):
     assert "false_high_ns = 40.0" in printed
     recovery = [line for line in printed.splitlines() if line.startswith("recovery_us = ")]
     assert float(recovery[0].split("=")[1]) == pytest.approx(7.0, abs=0.01)
+
+
+# TRIM DAC
+
+def trim_dac_plot(tmp_path, ith_ua, codes=None, name="trim_dac.raw"):
+    codes = np.arange(len(ith_ua), dtype=float) if codes is None else np.asarray(codes, dtype=float)
+    rawfile.write(tmp_path / name, {"v(v-sweep)": codes, "i(v.xdut.vith)": np.asarray(ith_ua) * 1e-6},
+                  kinds=["voltage", "current"])
+    return raw.read_one(tmp_path / name)
+
+
+def ideal_dac(lsb_ua=0.04, middle_ua=10.0):
+    return middle_ua + (np.arange(64) - 32) * lsb_ua
+
+
+def test_trim_dac_known_answer(tmp_path):
+    figures = measure.trim_dac_figures(trim_dac_plot(tmp_path, ideal_dac()))
+    assert figures["ith_middle_ua"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["lsb_na"] == pytest.approx(40.0, abs=1e-3)
+    assert figures["step_min_lsb"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["step_max_lsb"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["range_low_ua"] == pytest.approx(-1.28, abs=1e-6)
+    assert figures["range_high_ua"] == pytest.approx(1.24, abs=1e-6)
+
+
+@pytest.mark.parametrize("low_code, high_code", [(32, 8), (8, 32)])
+@pytest.mark.parametrize("descending", [False, True], ids=["up", "down"])
+def test_trim_dac_worst_steps_in_either_order(tmp_path, low_code, high_code, descending):
+    ith = ideal_dac()
+    ith[low_code:] -= 0.6 * 0.04          # step into low_code is 0.4 LSB
+    ith[high_code:] += 0.7 * 0.04         # step into high_code is 1.7 LSB
+    codes = np.arange(64)
+    if descending:
+        codes, ith = codes[::-1], ith[::-1]
+    figures = measure.trim_dac_figures(trim_dac_plot(tmp_path, ith, codes))
+    lsb = (0.04 * 63 + 0.1 * 0.04) / 63
+    assert figures["lsb_na"] == pytest.approx(lsb * 1e3, abs=1e-3)
+    assert figures["step_min_lsb"] == pytest.approx(0.4 * 0.04 / lsb, abs=1e-4)
+    assert figures["step_min_code"] == low_code
+    assert figures["step_max_lsb"] == pytest.approx(1.7 * 0.04 / lsb, abs=1e-4)
+    assert figures["step_max_code"] == high_code
+
+
+def test_trim_dac_falling_step_is_negative(tmp_path):
+    ith = ideal_dac()
+    ith[32:] -= 2 * 0.04                  # a 32-LSB unit one LSB short of the lower units' sum
+    figures = measure.trim_dac_figures(trim_dac_plot(tmp_path, ith))
+    assert figures["step_min_lsb"] < 0
+    assert figures["step_min_code"] == 32
+
+
+def test_trim_dac_wrong_sign_refused(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not a current into the core"):
+        measure.trim_dac_figures(trim_dac_plot(tmp_path, -ideal_dac()))
+
+
+def test_trim_dac_missing_code_refused(tmp_path):
+    ith = ideal_dac()
+    codes = np.arange(64, dtype=float)
+    with pytest.raises(measure.MeasureError, match="each code from 0 to 63"):
+        measure.trim_dac_figures(trim_dac_plot(tmp_path, np.delete(ith, 40), np.delete(codes, 40)))
+    codes[40] = 40.5
+    with pytest.raises(measure.MeasureError, match="each code from 0 to 63"):
+        measure.trim_dac_figures(trim_dac_plot(tmp_path, ith, codes))
+
+
+def test_trim_dac_without_meter_refused(tmp_path):
+    rawfile.write(tmp_path / "trim_dac.raw", {"v(v-sweep)": np.arange(64.0), "v(ith)": ideal_dac()})
+    with pytest.raises(raw.RawError):
+        measure.trim_dac_figures(raw.read_one(tmp_path / "trim_dac.raw"))
+
+
+def test_trim_dac_garbled_file_refused(tmp_path):
+    trim_dac_plot(tmp_path, ideal_dac())
+    path = tmp_path / "trim_dac.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(raw.RawError):
+        raw.read_one(path)
+
+
+@pytest.mark.parametrize("middle, top, worst", [(71.3, 78.4, 78.4), (78.4, 71.3, 78.4)])
+def test_trim_supply_takes_the_worse_code(middle, top, worst):
+    figures = measure.trim_supply_figures({"idd_100u_ua": middle, "idd_ua": middle},
+                                          {"idd_100u_ua": top, "idd_ua": top})
+    assert figures["idd_ua"] == worst
+    assert figures["idd_middle_ua"] == middle
+    assert figures["idd_top_ua"] == top
+    assert figures["idd_100u_ua"] == middle
+
+
+SUPPLY_ARGUMENTS = ["supply", "--stop", "11.6e-6", "--level", "0", "1.5e-6", "2.5e-6", "--level", "100",
+                    "7.5e-6", "8.5e-6", "--cycle", "100", "10.5e-6", "11.5e-6", "--vdd", "1.2"]
+
+
+def test_supply_top_code_from_its_own_run(tmp_path, capsys):
+    supply_plot(tmp_path, (37.5, 57.0, 72.0, 71.0))
+    (tmp_path / "supply.raw").rename(tmp_path / "supply_top.raw")
+    supply_plot(tmp_path, (37.5, 57.0, 72.0, 64.0))
+    assert measure.main(SUPPLY_ARGUMENTS + ["--top-code", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["idd_100u_ua"]) == pytest.approx(64.0, abs=1e-3)
+    assert float(printed["idd_top_ua"]) == pytest.approx(71.0, abs=1e-3)
+    assert float(printed["idd_ua"]) == pytest.approx(71.0, abs=1e-3)
+
+
+def test_supply_top_code_run_missing(tmp_path, capsys):
+    supply_plot(tmp_path, (37.5, 57.0, 72.0, 64.0))
+    assert measure.main(SUPPLY_ARGUMENTS + ["--top-code", "--dir", str(tmp_path)]) == 1
+    assert "supply_top.raw" in capsys.readouterr().err
