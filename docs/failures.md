@@ -515,6 +515,12 @@ pdngen with PDN-0185, because the platform's TopMetal1 straps (2.2 um at a 75.6 
 `report_checks -path_delay max` and `min` with `-scenes` for each corner, whose paths also name
 their corner and path type for the reader to check.
 
+**Bench model took 8'hB5 after the keys had parted.** The first reference model for the trial trim
+code checked each bit in test mode against the next bit of 8'hB5 alone, whatever the earlier bits
+were. Seven bits of 8'hB2 followed by a 1 therefore passed as 8'hB5 in the model, and the random
+run gave 713 failures from the first such sequence (tmc_sim at tt). The RTL was right. Fix: the
+model keeps, for each key, whether every bit so far has fitted it.
+
 ## Benches
 
 **zcd expected edges too early for a slow ramp.** The last isns ramp (8 to 12 uA in 500 ns) crossed

@@ -9,25 +9,75 @@ halic_obuf drives tout with cmp. Outside test mode tout is held low and itest is
 The controller (rtl/halic_tmc.sv) takes the key 8'hB2 on tdi, MSB first, on the rising edge of
 tclk. A pointer counts the matched bits, and on the eighth, tm rises and holds. In test mode the key
 is checked again from its first bit. A right bit keeps tm, and a wrong bit clears tm and the pointer
-and is not taken as a first bit. rst_n is asynchronous and active low, and clears both registers. tm
+and is not taken as a first bit. rst_n is asynchronous and active low, and clears every register. tm
 comes straight from a flip-flop, so it never glitches into the switches.
 
-Yosys synthesises it (read_slang, the kit's typical Liberty, dfflibmap and abc) into 17 sg13g2
-cells, four of them sg13g2_dfrbpq_1 flip-flops, and halic/netlist.py writes them in the kit's SPICE
-port order into cells/halic_top.spice (`make top`). There `halic_top` wires the controller to
-`halic`, with wire estimates of 10 fF on tclk, tdi, rst_n and tm.
+The controller also sets the code of the threshold trim DAC on trim[5:0]. The code is offset binary,
+so code 32 is the untrimmed threshold and code N adds N - 32 LSB. Outside test mode trim is the
+decoded fuse code, {~trim_fuse[5], trim_fuse[4:0]}, and a blank fuse array (all 0) gives code 32.
+The fuse inputs are static.
+
+### Trial trim code
+
+In test mode the tester can apply a trial code without blowing fuses. It shifts the second key
+8'hB5 and then the six code bits, MSB first, on the same tdi and tclk:
+
+- The two keys share their first five bits and part at the sixth, which is 0 in 8'hB2 and 1 in
+  8'hB5. In test mode a 1 there selects 8'hB5, and its last two bits are then checked against
+  8'hB5 alone.
+- The six bits after 8'hB5 are taken without a check. On the sixth the trial code is applied, and
+  the pointer returns to the start, ready for either key.
+- Until a trial code is complete, test mode applies the decoded fuse code, so tout shows the part
+  as fused.
+- An applied code holds through further keys. A further load leaves it applied until its own
+  sixth bit, which replaces it, so the DAC never sees a partly shifted code.
+- A bit that fits neither key clears tm and drops the trial code, and trim returns to the fuse
+  code. rst_n does the same.
+
+Both keys begin with 1, so a single tdi-low clock edge after a key or a load is still a wrong
+first bit, and it ends test mode. Outside test mode 8'hB5 is a wrong key that fails at its sixth
+bit. The examples start from reset with a fuse code of 0.
+
+| tdi after reset (MSB first) | tm | trim |
+|---|---|---|
+| 8'hB2 | 1 | 32 |
+| 8'hB2, 8'hB5, 101100 | 1 | 44 from the last code bit on |
+| 8'hB2, 8'hB5, 101100, 8'hB2 | 1 | 44 |
+| 8'hB2, 8'hB5, 101100, 8'hB5, 0101 | 1 | 44 while the second load is part-way |
+| 8'hB2, 8'hB5, 101100, 8'hB5, 010100 | 1 | 20 |
+| 8'hB2, 8'hB5, 101100, 0 | 0 | 32 |
+| 8'hB5 | 0 | 32 |
+
+trim is a multiplexer between the trial code register and the fuse inputs, not a flip-flop output.
+At the edges where the source changes (the last code bit, a wrong bit, reset) a bit that keeps its
+value can glitch for a gate delay. These edges step the code anyway, and the DAC settles from the
+glitch with the step.
+
+### Synthesis
+
+Yosys synthesises the controller (read_slang, the kit's typical Liberty, dfflibmap and abc) into 71
+sg13g2 cells, 18 of them sg13g2_dfrbpq_1 flip-flops and 16 sg13g2_mux2_1, and halic/netlist.py
+writes them in the kit's SPICE port order into cells/halic_top.spice (`make top`). Bus ports are
+written MSB first (trim5 to trim0). There `halic_top` wires the controller to `halic`, with wire
+estimates of 10 fF on tclk, tdi, rst_n, each fuse pin, tm and each trim bit.
 
 | Port | Direction | Function |
 |---|---|---|
 | tclk | input | shift clock, up to 50 MHz |
-| tdi | input | key data, sampled on the rising edge of tclk |
+| tdi | input | keys and code bits, sampled on the rising edge of tclk |
 | rst_n | input | asynchronous reset, active low |
+| trim_fuse[5:0] | input | fuse code, static |
 | tm | output | test mode, high once the key has matched |
+| trim[5:0] | output | trim code to the threshold DAC, the trial code or the decoded fuse code |
 
 | Register | Bits | Reset | Function |
 |---|---|---|---|
-| pointer | 3 | 0 | matched bits of the current key, back to 0 after the eighth |
-| tm | 1 | 0 | set on the eighth matched bit, cleared by a wrong bit |
+| pointer | 4 | 0 | matched bits of the current key (0 to 7), then code bits (8 to 13), back to 0 after the last |
+| loading | 1 | 0 | the current key is 8'hB5 |
+| incoming | 5 | 0 | first five code bits of the load in progress |
+| code | 6 | 0 | trial code, written on the sixth code bit |
+| applied | 1 | 0 | trim follows code, cleared with tm |
+| tm | 1 | 0 | set on the eighth matched bit of 8'hB2, cleared by a wrong bit |
 
 Note that a single mistaken key, or a stray tclk edge with tdi high, can leave the pointer part-way
 along the key so that every later attempt ends short of tm. Shifting 10110001 from reset leaves the
@@ -37,38 +87,51 @@ therefore pulse rst_n low before every key.
 ### Bench
 
 tb/halic_tmc_tb.sv runs the RTL in Icarus against a behavioural model of its own, and compares tm
-after every tclk edge and around every reset. The model's pointer and the RTL's are also compared
-at the points where the rules above fix them. The directed sequences are:
+and trim after every tclk edge, around every reset and after every change of the fuse code. The
+model tracks which of the two keys the bits shifted so far still fit, and offsets the fuse code by
+32 modulo 64 rather than inverting a bit. The model's pointer and the RTL's are also compared at
+the points where the rules above fix them. The directed sequences are:
 
-- a reset pulse from an unknown state, after which tm and the pointer must be known and low,
+- a reset pulse from an unknown state, after which tm, trim and the pointer must be known, with tm
+  low and trim at 32,
 - a mistaken key (10110001), three correct keys that must each end at pointer 2 with tm low, a
   reset, the correct key and tm high,
 - a stray tclk edge with tdi high before a key, and stray edges in test mode,
 - a wrong bit in test mode, including one equal to the key's first bit,
-- a reset part-way through a key, and a reset while tclk is high.
+- a reset part-way through a key, and a reset while tclk is high,
+- 8'hB5 and six code bits outside test mode, which must leave tm low and trim at the fuse code,
+- at fuse codes 0, 31, 32, 63, 12 and 52: a load, with trim at the fuse code until the sixth code
+  bit and at the trial code from it on, 8'hB2 after it, a second load that holds the first code
+  until its own sixth bit, the single 0 bit that ends test mode, and 8'hB5 after that,
+- a reset part-way through the code bits and one part-way through 8'hB5,
+- a wrong seventh and a wrong eighth bit of 8'hB5 with a code applied,
+- a wrong second bit after a load, and an unlock after it that must show the fuse code again.
 
-A random run of 4000 steps (fixed seed) follows, mixing whole keys, parts of keys ending in a wrong
-bit, random bits and resets at random points of the cycle. A monitor fails any change of tm away
-from a tclk rise or an rst_n fall. rst_n is driven as a real pulse, because Icarus does not reset a
-flop whose rst_n starts low with no edge.
+A random run of 6000 steps (fixed seed) follows, mixing whole keys, 8'hB5 with six random code
+bits, parts of either key ending in an inverted bit, random bits, new fuse codes and resets at
+random points of the cycle. It must unlock test mode and load a code at least 100 times each.
+Monitors fail any change of tm away from a tclk rise or an rst_n fall, and any change of trim away
+from those or a fuse change. rst_n is driven as a real pulse, because Icarus does not reset a flop
+whose rst_n starts low with no edge.
 
 The bench is the command bench tmc_sim (`signoff sim signoff/halic.toml tmc_sim --corner tt`),
-and the planted fault tests/faults/tmc_key_lsb_first.patch, which compares the key LSB first, must
-fail it. The RTL needed no change.
+and the planted fault tests/faults/tmc_key_lsb_first.patch, which compares both keys LSB first,
+must fail it.
 
-| Run | checks | failures | unknown_outputs | unlocks |
-|---|---|---|---|---|
-| tmc_sim, tt (RTL in Icarus) | 21757 | 0 | 0 | 730 |
-| tmc_sim, tt, key compared LSB first | 20303 | 6588 | 0 | 730 |
+| Run | checks | failures | unknown_outputs | unlocks | loads |
+|---|---|---|---|---|---|
+| tmc_sim, tt (RTL in Icarus) | 77011 | 0 | 0 | 858 | 249 |
+| tmc_sim, tt, keys compared LSB first | 74921 | 12592 | 0 | 858 | 249 |
 
 ### Layout flow
 
 flow/run.sh runs the stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) on halic_tmc in
 build/flow, and `make flow` runs it and reads its figures. tclk is constrained at 20 ns, with 4 ns
-input delays on tdi and rst_n and a 4 ns output delay on tm. Every cell and net delay is derated
-by 5 % (0.95 early, 1.05 late). The flow repairs and times both the slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) corners, and flow/corners.tcl reports the worst setup and hold paths of each corner
-alone from the extracted parasitics. Other settings are in flow/config.mk:
+input delays on tdi and rst_n and 4 ns output delays on tm and trim. The fuse inputs are static,
+so flow/constraint.sdc declares every path from trim_fuse false. Every cell and net delay is
+derated by 5 % (0.95 early, 1.05 late). The flow repairs and times both the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) corners, and flow/corners.tcl reports the worst setup and hold paths of
+each corner alone from the extracted parasitics. Other settings are in flow/config.mk:
 
 - clock tree leaves of at most 8 sinks and buffers every 100 um, for Liberty's fanout limit of 8,
 - routing tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a layer adjustment of 0.3,
@@ -81,12 +144,13 @@ command bench tmc_flow runs both (`signoff sim signoff/halic.toml tmc_flow --cor
 
 | Figure (tmc_flow, routed layout) | Value | Worst path |
 |---|---|---|
-| setup_slack_ns | 15.25 | slow, tdi to pointer[2] |
-| hold_slack_ns | 0.197 | fast, pointer[0] to itself |
+| setup_slack_ns | 14.59 | slow, applied to the trim[3] output |
+| hold_slack_ns | 0.191 | fast, incoming[4] to code[5] |
 | route_violations | 0 | |
 
-The routed block has 29 cells (four sg13g2_dfrbpq_1 flip-flops, three clock buffers and three
-repair buffers among them) in a 60 by 60 um core, with a cell area of 441 um^2.
+The routed block has 105 cells (18 sg13g2_dfrbpq_1 flip-flops, five clock buffers, two clock
+inverters and 19 repair buffers among them) in the same 60 by 60 um core, with a cell area of
+1802 um^2 (53 % of the core).
 
 ## Whole-circuit bench
 
