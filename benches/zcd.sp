@@ -12,8 +12,8 @@ bisns 0 isns i=v(iwave)*1u*min(1, max(0, (v(vdd) - v(isns))/0.1))
 .option chgtol=1e-16
 
 .control
-save v(out) v(tout) v(isns) v(vdd) v(xdut.tm)
+save v(out) v(tout) v(isns) v(vdd) v(xdut.tm) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 run
-write zcd.raw v(out) v(tout) v(isns) v(vdd) v(xdut.tm)
+write zcd.raw v(out) v(tout) v(isns) v(vdd) v(xdut.tm) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 .endc
 .end

@@ -4,7 +4,8 @@ One schedule gives both the PWL sources of benches/zcd_stimulus.inc and the list
 that the run must show, so a run that stops early still owes every later event.
 
     python3 -m halic.zcd stimulus > benches/zcd_stimulus.inc
-    python3 -m halic.zcd check                 (post script, in $SIGNOFF_DIR)
+    python3 -m halic.zcd stimulus --fused > benches/zcd_fused_stimulus.inc
+    python3 -m halic.zcd check [--fused]       (post script, in $SIGNOFF_DIR)
 """
 
 import argparse
@@ -49,8 +50,16 @@ NORMAL_WINDOW = 50 * NS
 TEST_WINDOW = 250 * NS
 TM_WINDOW = CLOCK_PERIOD / 2
 
-# The controller's output inside halic_top
+# The controller's outputs inside halic_top, trim MSB first
 TM_PROBE = "v(xdut.tm)"
+TRIM_PROBES = tuple(f"v(xdut.trim{bit})" for bit in range(5, -1, -1))
+
+# FUSED CASE
+# A code far from 32 moves the trips by more than their spread over the corners, so steps 1.2 uA
+# either side of the moved threshold are taken by the fused part and missed by a blank one.
+FUSE_CODE = 31                   # trim code 63, fuse_code in benches/zcd_fused.sp
+TRIM_LSB_UA = 0.039
+FUSED_STEP_UA = 1.2
 
 # SUPPLY RAMPS
 RAMP_FLOOR = 0.3                 # V; below it no output level is judged
@@ -72,8 +81,17 @@ class Event:
         return f"{edge} {self.signal} due {self.time / US:.4f} us"
 
 
+def trim_code(fuse_code):
+    """Code applied by the controller for a fuse code: the top bit is inverted."""
+    return fuse_code ^ 0b100000
+
+
 class Schedule:
     """Piecewise-linear programme of every source, with the spans in which bias is good."""
+
+    fuse_code = 0
+    raw_name = "zcd.raw"
+    command = "python3 -m halic.zcd stimulus"
 
     def __init__(self):
         self.supply = [(0.0, 0.0)]          # share of vdd
@@ -115,30 +133,31 @@ class Schedule:
             edge = self._bit(start + index * CLOCK_PERIOD, bit)
         return edge
 
+    @property
+    def threshold(self):
+        return THRESHOLD_UA + (trim_code(self.fuse_code) - 32) * TRIM_LSB_UA
+
     def _cycle(self, start):
         self._to(self.isns, start + CYCLE_RISE, PEAK_UA, edge=CYCLE_RISE)
         self._to(self.isns, start + CYCLE_RISE + CYCLE_FALL, 0.0, edge=CYCLE_FALL)
         return start + CYCLE_RISE + CYCLE_FALL + CYCLE_REST
 
-    def _build(self):
-        # first power-up, iref rising with vdd
+    def _power_up(self):
+        """First power-up, iref rising with vdd; returns the time at which bias is good."""
         self._to(self.supply, POWER_RAMP, 1.0, edge=POWER_RAMP)
         self._to(self.iref, POWER_RAMP, 2.5, edge=POWER_RAMP)
         self.checks.append(OUT_LOW_AFTER)
-        settled = POWER_RAMP + BIAS_SETTLE
-        time = max(FIRST_CYCLE, settled)
+        return POWER_RAMP + BIAS_SETTLE
 
-        for _ in range(CYCLES):
-            time = self._cycle(time)
-
-        # test mode by the key, itest across the threshold, then a wrong bit
+    def _test_mode(self, time, levels):
+        """The key, itest at each level in turn, a wrong bit, then rst_n low; returns that time."""
         time += 1 * US
         self._to(self.rst_n, time, 1.0)
         time += RESET_RELEASE
         test_start = self._key(time)
         self.tm_edges.append((test_start, 1))
         time += KEY_BITS * CLOCK_PERIOD + TEST_WAIT
-        for level in (8.0, 12.0, 8.0, 0.0):
+        for level in levels:
             self._to(self.itest, time, level)
             time += TEST_STEP
         wrong = 1 - ((KEY >> (KEY_BITS - 1)) & 1)
@@ -147,6 +166,17 @@ class Schedule:
         self.test_spans.append((test_start, test_stop))
         time += CLOCK_PERIOD + 1 * US
         self._to(self.rst_n, time, 0.0)
+        return time
+
+    def _build(self):
+        settled = self._power_up()
+        time = max(FIRST_CYCLE, settled)
+
+        for _ in range(CYCLES):
+            time = self._cycle(time)
+
+        # test mode, itest across the threshold
+        time = self._test_mode(time, (8.0, 12.0, 8.0, 0.0))
         time = self._cycle(time)
         time += 1 * US
         self.biased.append((settled, time))
@@ -184,9 +214,10 @@ class Schedule:
     def _crossings(self, name):
         points = getattr(self, name)
         found = []
+        level = self.threshold
         for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if (v0 - THRESHOLD_UA) * (v1 - THRESHOLD_UA) < 0:
-                found.append((t0 + (THRESHOLD_UA - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+            if (v0 - level) * (v1 - level) < 0:
+                found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
         return found
 
     def _within(self, spans, time):
@@ -205,6 +236,27 @@ class Schedule:
         return sorted(expected, key=lambda event: event.time)
 
 
+class FusedSchedule(Schedule):
+    """Power-up and one buck cycle, then steps across the threshold that FUSE_CODE moves, on isns
+    and then on itest in test mode."""
+
+    fuse_code = FUSE_CODE
+    raw_name = "zcd_fused.raw"
+    command = "python3 -m halic.zcd stimulus --fused"
+
+    def _build(self):
+        settled = self._power_up()
+        time = self._cycle(max(FIRST_CYCLE, settled))
+
+        low, high = self.threshold - FUSED_STEP_UA, self.threshold + FUSED_STEP_UA
+        for level in (low, high, low, 0.0):
+            self._to(self.isns, time, level)
+            time += TEST_STEP
+
+        self.stop = self._test_mode(time, (low, high, low, 0.0)) + 1 * US
+        self.biased.append((settled, self.stop))
+
+
 def pwl(points, scale):
     body = " ".join(f"{time:.9g} {scale(value)}" for time, value in points)
     return f"pwl({body})"
@@ -212,7 +264,7 @@ def pwl(points, scale):
 
 def stimulus(schedule):
     return "\n".join([
-        "* generated by halic/zcd.py (python3 -m halic.zcd stimulus); edit the schedule there",
+        f"* generated by halic/zcd.py ({schedule.command}); edit the schedule there",
         f"vsupply supply 0 {pwl(schedule.supply, lambda share: '{%g*vdd}' % share)}",
         f"iiref iref_sink 0 {pwl(schedule.iref, lambda value: '%gu' % value)}",
         f"viwave iwave 0 {pwl(schedule.isns, lambda value: '%g' % value)}",
@@ -256,6 +308,18 @@ def check(plot, schedule, vdd):
             errors += 1
             notes.append(f"extra {'rising' if sense > 0 else 'falling'} {name} at {where / US:.4f} us")
 
+    # the fused code must be applied at every expected event
+    fused = trim_code(schedule.fuse_code)
+    bits = [np.real(plot[probe]) for probe in TRIM_PROBES]
+    for event in schedule.events():
+        if event.time > end:
+            continue
+        code = sum(1 << (5 - index) for index, bit in enumerate(bits)
+                   if np.interp(event.time, time, bit) > level)
+        if code != fused:
+            errors += 1
+            notes.append(f"trim code {code} at {event.time / US:.4f} us, fused code {fused}")
+
     for when in schedule.checks:
         if when > end:
             errors += 1
@@ -296,8 +360,9 @@ def main(argv=None):
     parser.add_argument("action", choices=("stimulus", "check", "events"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--fused", action="store_true", help="the short run with FUSE_CODE")
     args = parser.parse_args(argv)
-    schedule = Schedule()
+    schedule = FusedSchedule() if args.fused else Schedule()
     if args.action == "stimulus":
         sys.stdout.write(stimulus(schedule))
         return 0
@@ -307,7 +372,7 @@ def main(argv=None):
         return 0
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     try:
-        plot = raw.read_one(Path(args.dir) / "zcd.raw")
+        plot = raw.read_one(Path(args.dir) / schedule.raw_name)
         seen, errors, notes = check(plot, schedule, vdd)
     except (raw.RawError, waves.WaveError) as error:
         print(f"zcd: {error}", file=sys.stderr)

@@ -24,14 +24,22 @@ def response(schedule, delay=10e-9, stop=None, drop=None, glitch=None):
     if glitch is not None:
         levels["out"][(time > glitch) & (time < glitch + 20e-9)] = VDD
     vdd = np.array([schedule.level("supply", when) * VDD for when in time])
-    return {"time": time, "v(out)": levels["out"], "v(tout)": levels["tout"],
-            "v(isns)": 0.5 * vdd, "v(vdd)": vdd, zcd.TM_PROBE: levels["tm"]}
+    columns = {"time": time, "v(out)": levels["out"], "v(tout)": levels["tout"],
+               "v(isns)": 0.5 * vdd, "v(vdd)": vdd, zcd.TM_PROBE: levels["tm"]}
+    return with_trim(columns, zcd.trim_code(schedule.fuse_code))
 
 
-def checked(tmp_path, columns):
+def with_trim(columns, code):
+    for index, probe in enumerate(zcd.TRIM_PROBES):
+        columns[probe] = columns["v(vdd)"] * ((code >> (5 - index)) & 1)
+    return columns
+
+
+def checked(tmp_path, columns, schedule=None):
+    schedule = zcd.Schedule() if schedule is None else schedule
     rawfile.write(tmp_path / "zcd.raw", columns, plotname="Transient Analysis",
-                  kinds=["time"] + ["voltage"] * 5)
-    return zcd.check(raw.read_one(tmp_path / "zcd.raw"), zcd.Schedule(), VDD)
+                  kinds=["time"] + ["voltage"] * (len(columns) - 1))
+    return zcd.check(raw.read_one(tmp_path / "zcd.raw"), schedule, VDD)
 
 
 def test_expected_events_follow_the_stimulus():
@@ -178,7 +186,7 @@ def test_check_fails_without_supply(tmp_path):
     columns = response(zcd.Schedule())
     del columns["v(vdd)"]
     rawfile.write(tmp_path / "zcd.raw", columns, plotname="Transient Analysis",
-                  kinds=["time"] + ["voltage"] * 4)
+                  kinds=["time"] + ["voltage"] * (len(columns) - 1))
     assert zcd.main(["check", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
 
 
@@ -226,3 +234,91 @@ def test_tm_glitch_at_power_up(tmp_path):
     _, errors, notes = checked(tmp_path, columns)
     assert errors == 2
     assert any("extra rising tm" in note for note in notes)
+
+
+# FUSED CASE
+# Trips of the datasheet's untrimmed part over the corners (tester bench table, extracted core)
+BLANK_TRIPS = [(10.499, 9.432), (10.610, 9.575), (10.414, 9.498), (10.348, 9.397), (10.320, 9.485)]
+
+
+def hysteretic_part(schedule, rise, fall, delay=20e-9):
+    """out, tout and tm of a part with the given trips, driven by the schedule's sources."""
+    time = np.arange(0, schedule.stop, 2e-9)
+    inputs = np.array([schedule.level("isns", when - delay) for when in time])
+    test = np.zeros(len(time), dtype=bool)
+    for start, stop in schedule.test_spans:
+        test |= (time - delay >= start) & (time - delay < stop)
+    inputs[test] = [schedule.level("itest", when - delay) for when in time[test]]
+    high = np.zeros(len(time), dtype=bool)
+    state = False
+    for index, value in enumerate(inputs):
+        state = value > rise if not state else value > fall
+        high[index] = state
+    tm = np.zeros(len(time))
+    for when, sense in schedule.tm_edges:
+        tm[time >= when + TM_DELAY] = VDD if sense > 0 else 0.0
+    vdd = np.array([schedule.level("supply", when) * VDD for when in time])
+    columns = {"time": time, "v(out)": np.where(high, VDD, 0.0),
+               "v(tout)": np.where(high & (tm > VDD / 2), VDD, 0.0),
+               "v(isns)": 0.5 * vdd, "v(vdd)": vdd, zcd.TM_PROBE: tm}
+    return with_trim(columns, zcd.trim_code(schedule.fuse_code))
+
+
+def test_fused_steps_straddle_the_moved_threshold():
+    schedule = zcd.FusedSchedule()
+    shift = (zcd.trim_code(zcd.FUSE_CODE) - 32) * zcd.TRIM_LSB_UA
+    assert schedule.threshold == pytest.approx(10 + shift)
+    assert zcd.trim_code(zcd.FUSE_CODE) == 63
+    levels = sorted({value for _, value in schedule.itest} - {0.0})
+    assert levels == pytest.approx([10 + shift - zcd.FUSED_STEP_UA, 10 + shift + zcd.FUSED_STEP_UA])
+    test = [event for event in schedule.events() if event.window == zcd.TEST_WINDOW]
+    assert [event.sense for event in test] == [1, 1, -1, -1]
+    normal = [event for event in schedule.events() if event.window == zcd.NORMAL_WINDOW]
+    assert [event.sense for event in normal] == [1, -1, 1, -1]
+    assert schedule.stop < zcd.Schedule().stop / 2
+
+
+@pytest.mark.parametrize("rise, fall", BLANK_TRIPS)
+def test_fused_part_passes_and_blank_part_fails(tmp_path, rise, fall):
+    schedule = zcd.FusedSchedule()
+    shift = schedule.threshold - 10
+    columns = hysteretic_part(schedule, rise + shift, fall + shift)
+    seen, errors, notes = checked(tmp_path, columns, schedule)
+    assert errors == 0, notes
+    assert seen == len(schedule.events())
+
+    columns = hysteretic_part(schedule, rise, fall)
+    _, errors, notes = checked(tmp_path, columns, schedule)
+    assert errors >= 2
+    assert any("falling out" in note for note in notes)
+
+
+def test_blank_trim_code_in_the_fused_run(tmp_path):
+    schedule = zcd.FusedSchedule()
+    columns = with_trim(response(schedule), 32)
+    _, errors, notes = checked(tmp_path, columns, schedule)
+    assert errors == len(schedule.events())
+    assert any("trim code 32" in note and "fused code 63" in note for note in notes)
+
+
+def test_trim_bit_stuck_in_the_blank_run(tmp_path):
+    columns = response(zcd.Schedule())
+    columns[zcd.TRIM_PROBES[-1]] = columns["v(vdd)"]
+    _, errors, notes = checked(tmp_path, columns)
+    assert errors == len(zcd.Schedule().events())
+    assert any("trim code 33" in note for note in notes)
+
+
+def test_fused_check_fails_without_trim_probes(tmp_path):
+    schedule = zcd.FusedSchedule()
+    columns = response(schedule)
+    for probe in zcd.TRIM_PROBES:
+        del columns[probe]
+    rawfile.write(tmp_path / "zcd_fused.raw", columns, plotname="Transient Analysis",
+                  kinds=["time"] + ["voltage"] * (len(columns) - 1))
+    assert zcd.main(["check", "--fused", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+
+
+def test_committed_fused_stimulus_is_current():
+    committed = (ROOT / "benches" / "zcd_fused_stimulus.inc").read_text()
+    assert committed == zcd.stimulus(zcd.FusedSchedule())
