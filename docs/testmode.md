@@ -159,7 +159,21 @@ released, and the key is shifted in at 50 MHz (tdi changes on the falling tclk e
 wait, itest steps 8, 12 and 8 uA, and one more tclk edge with tdi low is the wrong bit that ends
 test mode. rst_n goes low again 1 us later, before the power-downs. The check expects tm
 (v(xdut.tm)) to rise on the eighth tclk edge and to fall on the wrong bit, each within half a
-clock period, and any other tm edge is an error.
+clock period, and any other tm edge is an error. The fuse pins are driven from the deck parameter
+fuse_code (benches/environment_top.inc), 0 for a blank array, and at every expected edge the trim
+code read at the controller's outputs (v(xdut.trim5) to v(xdut.trim0)) must be the decoded fuse
+code, 32 in zcd.
+
+zcd_fused runs the same circuit with fuse_code 31, which decodes to code 63 and moves the
+threshold by 31 LSB, about 1.21 uA at 0.039 uA per LSB. The deck sets the code with alterparam
+and reset. After the first power-up and one buck cycle, isns steps to 1.2 uA below the moved
+threshold, 1.2 uA above it, below it again and to 0, 1 us each with 1 ns edges. Test mode is then
+entered as in zcd, and itest takes the same four levels. Each crossing of the moved threshold
+needs its edge on out (and on tout in test mode) within the windows of zcd. The steps leave at
+least 0.4 uA of overdrive at the fused part's trips at every corner, and the lower step lies above
+every falling trip of a blank part (at most 9.581 uA, dc_trip at ss_cold in the tester table
+below), so a part that ignores its fuses misses the falling edges. The run stops 1 us after test mode ends, at 59 us against 181 us for zcd, and the
+row function_fused holds its errors to 0 at every corner.
 
 ## Tester procedure
 
