@@ -6,17 +6,21 @@ timing, so the tester bench plays exactly this procedure.
     python3 -m halic.tester stimulus > benches/tester_stimulus.inc
     python3 -m halic.tester measure --dir RUN              (a recording alone)
     python3 -m halic.tester check                          (post script, in $SIGNOFF_DIR)
+    python3 -m halic.tester trim                           (command bench, in $SIGNOFF_DIR)
 """
 
 import argparse
+import math
 import os
+import re
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
 
-from halic import raw, trip, waves
-from halic.zcd import CLOCK_PERIOD, KEY, KEY_BITS, NS, US, Schedule, pwl
+from halic import raw, spice, trip, waves
+from halic.zcd import CLOCK_PERIOD, KEY, KEY_BITS, NS, THRESHOLD_UA, US, Schedule, pwl, trim_code
 
 # TIMING
 RESET_PULSE = 200 * NS
@@ -40,15 +44,63 @@ SOURCE_OHM = 10e6
 
 RECORDING = "tester.raw"
 
+# TRIM
+TRIM_KEY = 0xB5
+CODE_BITS = 6
+CODES = 64
+FUSE_CODE = 0                    # blank array, code 32
+LSB_UA = 0.040                   # nominal DAC step referred to isns
+PARTS = (("high", 2.6), ("low", 2.4))   # iref 4 % either side, uA
+# The first run searches the trim's whole reach: centres 32 LSB either side of 10 uA with a
+# hysteresis of 0.6 to 1.4 uA. A part outside it cannot be trimmed and is refused.
+SEARCH_UP = (9.0, 12.0)
+SEARCH_DOWN = (11.0, 8.0)
+# The second run expects each trip moved by the code step at the nominal LSB. The window allows
+# for the LSB's spread over the corners and a 4 % iref error, about 2 nA a code.
+WINDOW_UA = 0.2
+# Before each ramp the force leaves the hysteresis band, so the latch state is known, and tout
+# must follow it there, which shows that test mode is still on after the key and the load.
+PROBE_HIGH, PROBE_LOW = 14.0, 6.0   # uA, beyond every trip
+PROBE_TIME = 1 * US
+# The approach to a window is a 2 us slope rather than a step, because the regulated input
+# overshoots a step by up to 10 % and could trip the latch before the ramp starts.
+APPROACH = 2 * US
+# The ramp gains 0.005 uA a step, and the trips agree with the 50 ns steps of the full
+# procedure within 2 nA (tt).
+TRIM_MAX_STEP = 250 * NS
+# A second run whose centre moved by other than the code step did not take the code.
+SHIFT_SHARE = 0.25
+SHIFT_FLOOR_UA = 0.03
+# ngspice can lose the step just after a tclk or tdi corner (timestep too small at supply_fed),
+# and which edge fails changes with the step history. A run that fails is repeated with the next
+# options. The last is the tester bench's charge tolerance, which carries every edge but takes
+# three times as long through the key.
+ATTEMPTS = (".option trtol=50", "", ".option chgtol=1e-16")
+
 
 class TesterError(ValueError):
     pass
 
 
 class Procedure:
-    """rst_n pulse, key, force step, up and down ramps of itest."""
+    """rst_n pulse, key, optional trim load, then up and down ramps of itest.
 
-    def __init__(self):
+    up and down are the (start, end) levels of each ramp in uA, and code a trial trim code to
+    load after the key. Without them the ramps cover dc_trip's span.
+    """
+
+    def __init__(self, up=(RAMP_LOW, RAMP_HIGH), down=(RAMP_HIGH, RAMP_LOW), code=None,
+                 approach=1 * NS, max_step=MAX_STEP, probe=False):
+        if not up[0] < up[1] or not down[0] > down[1]:
+            raise TesterError(f"ramps {up} and {down} do not rise and fall")
+        if code is not None and not 0 <= code < CODES:
+            raise TesterError(f"trim code {code} is outside 0 to {CODES - 1}")
+        self.levels = (tuple(up), tuple(down))
+        self.code = code
+        self.approach = approach
+        self.max_step = max_step
+        self.probe = probe
+        self.probes = []                    # (start, end, sense) of tout's expected edges
         self.tclk = [(0.0, 0.0)]            # shares of vdd at the buffer inputs
         self.tdi = [(0.0, 0.0)]
         self.rst_n = [(0.0, 0.0)]
@@ -60,31 +112,56 @@ class Procedure:
         Schedule._to(self.tclk, start + CLOCK_PERIOD / 2, 1.0)
         Schedule._to(self.tclk, start + CLOCK_PERIOD, 0.0)
 
+    def _word(self, start, word, bits):
+        for index in range(bits):
+            self._bit(start, (word >> (bits - 1 - index)) & 1)
+            start += CLOCK_PERIOD
+        return start
+
+    def _ramp(self, time, start, end):
+        """Move the force to start, wait out the pad pole, and ramp to end; returns the span."""
+        if self.force(time) != start:
+            time += self.approach - 1 * NS
+            Schedule._to(self.itest, time, start, edge=self.approach)
+            time += POLE_WAIT
+        sweep = abs(end - start) / RAMP_RATE * US
+        Schedule._to(self.itest, time + sweep, end, edge=sweep)
+        return time, time + sweep
+
     def _build(self):
         # rst_n held low from the start, then the key MSB first
         Schedule._to(self.rst_n, RESET_PULSE, 1.0)
-        time = RESET_PULSE + RESET_RELEASE
-        for index in range(KEY_BITS):
-            self._bit(time, (KEY >> (KEY_BITS - 1 - index)) & 1)
-            time += CLOCK_PERIOD
+        time = self._word(RESET_PULSE + RESET_RELEASE, KEY, KEY_BITS)
+
+        # trial code after its own key, MSB first
+        if self.code is not None:
+            time = self._word(time, TRIM_KEY, KEY_BITS)
+            time = self._word(time, self.code, CODE_BITS)
         Schedule._to(self.tdi, time, 0.0)
 
-        # force to the foot of the ramp, then wait out the pad pole
+        # Each ramp is reached from outside the hysteresis band (the latch is low at no force,
+        # and high after the up ramp's trip), so it starts in a known state.
         time += CLOCK_PERIOD
-        Schedule._to(self.itest, time, RAMP_LOW)
-        time += POLE_WAIT
-
-        sweep = (RAMP_HIGH - RAMP_LOW) / RAMP_RATE * US
-        self.up = (time, time + sweep)
-        Schedule._to(self.itest, self.up[1], RAMP_HIGH, edge=sweep)
-        time = self.up[1] + HOLD
-        self.down = (time, time + sweep)
-        Schedule._to(self.itest, self.down[1], RAMP_LOW, edge=sweep)
+        if self.probe:
+            for level, sense in ((PROBE_HIGH, 1), (PROBE_LOW, -1)):
+                Schedule._to(self.itest, time, level)
+                self.probes.append((time - 1 * NS, time + PROBE_TIME, sense))
+                time += PROBE_TIME
+        up, down = self.levels
+        self.up = self._ramp(time, *up)
+        self.down = self._ramp(self.up[1] + HOLD, *down)
         self.stop = self.down[1] + HOLD
 
     def force(self, time):
         times, values = zip(*self.itest)
         return float(np.interp(time, times, values))
+
+    def loaded(self):
+        """Time of the rising tclk edge that takes the trial code's last bit, or None."""
+        if self.code is None:
+            return None
+        rises = [end for (start, low), (end, high) in zip(self.tclk, self.tclk[1:]) if high > low]
+        return rises[-1]
 
     def stimulus(self):
         share = lambda value: "{%g*vdd}" % value
@@ -94,7 +171,7 @@ class Procedure:
             f"vtclk tclk_drive 0 {pwl(self.tclk, share)}",
             f"vtdi tdi_drive 0 {pwl(self.tdi, share)}",
             f"vrst_n rst_n_drive 0 {pwl(self.rst_n, share)}",
-            f".tran 1n {self.stop:.9g} 0 {MAX_STEP:.9g}",
+            f".tran 1n {self.stop:.9g} 0 {self.max_step:.9g}",
             "",
         ])
 
@@ -106,6 +183,15 @@ class Procedure:
         level = vdd / 2
         tout = np.real(plot["v(tout)"])
         edges = waves.crossings(time, tout, level)
+        for start, end, sense in self.probes:
+            inside = [edge for where, edge in edges if start <= where < end]
+            if inside != [sense]:
+                after = "the trim load" if self.code is not None else "the key"
+                force = PROBE_HIGH if sense > 0 else PROBE_LOW
+                raise TesterError(f"tout did not follow the force to {force:g} uA after {after}: "
+                                  "test mode is off")
+        edges = [(where, edge) for where, edge in edges
+                 if not any(start <= where < end for start, end, _ in self.probes)]
         if not edges:
             if tout[0] > level:
                 raise TesterError("tout stuck high")
@@ -152,15 +238,167 @@ def read(procedure, folder, vdd):
     return procedure.measure(plot, vdd)
 
 
+# TRIM STEP
+
+def code_for(centre_ua, applied):
+    """Code that moves a centre measured at the applied code to 10 uA, at the nominal LSB."""
+    if not math.isfinite(centre_ua):
+        raise TesterError(f"centre {centre_ua!r} is not a number")
+    code = applied + math.floor((THRESHOLD_UA - centre_ua) / LSB_UA + 0.5)
+    if not 0 <= code < CODES:
+        raise TesterError(f"centre {centre_ua:.4f} uA at code {applied} needs code {code}, "
+                          f"outside 0 to {CODES - 1}")
+    return code
+
+
+def search_procedure():
+    return Procedure(up=SEARCH_UP, down=SEARCH_DOWN, approach=APPROACH, max_step=TRIM_MAX_STEP,
+                     probe=True)
+
+
+def trimmed_procedure(forced, applied, code):
+    """Load code and ramp over windows around the trips that it should give, in A of the force."""
+    shift = (code - applied) * LSB_UA
+    up = forced.up * 1e6 + shift
+    down = forced.down * 1e6 + shift
+    return Procedure(up=(up - WINDOW_UA, up + WINDOW_UA), down=(down + WINDOW_UA, down - WINDOW_UA),
+                     code=code, approach=APPROACH, max_step=TRIM_MAX_STEP, probe=True)
+
+
+def check_load(before, after, applied, code):
+    """Refuse a second run whose centre did not move by the code step."""
+    expected = (code - applied) * LSB_UA
+    moved = (after.centre - before.centre) * 1e6
+    if abs(moved - expected) > SHIFT_SHARE * abs(expected) + SHIFT_FLOOR_UA:
+        raise TesterError(f"code {code} moved the centre by {moved:+.3f} uA against "
+                          f"{expected:+.3f} uA: the trial code did not take effect")
+
+
+class Bench:
+    """halic_top in the pin environment, run through signoff's header and netlist."""
+
+    def __init__(self, folder, header, netlist, root, vdd):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.root = Path(root)
+        self.vdd = vdd
+        self.cpu = 0.0
+        self.retries = []
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"], os.getcwd(), float(os.environ["SIGNOFF_VDD"]))
+        except KeyError as error:
+            raise TesterError(f"{error.args[0]} is not set: the trim step runs inside signoff") from None
+
+    def deck(self, title, procedure, iref_ua, option=""):
+        kit = spice.kit_root()
+        return "\n".join([
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {kit / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
+            f".include {self.root / 'cells/halic.spice'}",
+            f".include {self.root / 'cells/halic_top.spice'}",
+            f".include {self.root / 'benches/environment_top.inc'}",
+            procedure.stimulus(),
+            "vsupply supply 0 {vdd}",
+            f"iiref iref_sink 0 {iref_ua:g}u",
+            option,
+            ".control",
+            "save v(out) v(tout) v(itest)",
+            "run",
+            f"write {RECORDING} v(out) v(tout) v(itest)",
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def measure(self, name, title, procedure, iref_ua):
+        """Run one procedure on the part and read its trips, forced and referred."""
+        folder = self.folder / name
+        started = clock.process_time()
+        children = os.times()
+        try:
+            for attempt, option in enumerate(ATTEMPTS, 1):
+                try:
+                    spice.run(self.deck(title, procedure, iref_ua, option), folder, timeout=3600,
+                              init=False)
+                    break
+                except spice.SpiceError as error:
+                    log = folder / "run.log"
+                    lost = log.is_file() and re.search("timestep too small", log.read_text(), re.I)
+                    if attempt == len(ATTEMPTS) or not lost:
+                        raise TesterError(str(error)) from None
+                    self.retries.append(f"{name} {option or 'default options'}")
+        finally:
+            now = os.times()
+            self.cpu += (now.children_user - children.children_user
+                         + now.children_system - children.children_system
+                         + clock.process_time() - started)
+        return read(procedure, folder, self.vdd)
+
+
+def trim_part(bench, name, iref_ua):
+    """Measure at the fused code, load the centring code and measure again."""
+    applied = trim_code(FUSE_CODE)
+    search = search_procedure()
+    forced, pin_v = bench.measure(f"{name}_fused", f"HALIC tester trim step, {name} part at the fused code",
+                                  search, iref_ua)
+    before = referred(forced, pin_v)
+    code = code_for(before.centre * 1e6, applied)
+
+    trimmed = trimmed_procedure(forced, applied, code)
+    try:
+        forced_after, pin_after = bench.measure(f"{name}_trimmed",
+                                                f"HALIC tester trim step, {name} part at code {code}",
+                                                trimmed, iref_ua)
+    except TesterError as error:
+        raise TesterError(f"{name} part with code {code} loaded: {error}") from None
+    after = referred(forced_after, pin_after)
+    check_load(before, after, applied, code)
+    return {
+        f"{name}_untrimmed_ua": before.centre * 1e6,
+        f"{name}_code": code,
+        f"{name}_trimmed_ua": after.centre * 1e6,
+        f"{name}_trimmed_hyst_ua": after.hysteresis * 1e6,
+    }
+
+
+def trim(bench, parts=PARTS):
+    results = {}
+    for name, iref_ua in parts:
+        results.update(trim_part(bench, name, iref_ua))
+    results["trim_err_ua"] = max(abs(results[f"{name}_trimmed_ua"] - THRESHOLD_UA) for name, _ in parts)
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tester procedure: stimulus and readout")
-    parser.add_argument("action", choices=("stimulus", "measure", "check"))
+    parser.add_argument("action", choices=("stimulus", "measure", "check", "trim"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
     procedure = Procedure()
     if args.action == "stimulus":
         sys.stdout.write(procedure.stimulus())
+        return 0
+
+    if args.action == "trim":
+        try:
+            bench = Bench.from_environment()
+            results = trim(bench)
+        except (raw.RawError, waves.WaveError, spice.SpiceError, TesterError) as error:
+            print(f"tester: {error}", file=sys.stderr)
+            return 1
+        for name, value in results.items():
+            print(f"{name} = {value:.5f}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"tester trim: {bench.cpu:.0f} s of CPU time")
+        for retry in bench.retries:
+            print(f"tester trim: {retry} lost the step, repeated")
         return 0
 
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
