@@ -65,8 +65,8 @@ PROBE_TIME = 1 * US
 # The approach to a window is a 2 us slope rather than a step, because the regulated input
 # overshoots a step by up to 10 % and could trip the latch before the ramp starts.
 APPROACH = 2 * US
-# The ramp gains 0.005 uA a step, and the trips agree with the 50 ns steps of the full
-# procedure within 2 nA (tt).
+# At most 0.005 uA of ramp a step. At tt the trips of the high part's first run agree with a
+# run at the full procedure's 50 ns within 5 nA, and its centre within 3 nA.
 TRIM_MAX_STEP = 250 * NS
 # A second run whose centre moved by other than the code step did not take the code.
 SHIFT_SHARE = 0.25
