@@ -244,3 +244,37 @@ own error, its forced trips against the test-mode sweep, stays under 0.01 uA at 
 At ff_hot and ff_hot_low the referral overshoots by 0.027 to 0.029 uA, because the forced trips
 there lie only 0.014 to 0.028 uA below dc_trip's, where the pin voltage over the two resistances
 predicts 0.044 uA. The cause of the smaller shift was not traced.
+
+### Trim step
+
+The trim step (`python3 -m halic.tester trim`) centres a part by its trial trim code. It runs the
+procedure twice on halic_top, with a fresh rst_n and key each time:
+
+1. At the fused code, the ramps cover the trim's whole reach (up 9 to 12 uA, down 11 to 8 uA), so
+   any part whose centre lies within 32 LSB of 10 uA gives both trips.
+2. The code is the applied code plus round((10 uA - centre) / 0.040 uA). A code outside 0 to 63
+   is refused, never clamped.
+3. After the key, 8'hB5 and the six code bits are shifted in, and the ramps cover only 0.2 uA
+   either side of the trips that the code step predicts, at the same 0.02 uA/us.
+
+Before each run's ramps the force steps to 14 uA and then to 6 uA, beyond every trip, so the
+latch starts in a known state and tout must follow both steps. A run in which it does not is
+refused with test mode off. A window is reached on a 2 us slope, because the regulated input
+overshoots a step by up to 10 %. The second run must move the centre by the code step within
+25 % plus 0.03 uA, or the load is refused as not taken.
+
+The command bench tester_trim runs two parts whose iref is 2.6 uA and 2.4 uA, and the row
+tester_trim holds the larger distance of a trimmed centre from 10 uA to 0.05 uA at every corner.
+
+| Part (tt) | untrimmed centre | code | trimmed centre | Unit |
+|---|---|---|---|---|
+| iref 2.6 uA | 10.363 | 23 | 9.987 | uA |
+| iref 2.4 uA | 9.577 | 43 | 9.992 | uA |
+
+Most of the time goes into the key and the load. ngspice takes 2 to 5 s of CPU a tclk bit at tt,
+and about 15 s at the charge tolerance of 1e-16 that the tester bench uses, while the windowed
+ramps take under a minute a run. ngspice can also lose the step with timestep too small at
+supply_fed, mostly just after a tclk or tdi corner, at any of the tolerances we tried except
+1e-16. The step therefore repeats a failed run with the next of three option sets, the last at
+1e-16. At tt the first complete run took 20.7 CPU minutes, three of its four runs falling back to
+1e-16.
