@@ -274,7 +274,7 @@ tester_trim holds the larger distance of a trimmed centre from 10 uA to 0.05 uA 
 Most of the time goes into the key and the load. ngspice takes 2 to 5 s of CPU a tclk bit at tt,
 and about 15 s at the charge tolerance of 1e-16 that the tester bench uses, while the windowed
 ramps take under a minute a run. ngspice can also lose the step with timestep too small at
-supply_fed, mostly just after a tclk or tdi corner, at any of the tolerances we tried except
-1e-16. The step therefore repeats a failed run with the next of three option sets, the last at
+supply_fed, mostly just after a tclk or tdi corner, both at the default tolerances and with trtol
+at 50. The step therefore repeats a failed run with the next of three option sets, the last at
 1e-16. At tt the first complete run took 20.7 CPU minutes, three of its four runs falling back to
 1e-16.
