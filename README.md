@@ -22,19 +22,20 @@ The supply range is 1.08 to 1.32 V and the temperature range is -40 to 125 C.
                            current-steering stage, output NOR ---------------- cmp ---+
                halic_hold: bias-good, supply-level, drop holds - hold --^          |
                                           halic_obuf: out = cmp, tout = cmp and tm --+--> out, tout
- tclk, tdi, rst_n --> halic_tmc (sg13g2 cells): key 8'hB2 --> tm (to halic_tsw and halic_obuf)
+ tclk, tdi, rst_n, trim_fuse[5:0] --> halic_tmc (sg13g2 cells): key 8'hB2 --> tm (to halic_tsw, halic_obuf)
+                                      fuse code, or 8'hB5 and a trial code --> trim[5:0] (to halic_thr)
 ```
 
 | block | file | ports |
 |---|---|---|
-| top with the controller | cells/halic_top.spice (generated) | vdd vss isns itest iref tclk tdi rst_n out tout |
-| analog top | cells/halic.spice | vdd vss isns itest iref tm out tout |
+| top with the controller | cells/halic_top.spice (generated) | vdd vss isns itest iref tclk tdi rst_n trim_fuse5 trim_fuse4 trim_fuse3 trim_fuse2 trim_fuse1 trim_fuse0 out tout |
+| analog top | cells/halic.spice | vdd vss isns itest iref tm trim5 trim4 trim3 trim2 trim1 trim0 out tout |
 | threshold mirror | cells/halic_thr.spice | vdd vss iref ith |
 | test switches | cells/halic_tsw.spice | vdd vss isns itest tm a |
 | holds | cells/halic_hold.spice | vdd vss b hold |
 | comparator core | cells/halic_core.spice | vdd vss a b hold cmp |
 | output buffer | cells/halic_obuf.spice | vdd vss cmp tm out tout |
-| test-mode controller | rtl/halic_tmc.sv | tclk tdi rst_n tm |
+| test-mode controller | rtl/halic_tmc.sv | tclk tdi rst_n trim_fuse[5:0] tm trim[5:0] |
 
 The core mirrors the sense and threshold currents by k = 2 towards the latch nodes c and d. The
 sense side's mirror units (1.7/1.7 um) are lighter than the threshold side's (2.2/2.5 um), because
