@@ -13,7 +13,7 @@ module halic_tmc (
 
     logic [3:0] pointer;    // matched bits of the current key, then code bits 8 to 13
     logic       loading;    // the current key is TRIM_KEY
-    logic [4:0] incoming;   // code bits of the load in progress
+    logic [4:0] incoming;   // last five bits on tdi
     logic [5:0] code;       // trial code
     logic       applied;    // trial code complete
     logic [7:0] key;
@@ -29,18 +29,25 @@ module halic_tmc (
     // The fuse's top bit is inverted, so a blank array gives code 32.
     assign trim = applied ? code : {~trim_fuse[5], trim_fuse[4:0]};
 
+    // Shifting on every edge saves the enable multiplexers, and on the sixth code bit the
+    // register still holds the first five.
+    always_ff @(posedge tclk or negedge rst_n) begin
+        if (!rst_n)
+            incoming <= 5'd0;
+        else
+            incoming <= {incoming[3:0], tdi};
+    end
+
     // A wrong bit restarts the key without being taken as its first bit.
     always_ff @(posedge tclk or negedge rst_n) begin
         if (!rst_n) begin
-            pointer  <= 4'd0;
-            loading  <= 1'b0;
-            incoming <= 5'd0;
-            code     <= 6'd0;
-            applied  <= 1'b0;
-            tm       <= 1'b0;
+            pointer <= 4'd0;
+            loading <= 1'b0;
+            code    <= 6'd0;
+            applied <= 1'b0;
+            tm      <= 1'b0;
         end else if (pointer[3]) begin
-            incoming <= {incoming[3:0], tdi};
-            pointer  <= pointer + 4'd1;
+            pointer <= pointer + 4'd1;
             if (pointer == 4'd13) begin
                 pointer <= 4'd0;
                 loading <= 1'b0;
