@@ -55,9 +55,9 @@ glitch with the step.
 
 ### Synthesis
 
-Yosys synthesises the controller (read_slang, the kit's typical Liberty, dfflibmap and abc) into 71
-sg13g2 cells, 18 of them sg13g2_dfrbpq_1 flip-flops and 16 sg13g2_mux2_1, and halic/netlist.py
-writes them in the kit's SPICE port order into cells/halic_top.spice (`make top`). Bus ports are
+Yosys synthesises the controller (read_slang, the kit's typical Liberty, dfflibmap and abc) into 66
+sg13g2 cells with 896 transistors, 18 of them sg13g2_dfrbpq_1 flip-flops and 11 sg13g2_mux2_1
+(`make top` at the merge of the trim DAC). halic/netlist.py writes them in the kit's SPICE port order into cells/halic_top.spice (`make top`). Bus ports are
 written MSB first (trim5 to trim0). There `halic_top` wires the controller to `halic`, with wire
 estimates of 10 fF on tclk, tdi, rst_n, each fuse pin, tm and each trim bit.
 
@@ -74,7 +74,7 @@ estimates of 10 fF on tclk, tdi, rst_n, each fuse pin, tm and each trim bit.
 |---|---|---|---|
 | pointer | 4 | 0 | matched bits of the current key (0 to 7), then code bits (8 to 13), back to 0 after the last |
 | loading | 1 | 0 | the current key is 8'hB5 |
-| incoming | 5 | 0 | first five code bits of the load in progress |
+| incoming | 5 | 0 | last five bits on tdi, shifted on every edge, so the first five code bits at the sixth |
 | code | 6 | 0 | trial code, written on the sixth code bit |
 | applied | 1 | 0 | trim follows code, cleared with tm |
 | tm | 1 | 0 | set on the eighth matched bit of 8'hB2, cleared by a wrong bit |
@@ -144,13 +144,13 @@ command bench tmc_flow runs both (`signoff sim signoff/halic.toml tmc_flow --cor
 
 | Figure (tmc_flow, routed layout) | Value | Worst path |
 |---|---|---|
-| setup_slack_ns | 14.59 | slow, applied to the trim[3] output |
-| hold_slack_ns | 0.191 | fast, incoming[4] to code[5] |
+| setup_slack_ns | 14.57 | slow, applied to the trim[0] output |
+| hold_slack_ns | 0.126 | fast, incoming[1] to incoming[2] |
 | route_violations | 0 | |
 
-The routed block has 105 cells (18 sg13g2_dfrbpq_1 flip-flops, five clock buffers, two clock
+The routed block has 99 cells (18 sg13g2_dfrbpq_1 flip-flops, five clock buffers, two clock
 inverters and 19 repair buffers among them) in the same 60 by 60 um core, with a cell area of
-1802 um^2 (53 % of the core).
+1720 um^2 (51 % of the core).
 
 ## Whole-circuit bench
 
@@ -174,6 +174,25 @@ least 0.4 uA of overdrive at the fused part's trips at every corner, and the low
 every falling trip of a blank part (at most 9.581 uA, dc_trip at ss_cold in the tester table
 below), so a part that ignores its fuses misses the falling edges. The run stops 1 us after test mode ends, at 59 us against 181 us for zcd, and the
 row function_fused holds its errors to 0 at every corner.
+
+At tt the code-63 trips are 11.793 and 10.579 uA against 10.505 and 9.431 uA at code 32, a
+centre shift of 1.218 uA or 0.0393 uA per LSB (dc_trip, the second with vtrim_code altered to 63
+in a scratch copy). In zcd_fused at tt out follows the isns steps in 20 to 21 ns and tout follows
+the itest steps in 68 to 72 ns, and the trim outputs read 63 throughout.
+
+| Run at tt (extracted core, other blocks schematic) | edges | errors | trim code read | run time |
+|---|---|---|---|---|
+| zcd | 20 | 0 | 32 | 366 s |
+| zcd_fused | 10 | 0 | 63 | 202 s |
+
+The tester bench gives tester_err_ua = 0.00735 at tt with the new `halic_top`, and testmode
+gives shift_ua = 0.052.
+
+Note that the controller now has 896 transistors against 202 before the trim, and every
+whole-circuit run evaluates them at each time step. With the old controller, its trim outputs tied
+to code 32 in a scratch copy, zcd took 110 s and the tester bench 292 s at tt, against 366 s and
+727 s with the present one, on the same machine. Over five corners this adds about 74 minutes of
+CPU time to CI, zcd_fused included.
 
 ## Tester procedure
 
