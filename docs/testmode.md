@@ -185,7 +185,7 @@ the itest steps in 68 to 72 ns, and the trim outputs read 63 throughout.
 | zcd | 20 | 0 | 32 | 366 s |
 | zcd_fused | 10 | 0 | 63 | 202 s |
 
-The tester bench gives tester_err_ua = 0.00735 at tt with the new `halic_top`, and testmode
+The tester bench on this `halic_top` gives tester_err_ua = 0.00735 at tt, and testmode
 gives shift_ua = 0.052.
 
 Note that the controller now has 896 transistors against 202 before the trim, and every
