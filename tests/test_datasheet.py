@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
-from halic import datasheet
+from halic import datasheet, raw
+from tests import rawfile
 
 
 def write_run(root, logs, values):
@@ -92,3 +94,89 @@ def test_model_curve_read_and_refused(tmp_path):
         datasheet.model_curve(tmp_path, "tt")
     with pytest.raises(datasheet.DatasheetError, match="no model parameters"):
         datasheet.model_curve(tmp_path, "ss_hot")
+
+
+# TRIM
+
+def test_code_table_offsets():
+    lines = datasheet.code_table().splitlines()
+    assert len(lines) == 2 + 64
+    assert lines[2] == "| 0 | 000000 | -32 | -1.28 |"
+    assert lines[2 + 32] == "| 32 | 100000 | +0 | +0.00 |"
+    assert lines[2 + 33] == "| 33 | 100001 | +1 | +0.04 |"
+    assert lines[-1] == "| 63 | 111111 | +31 | +1.24 |"
+
+
+def write_samples(root, corner, figures):
+    for sample, found in enumerate(figures, 1):
+        folder = root / "spec" / "trim" / f"{corner}_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in found.items()))
+
+
+def test_sample_values_in_sample_order(tmp_path):
+    write_samples(tmp_path, "tt", [{"code": code} for code in (40, 31, 33, 35, 28, 36, 29, 30, 41, 27, 38)])
+    write_samples(tmp_path, "ss_cold", [{"code": 20}])
+    assert datasheet.sample_values(tmp_path, "trim", "code", "tt") == [40, 31, 33, 35, 28, 36, 29, 30, 41, 27, 38]
+    assert datasheet.sample_values(tmp_path, "trim", "code", "ss_cold") == [20]
+
+
+def test_sample_values_refused(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no mismatch samples of trim at tt"):
+        datasheet.sample_values(tmp_path, "trim", "code", "tt")
+    write_samples(tmp_path, "tt", [{"code": 33}, {"trimmed_err_ua": 0.01}])
+    with pytest.raises(datasheet.DatasheetError, match="sample 2, printed no code"):
+        datasheet.sample_values(tmp_path, "trim", "code", "tt")
+
+
+@pytest.mark.parametrize("values", [[0.02, -0.03, 0.01], [0.01, -0.03, 0.02]])
+def test_statistics_in_either_order(values):
+    assert datasheet.statistic(values, "least") == -0.03
+    assert datasheet.statistic(values, "greatest") == 0.02
+    assert datasheet.statistic(values, "mean") == pytest.approx(0.0)
+    assert datasheet.statistic(values, "sigma") == pytest.approx(0.026458, abs=1e-6)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.statistic(values[:1], "sigma")
+
+
+def test_trim_table(tmp_path):
+    names = {item[1] for item in datasheet.TRIM_FIGURES}
+    for corner, shift in (("tt", 0.0), ("ss_cold", 0.1)):
+        write_samples(tmp_path, corner, [dict({name: 0.0 for name in names}, code=30 + sample,
+                                              trimmed_err_ua=0.01 * sample - 0.015 + shift)
+                                         for sample in range(4)])
+    lines = datasheet.trim_table(tmp_path).splitlines()
+    assert lines[0] == "| Figure | tt, 4 samples | ss_cold, 4 samples | Unit |"
+    assert "| Code, greatest | 33 | 33 |  |" in lines
+    assert "| Trimmed centre minus 10 uA, least | -0.0150 | 0.0850 | uA |" in lines
+    assert "| Trimmed centre minus 10 uA, greatest | 0.0150 | 0.1150 | uA |" in lines
+
+
+def write_trim_dac(root, corner, ith_ua, codes=None):
+    folder = root / "spec" / "trim_dac" / corner
+    folder.mkdir(parents=True)
+    codes = np.arange(len(ith_ua), dtype=float) if codes is None else codes
+    rawfile.write(folder / "trim_dac.raw", {"v(v-sweep)": codes, "i(v.xdut.vith)": np.asarray(ith_ua) * 1e-6},
+                  kinds=["voltage", "current"])
+
+
+@pytest.mark.parametrize("descending", [False, True], ids=["up", "down"])
+def test_dac_transfer_from_code_32(tmp_path, descending):
+    codes = np.arange(64.0)
+    ith = 10.2 + (codes - 32) * 0.04 + 0.01 * (codes > 40)
+    if descending:
+        codes, ith = codes[::-1], ith[::-1]
+    write_trim_dac(tmp_path, "tt", ith, codes)
+    found_codes, offset = datasheet.dac_transfer(tmp_path, "tt")
+    assert found_codes[0] == 0 and found_codes[-1] == 63
+    assert offset[32] == pytest.approx(0.0, abs=1e-9)
+    assert offset[0] == pytest.approx(-1.28, abs=1e-9)
+    assert offset[63] == pytest.approx(1.25, abs=1e-9)
+
+
+def test_dac_transfer_refused(tmp_path):
+    write_trim_dac(tmp_path, "tt", np.linspace(9, 11, 63))
+    with pytest.raises(datasheet.DatasheetError, match="every code once"):
+        datasheet.dac_transfer(tmp_path, "tt")
+    with pytest.raises(raw.RawError, match="no such file"):
+        datasheet.dac_transfer(tmp_path, "ss_cold")
