@@ -7,9 +7,9 @@ isweep 0 isns 6u
 iiref iref_sink 0 2.5u
 vtm tm_drive 0 0
 
-* As in dc_trip, the point past each fold is reached through the transient fallback. KLU takes a
-* fifth less time than the default solver here, with the same trips to the last digit printed.
-.options itl1=500 itl2=200 klu
+* As in dc_trip, the point past each fold is reached through the transient fallback. KLU was
+* tried for speed, and its fallback stopped on a step too small in three of 60 samples.
+.options itl1=500 itl2=200
 
 .control
 save v(out) v(trim_code)
@@ -20,77 +20,134 @@ save v(out) v(trim_code)
 setplot const
 let level = @vsupply[dc] / 2
 let lsb = 40n
-let coarse = 40n
+let coarse = 20n
 let fine = 5n
-let margin = 0.12u
-let drift_margin = 0.3u
+let margin = 0.15u
+let drift_margin = 0.5u
 let untrimmed = 32
 let corner_temp = $temp
 
-* COARSE SWEEPS AT CODE 32
+* UNTRIMMED TRIPS
+* dc_trip's sweeps at a coarser step, enough to pick the code, whose neighbours are measured too.
 dc isweep 6u 14u $&coarse
-write coarse_up.raw v(out) v(trim_code)
+write untrimmed_up.raw v(out) v(trim_code)
 let trip = 0
 meas dc trip when v(out)=$&level rise=1
 set sweep = $curplot
 setplot const
-let coarse_up = {$sweep}.trip
+let untrimmed_up = {$sweep}.trip
 
 dc isweep 14u 6u -$&coarse
-write coarse_down.raw v(out) v(trim_code)
+write untrimmed_down.raw v(out) v(trim_code)
 let trip = 0
 meas dc trip when v(out)=$&level fall=1
 set sweep = $curplot
 setplot const
-let coarse_down = {$sweep}.trip
+let untrimmed_down = {$sweep}.trip
 
-if coarse_up le 6u | coarse_down le 6u
-  echo Error: the coarse sweeps at code 32 found no trip
+if untrimmed_up le 6u | untrimmed_down le 6u
+  echo Error: the sweeps at code 32 found no trip
   quit 1
 end
+let centring = untrimmed + floor((10u - (untrimmed_up + untrimmed_down) / 2) / lsb + 0.5)
+if centring lt 0
+  let centring = 0
+end
+if centring gt 63
+  let centring = 63
+end
 
-* FINE SWEEPS
-* Each pair runs at one code and temperature. Its up sweep starts below the falling trip and its
-* down sweep above the rising trip, so the latch has one state at the first point. A code's trips
-* are predicted from the untrimmed ones scaled by its threshold, since the hysteresis scales too.
-* A corner already at -40 or 125 C skips that pass, and the post step takes the trimmed pair.
-let pass = -1
-foreach name untrimmed low mid high cold hot
+* CANDIDATE CODES
+* The centring code and its neighbours run as an outer sweep of the code, so that they share one
+* operating point. Each inner sweep ends past its trip, and the next one starts beyond the other
+* trip, where the latch has one state. A code's trips are predicted from the untrimmed ones scaled
+* by its threshold, since the hysteresis scales too.
+let first = centring - 1
+if first lt 0
+  let first = 0
+end
+let last = centring + 1
+if last gt 63
+  let last = 63
+end
+let count = last - first + 1
+let start = untrimmed_down * (1 + (first - untrimmed) * lsb / 10u) - margin
+let stop = untrimmed_up * (1 + (last - untrimmed) * lsb / 10u) + margin
+let ups = vector(3)
+let downs = vector(3)
+
+dc isweep $&start $&stop $&fine vtrim_code $&first $&last 1
+write candidates_up.raw v(out) v(trim_code)
+let trip1 = 0
+let trip2 = 0
+let trip3 = 0
+meas dc trip1 when v(out)=$&level rise=1
+meas dc trip2 when v(out)=$&level rise=2
+if count eq 3
+  meas dc trip3 when v(out)=$&level rise=3
+end
+set sweep = $curplot
+setplot const
+let ups[0] = {$sweep}.trip1
+let ups[1] = {$sweep}.trip2
+let ups[2] = {$sweep}.trip3
+
+dc isweep $&stop $&start -$&fine vtrim_code $&first $&last 1
+write candidates_down.raw v(out) v(trim_code)
+let trip1 = 0
+let trip2 = 0
+let trip3 = 0
+meas dc trip1 when v(out)=$&level fall=1
+meas dc trip2 when v(out)=$&level fall=2
+if count eq 3
+  meas dc trip3 when v(out)=$&level fall=3
+end
+set sweep = $curplot
+setplot const
+let downs[0] = {$sweep}.trip1
+let downs[1] = {$sweep}.trip2
+let downs[2] = {$sweep}.trip3
+
+* the code nearest 10 uA, the centring code on a tie
+let index = centring - first
+let best = centring
+let best_error = abs((ups[index] + downs[index]) / 2 - 10u)
+let best_up = ups[index]
+let best_down = downs[index]
+let index = 0
+while index lt count
+  if ups[index] le start | downs[index] le start
+    echo Error: a candidate sweep found no trip
+    quit 1
+  end
+  let miss = abs((ups[index] + downs[index]) / 2 - 10u)
+  if miss lt best_error
+    let best = first + index
+    let best_error = miss
+    let best_up = ups[index]
+    let best_down = downs[index]
+  end
+  let index = index + 1
+end
+echo trim_code_applied = $&best
+
+* DRIFT OF THE TRIMMED CENTRE
+* The trimmed code is swept at -40 and at 125 C with the corner's process and supply. A corner
+* already at one of them skips it, and the post step takes the trimmed pair.
+alter vtrim_code dc = $&best
+let start = best_down - drift_margin
+let stop = best_up + drift_margin
+foreach degrees -40 125
   setplot const
-  let pass = pass + 1
-  let skip = 0
-  if pass eq 0
-    let code = untrimmed
-    let start = coarse_down - 2 * coarse - margin
-    let stop = coarse_up + 2 * coarse + margin
-  end
-  if pass ge 1 & pass le 3
-    let code = centring + pass - 2
-    if code lt 0
-      let code = 0
-    end
-    if code gt 63
-      let code = 63
-    end
-    let scale = 1 + (code - untrimmed) * lsb / 10u
-    let start = untrimmed_down * scale - margin
-    let stop = untrimmed_up * scale + margin
-  end
-  if pass eq 4
-    let code = best
-    let start = best_down - drift_margin
-    let stop = best_up + drift_margin
-    let skip = corner_temp eq -40
-    option temp = -40
-  end
-  if pass eq 5
-    let skip = corner_temp eq 125
-    option temp = 125
-  end
-  if skip
+  if $degrees eq corner_temp
     continue
   end
-  alter vtrim_code dc = $&code
+  if $degrees lt 0
+    set name = cold
+  else
+    set name = hot
+  end
+  option temp = $degrees
 
   dc isweep $&start $&stop $&fine
   write {$name}_up.raw v(out) v(trim_code)
@@ -108,51 +165,9 @@ foreach name untrimmed low mid high cold hot
   setplot const
   let down = {$sweep}.trip
 
-  if up le start | up ge stop | down le start | down ge stop
-    echo Error: no trip inside the $name sweeps at code $&code
+  if up le start | down le start
+    echo Error: no trip inside the $name sweeps
     quit 1
-  end
-  let centre = (up + down) / 2
-
-  * centring code from the untrimmed centre
-  if pass eq 0
-    let untrimmed_up = up
-    let untrimmed_down = down
-    let centring = untrimmed + floor((10u - centre) / lsb + 0.5)
-    if centring lt 0
-      let centring = 0
-    end
-    if centring gt 63
-      let centring = 63
-    end
-  end
-
-  * the code nearest 10 uA, the middle one on a tie
-  if pass eq 1
-    let low_code = code
-    let low_error = abs(centre - 10u)
-    let low_up = up
-    let low_down = down
-  end
-  if pass eq 2
-    let best = code
-    let best_error = abs(centre - 10u)
-    let best_up = up
-    let best_down = down
-  end
-  if pass eq 3
-    if low_error lt best_error
-      let best = low_code
-      let best_error = low_error
-      let best_up = low_up
-      let best_down = low_down
-    end
-    if abs(centre - 10u) lt best_error
-      let best = code
-      let best_up = up
-      let best_down = down
-    end
-    echo trim_code_applied = $&best
   end
 end
 .endc

@@ -13,11 +13,12 @@ CODES = 64
 UNTRIMMED = 32
 LSB_UA = 0.040                   # nominal, referred to isns
 NOMINAL_UA = 10.0
-COARSE_SPAN = (6e-6, 14e-6)
-FINE_STEP = 5e-9                 # largest step of a fine sweep
-CANDIDATES = ("low", "mid", "high")
+UNTRIMMED_SPAN = (6e-6, 14e-6)
+UNTRIMMED_STEP = 20e-9           # largest step of the sweeps at code 32
+FINE_STEP = 5e-9                 # largest step of the other sweeps
 DRIFT_PASSES = {"cold": -40.0, "hot": 125.0}    # pass and its temperature in C
 CODE_TOLERANCE = 1e-6
+TIE = 1e-11                      # A; trips on a sweep grid often tie exactly, and then either code may be picked
 
 
 class TrimError(ValueError):
@@ -25,123 +26,132 @@ class TrimError(ValueError):
 
 
 @dataclass
+class Sweep:
+    code: int
+    current: np.ndarray
+    output: np.ndarray
+
+
+@dataclass
 class Pair:
     code: int
     trips: trip.Trips
-    step: float
 
 
-def sweep_code(plot, name):
-    """The trim code of a sweep, read from the code source's node."""
+def segments(plot, name):
+    """The sweeps of a raw file, one for each trim code of an outer sweep of the code."""
     levels = np.real(plot["v(trim_code)"])
-    code = round(float(levels[0]))
-    if np.max(np.abs(levels - code)) > CODE_TOLERANCE or not 0 <= code < CODES:
-        raise TrimError(f"{name}: the trim code is not one code from 0 to {CODES - 1} "
+    codes = np.round(levels)
+    if np.max(np.abs(levels - codes)) > CODE_TOLERANCE or np.min(codes) < 0 or np.max(codes) >= CODES:
+        raise TrimError(f"{name}: the trim code is not a code from 0 to {CODES - 1} "
                         f"({np.min(levels):.6g} to {np.max(levels):.6g})")
-    return code
+    edges = np.concatenate(([0], np.nonzero(np.diff(codes))[0] + 1, [len(codes)]))
+    found = [Sweep(int(codes[begin]), np.real(plot.scale[begin:end]), np.real(plot["v(out)"][begin:end]))
+             for begin, end in zip(edges[:-1], edges[1:])]
+    if len({sweep.code for sweep in found}) != len(found):
+        raise TrimError(f"{name}: a code comes back after another code")
+    return found
 
 
-def pair(up_plot, down_plot, name, level, span=None, finest=None):
+def pair(up, down, name, level, span=None, finest=None):
     """Trips of an up and a down sweep at one code.
 
     Each sweep must start outside the hysteresis band (the up sweep below the falling trip, the
     down sweep above the rising trip), so that its first point has one latch state.
     """
-    sweeps = {}
-    for plot, wanted in ((up_plot, "up"), (down_plot, "down")):
-        scale = np.real(plot.scale)
+    if up.code != down.code:
+        raise TrimError(f"{name}: the up sweep is at code {up.code} and the down sweep at {down.code}")
+    where = {}
+    for sweep, wanted in ((up, "up"), (down, "down")):
+        label = f"{name} {wanted} sweep at code {sweep.code}"
         try:
-            where, direction = trip.sweep_trip(scale, plot["v(out)"], level, span)
+            where[wanted], direction = trip.sweep_trip(sweep.current, sweep.output, level, span)
         except trip.TripError as error:
-            raise TrimError(f"{name} {wanted} sweep: {error}") from None
+            raise TrimError(f"{label}: {error}") from None
         if direction != wanted:
-            raise TrimError(f"{name}: the {wanted} sweep runs {direction}")
-        step = float(np.max(np.abs(np.diff(scale))))
+            raise TrimError(f"{label} runs {direction}")
+        step = float(np.max(np.abs(np.diff(sweep.current))))
         if finest is not None and step > finest * (1 + 1e-6):
-            raise TrimError(f"{name} {wanted} sweep: step {step:.4g} A, coarser than {finest:.4g} A")
-        sweeps[wanted] = (sweep_code(plot, f"{name} {wanted} sweep"), where, scale[0], step)
-    (up_code, up, up_start, up_step), (down_code, down, down_start, down_step) = \
-        sweeps["up"], sweeps["down"]
-    if up_code != down_code:
-        raise TrimError(f"{name}: the up sweep is at code {up_code} and the down sweep at {down_code}")
-    if not up_start < down:
-        raise TrimError(f"{name}: the up sweep starts at {up_start * 1e6:.4f} uA, not below the "
-                        f"falling trip {down * 1e6:.4f} uA")
-    if not down_start > up:
-        raise TrimError(f"{name}: the down sweep starts at {down_start * 1e6:.4f} uA, not above the "
-                        f"rising trip {up * 1e6:.4f} uA")
-    return Pair(up_code, trip.Trips(up=up, down=down), max(up_step, down_step))
+            raise TrimError(f"{label}: step {step:.4g} A, coarser than {finest:.4g} A")
+    if not up.current[0] < where["down"]:
+        raise TrimError(f"{name} at code {up.code}: the up sweep starts at {up.current[0] * 1e6:.4f} uA, "
+                        f"not below the falling trip {where['down'] * 1e6:.4f} uA")
+    if not down.current[0] > where["up"]:
+        raise TrimError(f"{name} at code {up.code}: the down sweep starts at {down.current[0] * 1e6:.4f} uA, "
+                        f"not above the rising trip {where['up'] * 1e6:.4f} uA")
+    return Pair(up.code, trip.Trips(up=where["up"], down=where["down"]))
 
 
-def read_pair(folder, name, level, span=None, finest=None):
-    try:
-        plots = [raw.read_one(Path(folder) / f"{name}_{direction}.raw") for direction in ("up", "down")]
-    except raw.RawError as error:
-        raise TrimError(str(error)) from None
-    return pair(*plots, name, level, span, finest)
+def read_pass(folder, name, level, span=None, finest=None):
+    """Pairs of one pass ({code: pair}) from its files NAME_up.raw and NAME_down.raw."""
+    found = {}
+    for direction in ("up", "down"):
+        try:
+            plot = raw.read_one(Path(folder) / f"{name}_{direction}.raw")
+        except raw.RawError as error:
+            raise TrimError(str(error)) from None
+        found[direction] = segments(plot, f"{name} {direction} sweep")
+    codes = [[sweep.code for sweep in found[direction]] for direction in ("up", "down")]
+    if codes[0] != codes[1]:
+        raise TrimError(f"{name}: the up sweeps are at codes {codes[0]} and the down sweeps at {codes[1]}")
+    return {up.code: pair(up, down, name, level, span, finest) for up, down in zip(found["up"], found["down"])}
 
 
-def as_measured(value):
-    """A trip with the seven digits that the deck's meas keeps."""
-    return float(f"{value:.6e}")
-
-
-def measured_centre(trips):
-    return (as_measured(trips.up) + as_measured(trips.down)) / 2
+def read_single(folder, name, level, span=None, finest=None):
+    found = read_pass(folder, name, level, span, finest)
+    if len(found) != 1:
+        raise TrimError(f"{name}: the sweeps run at {len(found)} codes, not one")
+    return next(iter(found.values()))
 
 
 def clamp(code):
     return min(max(code, 0), CODES - 1)
 
 
-def centring_code(centre):
-    """Code that brings a centre (in A) at code 32 to 10 uA with the nominal LSB."""
-    return clamp(UNTRIMMED + math.floor((NOMINAL_UA * 1e-6 - centre) / (LSB_UA * 1e-6) + 0.5))
+def centring_codes(centre):
+    """Code that brings a centre (in A) at code 32 to 10 uA with the nominal LSB.
 
-
-def best_candidate(found):
-    """Name of the candidate whose centre is nearest 10 uA; the middle one on a tie.
-
-    found maps 'low', 'mid' and 'high' to pairs.
+    A centre within TIE of half an LSB rounds either way, so both codes are returned then.
     """
-    best = "mid"
-    for name in ("low", "high"):
-        if abs(measured_centre(found[name].trips) - NOMINAL_UA * 1e-6) < \
-                abs(measured_centre(found[best].trips) - NOMINAL_UA * 1e-6):
-            best = name
-    return best
+    lsb = LSB_UA * 1e-6
+    offset = (NOMINAL_UA * 1e-6 - centre) / lsb
+    codes = {math.floor(offset + 0.5 + sign * TIE / lsb) for sign in (-1, 1)}
+    return sorted({clamp(UNTRIMMED + code) for code in codes})
 
 
-def trim_figures(pairs):
-    """Figures in uA from the pairs of every pass, keyed by the deck's file names.
+def nearest_codes(candidates):
+    """Codes whose centres lie nearest 10 uA, within TIE of each other."""
+    misses = {code: abs(found.trips.centre - NOMINAL_UA * 1e-6) for code, found in candidates.items()}
+    least = min(misses.values())
+    return sorted(code for code, miss in misses.items() if miss <= least + TIE)
+
+
+def trim_figures(untrimmed, candidates, drift):
+    """Figures in uA from the pairs of the untrimmed code, the candidate codes and the drift passes.
 
     The code is picked again from the trips found here, and a deck that swept other candidates or
-    applied another code at -40 and 125 C is refused. A drift pass missing from pairs is the
-    corner's own temperature, whose trimmed pair stands in for it.
+    applied another code at -40 and 125 C is refused. A drift pass missing from drift is the
+    corner's own temperature, whose trimmed pair stands in for it, so at least one must be there.
     """
-    coarse, untrimmed = pairs["coarse"], pairs["untrimmed"]
-    for name in ("coarse", "untrimmed"):
-        if pairs[name].code != UNTRIMMED:
-            raise TrimError(f"the {name} sweeps are at code {pairs[name].code}, not {UNTRIMMED}")
-    for edge in ("up", "down"):
-        fine, rough = getattr(untrimmed.trips, edge), getattr(coarse.trips, edge)
-        if abs(fine - rough) > coarse.step + untrimmed.step:
-            raise TrimError(f"the untrimmed {edge} trip {fine * 1e6:.4f} uA lies more than a coarse "
-                            f"step from the coarse sweep's {rough * 1e6:.4f} uA")
-
-    centring = centring_code(measured_centre(untrimmed.trips))
-    expected = {"low": clamp(centring - 1), "mid": centring, "high": clamp(centring + 1)}
-    for name in CANDIDATES:
-        if pairs[name].code != expected[name]:
-            raise TrimError(f"the {name} sweeps are at code {pairs[name].code}; the untrimmed centre "
-                            f"{untrimmed.trips.centre * 1e6:.4f} uA gives {expected[name]}")
-    trimmed = pairs[best_candidate({name: pairs[name] for name in CANDIDATES})]
-    code = trimmed.code
-    drift = {name: pairs.get(name, trimmed) for name in DRIFT_PASSES}
-    for name, found in drift.items():
-        if found.code != code:
-            raise TrimError(f"the deck ran its {name} sweeps at code {found.code}, "
-                            f"but the code nearest 10 uA is {code}")
+    if untrimmed.code != UNTRIMMED:
+        raise TrimError(f"the untrimmed sweeps are at code {untrimmed.code}, not {UNTRIMMED}")
+    centring = centring_codes(untrimmed.trips.centre)
+    swept = sorted(candidates)
+    if not any(swept == sorted({clamp(code - 1), code, clamp(code + 1)}) for code in centring):
+        raise TrimError(f"the deck swept codes {', '.join(map(str, swept))}, but the untrimmed centre "
+                        f"{untrimmed.trips.centre * 1e6:.4f} uA gives {' or '.join(map(str, centring))} "
+                        f"and its neighbours")
+    nearest = nearest_codes(candidates)
+    applied = {found.code for found in drift.values()}
+    if not applied:
+        raise TrimError("the deck ran no drift sweep")
+    if len(applied) > 1:
+        raise TrimError(f"the deck ran its drift sweeps at codes {', '.join(map(str, sorted(applied)))}")
+    code = applied.pop()
+    if code not in nearest:
+        raise TrimError(f"the deck ran its drift sweeps at code {code}, but the code nearest 10 uA is "
+                        f"{' or '.join(map(str, nearest))}")
+    trimmed = candidates[code]
 
     figures = {
         "untrimmed_up_ua": untrimmed.trips.up * 1e6,
@@ -154,11 +164,11 @@ def trim_figures(pairs):
         "trimmed_centre_ua": trimmed.trips.centre * 1e6,
         "trimmed_err_ua": trimmed.trips.centre * 1e6 - NOMINAL_UA,
         "trimmed_hyst_ua": trimmed.trips.hysteresis * 1e6,
+        "code_step_ua": (candidates[swept[-1]].trips.centre - candidates[swept[0]].trips.centre) * 1e6
+        / (swept[-1] - swept[0]),
     }
-    low, high = pairs["low"], pairs["high"]
-    if high.code > low.code:
-        figures["code_step_ua"] = (high.trips.centre - low.trips.centre) * 1e6 / (high.code - low.code)
-    for name, found in drift.items():
+    for name in DRIFT_PASSES:
+        found = drift.get(name, trimmed)
         centre = found.trips.centre * 1e6
         figures[f"{name}_centre_ua"] = centre
         figures[f"{name}_err_ua"] = centre - NOMINAL_UA
@@ -168,14 +178,12 @@ def trim_figures(pairs):
 
 
 def read_run(folder, level, temperature):
-    """Pairs of every pass; a drift pass at the corner's own temperature is not run by the deck."""
-    pairs = {"coarse": read_pair(folder, "coarse", level, span=COARSE_SPAN)}
-    for name in ("untrimmed",) + CANDIDATES:
-        pairs[name] = read_pair(folder, name, level, finest=FINE_STEP)
-    for name, degrees in DRIFT_PASSES.items():
-        if not math.isclose(temperature, degrees):
-            pairs[name] = read_pair(folder, name, level, finest=FINE_STEP)
-    return pairs
+    """The pairs of a run; a drift pass at the corner's own temperature is not run by the deck."""
+    untrimmed = read_single(folder, "untrimmed", level, UNTRIMMED_SPAN, UNTRIMMED_STEP)
+    candidates = read_pass(folder, "candidates", level, finest=FINE_STEP)
+    drift = {name: read_single(folder, name, level, finest=FINE_STEP)
+             for name, degrees in DRIFT_PASSES.items() if not math.isclose(temperature, degrees)}
+    return untrimmed, candidates, drift
 
 
 def main(argv=None):
@@ -187,7 +195,7 @@ def main(argv=None):
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     temperature = args.temp if args.temp is not None else float(os.environ["SIGNOFF_TEMP"])
     try:
-        figures = trim_figures(read_run(args.dir, vdd / 2, temperature))
+        figures = trim_figures(*read_run(args.dir, vdd / 2, temperature))
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
