@@ -368,7 +368,7 @@ def trim_curves(trim_dac_source, trim_source):
         "",
         f"ith less ith at code 32 against the code, at the five corners, read from trim_dac.raw of "
         f"{trim_dac_source} (trim_dac bench, extracted core, other blocks schematic). The dashed line "
-        f"is the nominal 40 nA LSB.",
+        f"is the nominal 40 nA LSB, and the lower panel the difference from it.",
         "",
         "![Trip centres before and after trim](figures/trim_centres.png)",
         "",
@@ -500,15 +500,21 @@ def dac_transfer(run, corner):
 def dac_plot(run, out):
     import matplotlib.pyplot as plt
 
-    figure_, axis = plt.subplots(figsize=(5, 3), dpi=100)
-    for corner in CORNERS:
-        axis.plot(*dac_transfer(run, corner), ".-", ms=3, lw=0.8, label=corner)
+    figure_, (axis, error) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True,
+                                          gridspec_kw={"height_ratios": (2, 1)})
     codes = np.arange(2 ** TRIM_BITS)
-    axis.plot(codes, (codes - trim.UNTRIMMED) * trim.LSB_UA, "--", color="0.4", lw=1, label="40 nA LSB")
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("ith less ith at code 32 (uA)")
+    nominal = (codes - trim.UNTRIMMED) * trim.LSB_UA
+    for corner in CORNERS:
+        found, offset = dac_transfer(run, corner)
+        axis.plot(found, offset, ".-", ms=3, lw=0.8, label=corner)
+        error.plot(found, (offset - nominal) * 1e3, ".-", ms=3, lw=0.8)
+    axis.plot(codes, nominal, "--", color="0.4", lw=1, label="40 nA LSB")
+    axis.set_ylabel("ith less ith\nat code 32 (uA)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
+    error.set_xlabel("trim code")
+    error.set_ylabel("less 40 nA\nper code (nA)")
+    error.grid(True, alpha=0.3)
     figure_.tight_layout()
     figure_.savefig(out)
     plt.close(figure_)
