@@ -327,8 +327,10 @@ TRIM_FIGURES = (
     ("Trimmed centre minus 10 uA, greatest", "trimmed_err_ua", "greatest", 4),
     ("Trimmed centre, one sigma", "trimmed_centre_ua", "sigma", 4),
     ("Centre step per code, mean", "code_step_ua", "mean", 4),
+    ("Trimmed centre drift to -40 C, mean", "cold_drift_ua", "mean", 3),
     ("Trimmed centre drift to -40 C, least", "cold_drift_ua", "least", 3),
     ("Trimmed centre drift to -40 C, greatest", "cold_drift_ua", "greatest", 3),
+    ("Trimmed centre drift to 125 C, mean", "hot_drift_ua", "mean", 3),
     ("Trimmed centre drift to 125 C, least", "hot_drift_ua", "least", 3),
     ("Trimmed centre drift to 125 C, greatest", "hot_drift_ua", "greatest", 3),
 )
@@ -396,7 +398,8 @@ def tables(run, rows):
 def trim_sections(trim_run, trim_dac_source, trim_source):
     return {
         "trim_codes": code_table(),
-        "trim": trim_table(trim_run),
+        "trim": f"From {trim_source} (trim bench, extracted core, other blocks schematic, fixed seeds):\n\n"
+                + trim_table(trim_run),
         "trim_curves": trim_curves(trim_dac_source, trim_source),
     }
 
