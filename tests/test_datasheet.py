@@ -180,3 +180,13 @@ def test_dac_transfer_refused(tmp_path):
         datasheet.dac_transfer(tmp_path, "tt")
     with pytest.raises(raw.RawError, match="no such file"):
         datasheet.dac_transfer(tmp_path, "ss_cold")
+
+
+def test_trim_sections_name_their_runs(tmp_path):
+    names = {item[1] for item in datasheet.TRIM_FIGURES}
+    for corner in datasheet.TRIM_CORNERS:
+        write_samples(tmp_path, corner, [{name: 0.01 * sample for name in names} for sample in range(3)])
+    sections = datasheet.trim_sections(tmp_path, "the DAC run", "the trim run")
+    assert sections["trim"].startswith("From the trim run (trim bench, extracted core")
+    assert "trim_dac.raw of the DAC run (trim_dac bench" in sections["trim_curves"]
+    assert "from the trim run (trim bench" in sections["trim_curves"]
