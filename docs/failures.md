@@ -157,18 +157,30 @@ k = 2 without a cap drew 134 uA in all (supply, tt). Attempts:
    draws 74.0 uA at its worst level (supply, tt, extracted core). The cost is about 1.6 ns on the
    falling edge at ss_hot (core_delay probe, schematic, 15.0 to 16.6 ns). This is the fix.
 
-**No room yet for the trim's top code (open, with the trim).** The trim's top code raises ith by
-12.4 %. Two scratch copies of the supply bench at tt with iref at 2.81 uA instead of 2.5 uA stand in
-for it (not in the project): 83.0 uA with the present circuit (extracted core), and 82.4 uA with the
-ceilings and the cascode bias taken from an untrimmed 1 uA copy (schematic core, the copy modelled
-by an ideal source into a 0.44/2.5 um diode). The supply row allows 80 uA, and the budgeted-delay
-core draws 74.2 uA at code 32 (signoff run). So the ceiling option alone gives back only 0.6 uA: the
-rest of the growth is in the branches that scale with ith by design, the two share sources of
-15 uA and the threshold mirror's output, which the trim must move. Neither a core at about 71 uA nor
-the ceiling copy is built yet; the supply at codes 32 and 63 is the trim's row, and its room is
-listed with the trim on signoff/pending. A lower ceiling (17 uA instead of 20 uA) would give back
-about 3 uA at 100 uA isns, since only the sense side's ceiling is at its cap there; it was not
-simulated.
+**No room for the trim's top code.** The trim's top code raises ith by 12.4 %. Two scratch copies
+of the supply bench at tt with iref at 2.81 uA instead of 2.5 uA stood in for it before the DAC
+existed: 83.0 uA with the budgeted-delay core (extracted core), and 82.4 uA with the ceilings and
+the cascode bias taken from an untrimmed 1 uA copy (schematic core, the copy modelled by an ideal
+source into a 0.44/2.5 um diode), against 80 uA. Once the DAC was drawn into halic_thr, the supply
+bench at codes 32 and 63 gave 75.5 and 83.0 uA (schematic core, scratch copy with branch meters).
+At 100 uA of sense current the core's branches that copy ith drew 61.9 uA: the share sources
+31.1 uA, the sense-side ceiling 15.0 uA, the other ceiling 4.8 uA, the share reference 5.2 uA,
+the input amplifier's load 2.8 uA and three 1 uA replicas. The DAC itself adds 1.24 uA at every
+code, since an unselected unit is steered to vss. Attempts, each at codes 32 and 63 (supply, tt,
+schematic core), with dc_trip and core_delay at ss_hot beside it:
+1. One replica for the ceilings and the cascode bias, which were two equal 1 uA branches from b:
+   74.5 and 81.8 uA, no change of any trip.
+2. With 1, the ceiling sources 8u instead of 10u: 71.7 and 78.6 uA, but the falling edge at
+   ss_hot 0.56 ns slower (core_delay, 13.54 against 12.98 ns) and the hysteresis at ff_hot_low
+   down from 0.822 to 0.792 uA. Not kept. At 8.5u: 72.4 and 79.4 uA, 0.38 ns slower.
+3. With 1, the share reference at half its current: two b-side units in series into a stacked
+   PMOS diode of two share units, which keeps both at the units' density. It gave 71.3 and 78.4 uA,
+   but the hysteresis rose 7 % at tt (1.056 to 1.128 uA) and the 3-sigma band over 30 samples
+   reached 1.422 uA against 1.4 uA: the two stacks carried 2.3 % less share current than a unit and
+   a diode. Fix: the stacked diode 2.3 % narrow (1.955u). That gives 71.7 and 78.8 uA, the
+   hysteresis within 3 % of the single-unit reference at every corner (1.074 uA at tt), the
+   3-sigma band 0.769 to 1.367 uA at tt and 0.681 to 1.342 uA at ss_cold, and no change of the
+   delay (12.94 against 12.98 ns). This is the fix, with 1.
 
 **Delay above 15 ns with the first share latch.** The delay bench gave 18.1 ns at tt, 18.8 ns at
 ss_cold, 19.2 ns at ff_hot, 19.3 ns at ff_hot_low and 21.2 ns at ss_hot (extracted core, CI run of
@@ -469,6 +481,23 @@ gives one false edge with 100 ns and one with 10 ns edges, and ff_hot one with 1
 (signoff run, extracted core). The falling trip at ss_cold moves from 9.581 uA at 1.08 V to
 9.681 uA at 1.32 V (dc_trip at ss_cold, with `--at vdd=1.32` for the second), and the hysteresis
 from 1.022 to 0.864 uA.
+
+**Trim steps of 0.59 to 1.58 LSB over the corners.** The first DAC had every unit as two devices
+of 4u in series, at binary widths trimmed at tt for the narrow-channel gain (12u down to 0.27u for
+the LSB), with NMOS steering switches. trim_dac gave steps of 0.98 to 1.05 LSB at tt, but 1.58 LSB
+at code 32 at ss_hot and 0.59 LSB at ff_hot: below 1.5u a unit carries 15 to 46 % more current per
+um than a 12u one, and that excess spreads from 1.20 (ss_hot) to 1.46 (ff_hot) at 0.375u (op runs
+of single units at L = 8u on the mirror's gate line). ith at code 32 was also 0.45 % low at ff_hot
+and moved by 5.5 to 12.6 % over thr_dc's output sweep, because the NMOS switches, with their gates
+at vdd, ran out of Vgs near the top of ith's range and leaked at 125 C. Fix: PMOS switches with
+L = 0.5u, and bits 0 to 2 as stacks of four devices at twice the width, which halves the narrow
+excess and its spread. A stack of four carries about 5 % less than its width says, so those
+widths were raised to match at tt. Steps are now 0.82 to 1.39 LSB at the five corners.
+
+**Trim range 1.195 uA at the slow corners.** With an LSB of 10 uA / 256, 31 LSB above code 32 gave
+1.195 uA at ss_cold and ss_hot against 1.2 uA. Fix: every DAC unit 2 % wider and xm_half narrowed
+by the same current (5.73u), so code 32 still gives 10 uA (thr_dc ratio error 0.02 to 0.08 %). The
+range is now -1.282 to -1.289 uA and +1.233 to +1.255 uA.
 
 ## Test switches and output buffer (halic_tsw, halic_obuf)
 
