@@ -43,7 +43,6 @@ tables: $(STAMP)
 stimulus:
 	$(PYTHON) -m halic.zcd stimulus > benches/zcd_stimulus.inc
 	$(PYTHON) -m halic.zcd stimulus --fused > benches/zcd_fused_stimulus.inc
-	$(PYTHON) -m halic.tester stimulus > benches/tester_stimulus.inc
 
 # Controller synthesised by Yosys into sg13g2 cells, committed
 top:

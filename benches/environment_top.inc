@@ -3,8 +3,10 @@
 * tclk_drive, tdi_drive and rst_n_drive.
 
 * SUPPLY FEED
-rsupply supply supply_fed 1
-vmeter_vdd supply_fed vdd 0
+* Straight from the source. Through 1 Ohm, Newton lost the step just after tclk edges (timestep
+* too small at the feed node), and the charge tolerance that carried the edges tripled the run
+* time of the controller. The 1 Ohm drop is under 0.1 mV at this circuit's current.
+vmeter_vdd supply vdd 0
 
 * SENSE MIRROR OUTPUT
 risns isns 0 10meg

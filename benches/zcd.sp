@@ -7,10 +7,6 @@ HALIC whole circuit from power-up through buck sense cycles and test mode
 * The sense mirror runs from vdd, so its current fades over the last 0.1 V below vdd.
 bisns 0 isns i=v(iwave)*1u*min(1, max(0, (v(vdd) - v(isns))/0.1))
 
-* Gear lost the step at tclk edges (timestep too small at supply_fed) with the default charge
-* tolerance. A tighter one shortens the steps into each edge and carries the run through.
-.option chgtol=1e-16
-
 .control
 save v(out) v(tout) v(isns) v(vdd) v(xdut.tm) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 run

@@ -7,10 +7,6 @@ HALIC whole circuit with blown trim fuses through a buck cycle and steps across 
 * The sense mirror runs from vdd, so its current fades over the last 0.1 V below vdd.
 bisns 0 isns i=v(iwave)*1u*min(1, max(0, (v(vdd) - v(isns))/0.1))
 
-* Gear lost the step at tclk edges (timestep too small at supply_fed) with the default charge
-* tolerance. A tighter one shortens the steps into each edge and carries the run through.
-.option chgtol=1e-16
-
 .control
 * Fuse code 31 (trim code 63) is the code that halic/zcd.py plans for, and its check reads the
 * applied code back.

@@ -3,9 +3,10 @@
 The procedure gives the stimulus that the tester plays and reads the recording back with the same
 timing, so the tester bench plays exactly this procedure.
 
-    python3 -m halic.tester stimulus > benches/tester_stimulus.inc
+    python3 -m halic.tester stimulus                       (the procedure as ngspice sources)
     python3 -m halic.tester measure --dir RUN              (a recording alone)
-    python3 -m halic.tester check                          (post script, in $SIGNOFF_DIR)
+    python3 -m halic.tester bench                          (command bench, in $SIGNOFF_DIR)
+    python3 -m halic.tester trim                           (command bench, in $SIGNOFF_DIR)
     python3 -m halic.tester trim                           (command bench, in $SIGNOFF_DIR)
 """
 
@@ -33,7 +34,8 @@ RAMP_LOW, RAMP_HIGH = 6.0, 14.0  # uA, dc_trip's span
 # which at 0.02 uA/us keeps the trips within 0.01 uA of a .dc sweep through itest.
 RAMP_RATE = 0.02                 # uA/us
 HOLD = 2 * US                    # at each end of the ramp, for the last decision to land
-MAX_STEP = 50 * NS
+# A step of 250 ns moves the force by 0.005 nA, and the trips agree with 50 ns steps within 5 nA.
+MAX_STEP = 250 * NS
 
 # REFERRAL
 # The tester's PMU reads the itest pin while it forces. The fixture (pad, ESD and probe) leaks the
@@ -50,6 +52,7 @@ CODE_BITS = 6
 CODES = 64
 FUSE_CODE = 0                    # blank array, code 32
 LSB_UA = 0.040                   # nominal DAC step referred to isns
+IREF_UA = 2.5
 PARTS = (("high", 2.6), ("low", 2.4))   # iref 4 % either side, uA
 # The first run searches the trim's whole reach: centres 32 LSB either side of 10 uA with a
 # hysteresis of 0.6 to 1.4 uA. A part outside it cannot be trimmed and is refused.
@@ -65,17 +68,13 @@ PROBE_TIME = 1 * US
 # The approach to a window is a 2 us slope rather than a step, because the regulated input
 # overshoots a step by up to 10 % and could trip the latch before the ramp starts.
 APPROACH = 2 * US
-# At most 0.005 uA of ramp a step. At tt the trips of the high part's first run agree with a
-# run at the full procedure's 50 ns within 5 nA, and its centre within 3 nA.
-TRIM_MAX_STEP = 250 * NS
 # A second run whose centre moved by other than the code step did not take the code.
 SHIFT_SHARE = 0.25
 SHIFT_FLOOR_UA = 0.03
-# ngspice can lose the step just after a tclk or tdi corner (timestep too small at supply_fed),
-# and which edge fails changes with the step history. A run that fails is repeated with the next
-# options. The last is the tester bench's charge tolerance, which carries every edge but takes
-# three times as long through the key.
-ATTEMPTS = (".option trtol=50", "", ".option chgtol=1e-16")
+# A run that loses the step (timestep too small, seen at tt just after a tclk corner of the trim
+# load) is repeated with the trapezoidal rule, which carried that run, and then with a tight charge
+# tolerance, which carries every edge at about three times the run time.
+ATTEMPTS = ("", ".option method=trap", ".option chgtol=1e-16")
 
 
 class TesterError(ValueError):
@@ -233,6 +232,33 @@ def referred(forced, pin_v):
     return trip.Trips(up=forced.up + shift[0], down=forced.down + shift[1])
 
 
+def compare(forced, pin_v, sweeps, vdd, out="v(out)", tout="v(tout)"):
+    """The procedure's trips against the dc sweeps' trips in the folder sweeps."""
+    sweeps = Path(sweeps)
+    found = referred(forced, pin_v)
+    normal = trip.from_raw(sweeps / "normal_up.raw", sweeps / "normal_down.raw", out, vdd / 2,
+                           (6e-6, 14e-6))
+    test = trip.from_raw(sweeps / "test_up.raw", sweeps / "test_down.raw", tout, vdd / 2,
+                         (6e-6, 14e-6))
+    return {
+        "tester_up_ua": found.up * 1e6,
+        "tester_down_ua": found.down * 1e6,
+        "tester_hyst_ua": found.hysteresis * 1e6,
+        "tester_force_up_ua": forced.up * 1e6,
+        "tester_force_down_ua": forced.down * 1e6,
+        "tester_pin_up_v": pin_v[0],
+        "tester_pin_down_v": pin_v[1],
+        "dc_up_ua": normal.up * 1e6,
+        "dc_down_ua": normal.down * 1e6,
+        "dc_test_up_ua": test.up * 1e6,
+        "dc_test_down_ua": test.down * 1e6,
+        "tester_err_ua": trip.shift(normal, found),
+        "tester_force_err_ua": trip.shift(normal, forced),
+        "tester_own_err_ua": trip.shift(test, forced),
+        "testmode_shift_ua": trip.shift(normal, test),
+    }
+
+
 def read(procedure, folder, vdd):
     plot = raw.read_one(Path(folder) / RECORDING, stop=procedure.stop)
     return procedure.measure(plot, vdd)
@@ -252,7 +278,7 @@ def code_for(centre_ua, applied):
 
 
 def search_procedure():
-    return Procedure(up=SEARCH_UP, down=SEARCH_DOWN, approach=APPROACH, max_step=TRIM_MAX_STEP,
+    return Procedure(up=SEARCH_UP, down=SEARCH_DOWN, approach=APPROACH, max_step=MAX_STEP,
                      probe=True)
 
 
@@ -262,7 +288,7 @@ def trimmed_procedure(forced, applied, code):
     up = forced.up * 1e6 + shift
     down = forced.down * 1e6 + shift
     return Procedure(up=(up - WINDOW_UA, up + WINDOW_UA), down=(down + WINDOW_UA, down - WINDOW_UA),
-                     code=code, approach=APPROACH, max_step=TRIM_MAX_STEP, probe=True)
+                     code=code, approach=APPROACH, max_step=MAX_STEP, probe=True)
 
 
 def check_load(before, after, applied, code):
@@ -316,6 +342,57 @@ class Bench:
             ".end",
             "",
         ])
+
+    def sweeps_deck(self, title):
+        """dc_trip's sweeps on halic through isns, and the same through itest in test mode."""
+        kit = spice.kit_root()
+        return "\n".join([
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {kit / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
+            f".include {self.root / 'cells/halic.spice'}",
+            f".include {self.root / 'benches/environment.inc'}",
+            "vsupply supply 0 {vdd}",
+            "isweep 0 isns 6u",
+            "itest_sweep 0 itest 0",
+            f"iiref iref_sink 0 {IREF_UA:g}u",
+            "vmode mode 0 0",
+            "etm tm_drive 0 mode 0 {vdd}",
+            ".control",
+            "save v(out) v(tout)",
+            "dc isweep 6u 14u 2n",
+            "write normal_up.raw v(out)",
+            "dc isweep 14u 6u -2n",
+            "write normal_down.raw v(out)",
+            "alter isweep dc = 0",
+            "alter vmode dc = 1",
+            "dc itest_sweep 6u 14u 2n",
+            "write test_up.raw v(tout)",
+            "dc itest_sweep 14u 6u -2n",
+            "write test_down.raw v(tout)",
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def sweeps(self, name):
+        """Run the sweeps on halic alone, so that the controller's cells are not solved at each
+        point, and return the folder that holds their raw files."""
+        folder = self.folder / name
+        started = clock.process_time()
+        children = os.times()
+        try:
+            spice.run(self.sweeps_deck("HALIC trips by dc sweeps on halic, beside the tester procedure"),
+                      folder, timeout=3600, init=False)
+        except spice.SpiceError as error:
+            raise TesterError(str(error)) from None
+        finally:
+            now = os.times()
+            self.cpu += (now.children_user - children.children_user
+                         + now.children_system - children.children_system
+                         + clock.process_time() - started)
+        return folder
 
     def measure(self, name, title, procedure, iref_ua):
         """Run one procedure on the part and read its trips, forced and referred."""
@@ -376,9 +453,17 @@ def trim(bench, parts=PARTS):
     return results
 
 
+def bench_figures(bench):
+    """The procedure on halic_top, then dc_trip's sweeps on halic, compared."""
+    procedure = Procedure()
+    forced, pin_v = bench.measure("procedure", "HALIC production test procedure on halic_top",
+                                  procedure, IREF_UA)
+    return compare(forced, pin_v, bench.sweeps("sweeps"), bench.vdd)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tester procedure: stimulus and readout")
-    parser.add_argument("action", choices=("stimulus", "measure", "check", "trim"))
+    parser.add_argument("action", choices=("stimulus", "measure", "bench", "trim"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
@@ -387,18 +472,18 @@ def main(argv=None):
         sys.stdout.write(procedure.stimulus())
         return 0
 
-    if args.action == "trim":
+    if args.action in ("bench", "trim"):
         try:
             bench = Bench.from_environment()
-            results = trim(bench)
-        except (raw.RawError, waves.WaveError, spice.SpiceError, TesterError) as error:
+            results = bench_figures(bench) if args.action == "bench" else trim(bench)
+        except (raw.RawError, waves.WaveError, trip.TripError, spice.SpiceError, TesterError) as error:
             print(f"tester: {error}", file=sys.stderr)
             return 1
         for name, value in results.items():
             print(f"{name} = {value:.5f}" if isinstance(value, float) else f"{name} = {value}")
-        print(f"tester trim: {bench.cpu:.0f} s of CPU time")
+        print(f"tester {args.action}: {bench.cpu:.0f} s of CPU time")
         for retry in bench.retries:
-            print(f"tester trim: {retry} lost the step, repeated")
+            print(f"tester {args.action}: {retry} lost the step, repeated")
         return 0
 
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
@@ -415,22 +500,6 @@ def main(argv=None):
             "tester_pin_up_v": pin_v[0],
             "tester_pin_down_v": pin_v[1],
         }
-        if args.action == "check":
-            # dc_trip's sweeps on halic through isns, and the same through itest in test mode
-            normal = trip.from_raw(folder / "normal_up.raw", folder / "normal_down.raw",
-                                   "v(dc_out)", vdd / 2, (6e-6, 14e-6))
-            test = trip.from_raw(folder / "test_up.raw", folder / "test_down.raw",
-                                 "v(dc_tout)", vdd / 2, (6e-6, 14e-6))
-            results.update({
-                "dc_up_ua": normal.up * 1e6,
-                "dc_down_ua": normal.down * 1e6,
-                "dc_test_up_ua": test.up * 1e6,
-                "dc_test_down_ua": test.down * 1e6,
-                "tester_err_ua": trip.shift(normal, found),
-                "tester_force_err_ua": trip.shift(normal, forced),
-                "tester_own_err_ua": trip.shift(test, forced),
-                "testmode_shift_ua": trip.shift(normal, test),
-            })
     except (raw.RawError, waves.WaveError, trip.TripError, TesterError) as error:
         print(f"tester: {error}", file=sys.stderr)
         return 1

@@ -124,11 +124,6 @@ def test_key_follows_the_reset_pulse():
     assert procedure.up[0] - rises[-1] >= tester.POLE_WAIT
 
 
-def test_committed_stimulus_is_current():
-    committed = (ROOT / "benches" / "tester_stimulus.inc").read_text()
-    assert committed == tester.Procedure().stimulus()
-
-
 def test_referral_adds_the_source_loading():
     forced = tester.trip.Trips(up=10.48e-6, down=9.43e-6)
     found = tester.referred(forced, (0.60, 0.55))
