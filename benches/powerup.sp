@@ -17,14 +17,15 @@ biref iref_sink 0 i=2.5u*min(1, max(0, v(vdd)/0.5))
 viwave iwave 0 9.0
 bisns 0 isns i=v(iwave)*1u*min(1, max(0, (v(vdd) - v(isns))/0.1))
 
-* The maximum step keeps a false high of a few microseconds sampled many times. At 0.2 us ngspice
-* stopped on a step too small at tt and ff_hot as the supply-level hold began to release.
+* The maximum step keeps a false high of a few microseconds sampled many times. ngspice stopped on
+* a step too small as the supply-level hold began to release, at 0.2 us at tt and ff_hot and at
+* 0.1 us at ss_cold.
 .control
 save v(out) v(vdd)
-tran 10n 520u 0 0.1u
+tran 10n 520u 0 0.05u
 write below.raw v(out) v(vdd)
 alter viwave dc = 11.0
-tran 10n 520u 0 0.1u
+tran 10n 520u 0 0.05u
 write above.raw v(out) v(vdd)
 .endc
 .end

@@ -7,6 +7,11 @@ HALIC whole circuit from power-up through buck sense cycles and test mode
 * The sense mirror runs from vdd, so its current fades over the last 0.1 V below vdd.
 bisns 0 isns i=v(iwave)*1u*min(1, max(0, (v(vdd) - v(isns))/0.1))
 
+* Gear lost the step when tm parks the sense input (timestep too small at isns) at ff_hot, and
+* the charge tolerance that carried it made each tclk bit cost three times as long. The
+* trapezoidal rule runs through.
+.option method=trap
+
 .control
 save v(out) v(tout) v(isns) v(vdd) v(xdut.tm) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 run

@@ -7,6 +7,11 @@ HALIC whole circuit with blown trim fuses through a buck cycle and steps across 
 * The sense mirror runs from vdd, so its current fades over the last 0.1 V below vdd.
 bisns 0 isns i=v(iwave)*1u*min(1, max(0, (v(vdd) - v(isns))/0.1))
 
+* Gear lost the step when tm parks the sense input (timestep too small at isns) at ff_hot, and
+* the charge tolerance that carried it made each tclk bit cost three times as long. The
+* trapezoidal rule runs through.
+.option method=trap
+
 .control
 * Fuse code 31 (trim code 63) is the code that halic/zcd.py plans for, and its check reads the
 * applied code back.

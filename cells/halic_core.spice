@@ -40,16 +40,11 @@ xmn4d sb b vss vss sg13_lv_nmos w=2.2u l=2.5u
 * Three quarters of k Ith enter below the cascodes, where the sources keep 0.5 V or more of Vsd.
 * At the latch nodes they fell out of saturation at 125 C and the ff_hot hysteresis dropped
 * to 0.02 uA.
-* reference two b-side units in series, left without a cascode: with one on vcas the hysteresis
-* spread from 0.78 uA (ff_hot_low) to 1.06 uA (ss_cold). In series they carry 2.5 uA into a
-* stacked diode at the sources' density, which saves 2.6 uA at the top trim code.
-xmn5a p b n5 vss sg13_lv_nmos w=2.2u l=2.5u
-xmn5b n5 b vss vss sg13_lv_nmos w=2.2u l=2.5u
-* The two stacks together gave 2.3 % less share current at tt than a single unit and diode, so
-* the diode is 2.3 % narrow.
-xmspa p p sp vdd sg13_lv_pmos w=1.955u l=2u
-xmspb sp p vdd vdd sg13_lv_pmos w=1.955u l=2u
+* reference one mirror unit from b, left without a cascode: with one on vcas the hysteresis
+* spread from 0.78 uA (ff_hot_low) to 1.06 uA (ss_cold)
+xmn5 p b vss vss sg13_lv_nmos w=2.2u l=2.5u
 * 2u/2u units at 5 uA, gm/ID 7 at tt, sigma 0.8 % a unit
+xmsp p p vdd vdd sg13_lv_pmos w=2u l=2u
 xmsca sa p vdd vdd sg13_lv_pmos w=2u l=2u
 xmscb sa p vdd vdd sg13_lv_pmos w=2u l=2u
 xmscc sa p vdd vdd sg13_lv_pmos w=2u l=2u

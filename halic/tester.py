@@ -58,6 +58,10 @@ PARTS = (("high", 2.6), ("low", 2.4))   # iref 4 % either side, uA
 # hysteresis of 0.6 to 1.4 uA. A part outside it cannot be trimmed and is refused.
 SEARCH_UP = (9.0, 12.0)
 SEARCH_DOWN = (11.0, 8.0)
+# The search only picks the code. Five times the ramp rate lags each trip by up to 0.045 uA, in
+# opposite senses, so the centre keeps its place and the windows of the second run still hold the
+# trips.
+SEARCH_RATE = 0.1                # uA/us
 # The second run expects each trip moved by the code step at the nominal LSB. The window allows
 # for the LSB's spread over the corners and a 4 % iref error, about 2 nA a code.
 WINDOW_UA = 0.2
@@ -89,7 +93,7 @@ class Procedure:
     """
 
     def __init__(self, up=(RAMP_LOW, RAMP_HIGH), down=(RAMP_HIGH, RAMP_LOW), code=None,
-                 approach=1 * NS, max_step=MAX_STEP, probe=False):
+                 approach=1 * NS, max_step=MAX_STEP, probe=False, rate=RAMP_RATE):
         if not up[0] < up[1] or not down[0] > down[1]:
             raise TesterError(f"ramps {up} and {down} do not rise and fall")
         if code is not None and not 0 <= code < CODES:
@@ -98,6 +102,7 @@ class Procedure:
         self.code = code
         self.approach = approach
         self.max_step = max_step
+        self.rate = rate
         self.probe = probe
         self.probes = []                    # (start, end, sense) of tout's expected edges
         self.tclk = [(0.0, 0.0)]            # shares of vdd at the buffer inputs
@@ -123,7 +128,7 @@ class Procedure:
             time += self.approach - 1 * NS
             Schedule._to(self.itest, time, start, edge=self.approach)
             time += POLE_WAIT
-        sweep = abs(end - start) / RAMP_RATE * US
+        sweep = abs(end - start) / self.rate * US
         Schedule._to(self.itest, time + sweep, end, edge=sweep)
         return time, time + sweep
 
@@ -279,7 +284,7 @@ def code_for(centre_ua, applied):
 
 def search_procedure():
     return Procedure(up=SEARCH_UP, down=SEARCH_DOWN, approach=APPROACH, max_step=MAX_STEP,
-                     probe=True)
+                     probe=True, rate=SEARCH_RATE)
 
 
 def trimmed_procedure(forced, applied, code):

@@ -12,9 +12,9 @@ CASES = Path(__file__).parent / "cases"
 
 # tester_trim at tt (extracted core, other blocks schematic), the part with iref 2.6 uA; its two
 # recordings were trimmed by tests/trim_recording.py
-HIGH_UNTRIMMED_UA = 10.3630
+HIGH_UNTRIMMED_UA = 10.3646
 HIGH_CODE = 23
-HIGH_TRIMMED_UA = 9.9867
+HIGH_TRIMMED_UA = 9.9929
 
 
 def columns(name):
@@ -119,7 +119,7 @@ def test_search_covers_the_trim_range():
     assert procedure.force(procedure.down[0]) == pytest.approx(11.0)
     assert procedure.force(procedure.down[1]) == pytest.approx(8.0)
     rate = (procedure.force(procedure.up[0] + 10e-6) - procedure.force(procedure.up[0])) / 10
-    assert rate == pytest.approx(tester.RAMP_RATE)
+    assert rate == pytest.approx(tester.SEARCH_RATE)
 
 
 def test_ramps_start_from_outside_the_band():
@@ -250,7 +250,7 @@ def test_cut_recording_is_refused(tmp_path):
     kept = data["time"] < 40e-6
     rawfile.write(tmp_path / tester.RECORDING, {name: values[kept] for name, values in data.items()},
                   plotname="Transient Analysis", kinds=["time", "voltage", "voltage", "voltage"])
-    procedure = tester.trimmed_procedure(trip.Trips(up=10.436e-6, down=9.357e-6), 32, HIGH_CODE)
+    procedure = tester.trimmed_procedure(trip.Trips(up=10.865e-6, down=9.761e-6), 32, HIGH_CODE)
     with pytest.raises(raw.RawError, match="short of its planned end"):
         tester.read(procedure, tmp_path, VDD)
 

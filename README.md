@@ -13,7 +13,8 @@ The supply range is 1.08 to 1.32 V and the temperature range is -40 to 125 C.
 ## Block diagram
 
 ```
- iref --> halic_thr: 1:4 low-voltage PMOS cascode mirror, RC gate filter --- ith 10 uA --+
+ iref --> halic_thr: 1:4 low-voltage PMOS cascode mirror, RC gate filter,
+          6-bit trim DAC on the mirror's gate line (trim[5:0]) ------------- ith 10 uA --+
                                                                                           |
  isns  --+                 halic_core                                                     v
          +-- halic_tsw --> a: common gate -> a1: Mn1 diode, mirror x2 --> sa -> c |  PMOS latch,   |
@@ -30,7 +31,7 @@ The supply range is 1.08 to 1.32 V and the temperature range is -40 to 125 C.
 |---|---|---|
 | top with the controller | cells/halic_top.spice (generated) | vdd vss isns itest iref tclk tdi rst_n trim_fuse5 trim_fuse4 trim_fuse3 trim_fuse2 trim_fuse1 trim_fuse0 out tout |
 | analog top | cells/halic.spice | vdd vss isns itest iref tm trim5 trim4 trim3 trim2 trim1 trim0 out tout |
-| threshold mirror | cells/halic_thr.spice | vdd vss iref ith |
+| threshold mirror and trim DAC | cells/halic_thr.spice | vdd vss iref trim5 trim4 trim3 trim2 trim1 trim0 ith |
 | test switches | cells/halic_tsw.spice | vdd vss isns itest tm a |
 | holds | cells/halic_hold.spice | vdd vss b hold |
 | comparator core | cells/halic_core.spice | vdd vss a b hold cmp |
@@ -53,6 +54,15 @@ a low supply.
 
 halic_thr sinks iref through a common-gate NMOS biased from a replica of itself, so the iref pin
 sits about 0.2 V above vss at every corner and a supply step does not move the reference's pin.
+
+The threshold carries a 6-bit trim in offset binary. The mirror's fixed part gives 8.75 uA, and a
+current DAC on the mirror's own gate line and cascode adds 40 nA per code, so code 32 gives the
+untrimmed 10 uA and the range is -32 to +31 LSB (-1.28 to +1.24 uA). Each unit is a stack of
+devices at the mirror's length, and an unselected unit is steered to vss, so the mirror's load and
+the supply do not change with the code. The 32-LSB unit matches the sum of the lower units within
+half an LSB at three sigma. Outside test mode the controller applies the fuse code with its top bit
+inverted, so a blank fuse array gives code 32. In test mode a tester can load a trial code after
+the second key 8'hB5 (docs/testmode.md), and halic/tester.py centres a part by it.
 
 halic_hold holds cmp low while ith is absent and while the supply leaves the core too little
 headroom to decide. Its supply-level part is a replica of one core stack (ceiling, latch load,

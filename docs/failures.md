@@ -157,30 +157,36 @@ k = 2 without a cap drew 134 uA in all (supply, tt). Attempts:
    draws 74.0 uA at its worst level (supply, tt, extracted core). The cost is about 1.6 ns on the
    falling edge at ss_hot (core_delay probe, schematic, 15.0 to 16.6 ns). This is the fix.
 
-**No room for the trim's top code.** The trim's top code raises ith by 12.4 %. Two scratch copies
-of the supply bench at tt with iref at 2.81 uA instead of 2.5 uA stood in for it before the DAC
-existed: 83.0 uA with the budgeted-delay core (extracted core), and 82.4 uA with the ceilings and
-the cascode bias taken from an untrimmed 1 uA copy (schematic core, the copy modelled by an ideal
-source into a 0.44/2.5 um diode), against 80 uA. Once the DAC was drawn into halic_thr, the supply
-bench at codes 32 and 63 gave 75.5 and 83.0 uA (schematic core, scratch copy with branch meters).
-At 100 uA of sense current the core's branches that copy ith drew 61.9 uA: the share sources
-31.1 uA, the sense-side ceiling 15.0 uA, the other ceiling 4.8 uA, the share reference 5.2 uA,
-the input amplifier's load 2.8 uA and three 1 uA replicas. The DAC itself adds 1.24 uA at every
-code, since an unselected unit is steered to vss. Attempts, each at codes 32 and 63 (supply, tt,
-schematic core), with dc_trip and core_delay at ss_hot beside it:
+**Supply above 80 uA at the trim's top code (open).** The trim's top code raises ith by 12.4 %.
+Two scratch copies of the supply bench at tt with iref at 2.81 uA instead of 2.5 uA stood in for it
+before the DAC existed: 83.0 uA with the budgeted-delay core (extracted core), and 82.4 uA with the
+ceilings and the cascode bias taken from an untrimmed 1 uA copy (schematic core, the copy modelled
+by an ideal source into a 0.44/2.5 um diode), against 80 uA. Once the DAC was drawn into halic_thr,
+the supply bench at codes 32 and 63 gave 75.5 and 83.0 uA (schematic core, scratch copy with
+branch meters). At 100 uA of sense current the core's branches that copy ith drew 61.9 uA: the
+share sources 31.1 uA, the sense-side ceiling 15.0 uA, the other ceiling 4.8 uA, the share
+reference 5.2 uA, the input amplifier's load 2.8 uA and three 1 uA replicas. The DAC itself adds
+1.24 uA at every code, since an unselected unit is steered to vss. Attempts, each at codes 32 and
+63 (supply, tt, schematic core), with dc_trip and core_delay at ss_hot beside it:
 1. One replica for the ceilings and the cascode bias, which were two equal 1 uA branches from b:
-   74.5 and 81.8 uA, no change of any trip.
-2. With 1, the ceiling sources 8u instead of 10u: 71.7 and 78.6 uA, but the falling edge at
+   74.5 and 81.8 uA, and no trip moved. This is kept.
+2. With 1, both ceiling sources 8u instead of 10u: 71.7 and 78.6 uA, but the falling edge at
    ss_hot 0.56 ns slower (core_delay, 13.54 against 12.98 ns) and the hysteresis at ff_hot_low
-   down from 0.822 to 0.792 uA. Not kept. At 8.5u: 72.4 and 79.4 uA, 0.38 ns slower.
+   down from 0.822 to 0.792 uA, which the band over mismatch cannot spare. At 8.5u: 72.4 and
+   79.4 uA, 0.38 ns slower and 0.800 uA. The sense-side ceiling alone at 8u or 7u gave 78.6 and
+   77.0 uA, but moved the centre by -0.22 to -0.46 uA and slowed the falling edge by 1.1 to 2.0 ns.
 3. With 1, the share reference at half its current: two b-side units in series into a stacked
-   PMOS diode of two share units, which keeps both at the units' density. It gave 71.3 and 78.4 uA,
-   but the hysteresis rose 7 % at tt (1.056 to 1.128 uA) and the 3-sigma band over 30 samples
-   reached 1.422 uA against 1.4 uA: the two stacks carried 2.3 % less share current than a unit and
-   a diode. Fix: the stacked diode 2.3 % narrow (1.955u). That gives 71.7 and 78.8 uA, the
-   hysteresis within 3 % of the single-unit reference at every corner (1.074 uA at tt), the
-   3-sigma band 0.769 to 1.367 uA at tt and 0.681 to 1.342 uA at ss_cold, and no change of the
-   delay (12.94 against 12.98 ns). This is the fix, with 1.
+   PMOS diode of two share units, which keeps both at the units' density, with the diode 2.3 %
+   narrow to give the single unit's share current at tt. It gave 71.7 and 78.8 uA, no change of
+   the delay (12.94 against 12.98 ns) and nominal hysteresis within 3 % of the single unit's, but
+   the hysteresis spread over 30 samples grew (sigma 0.110 against 0.103 uA at ss_cold and 0.074
+   against 0.066 uA at ff_hot_low, dc_trip, schematic core), and the CI run of that core on the
+   extracted netlist put its 3-sigma band at 0.582 uA at ff_hot_low and 1.418 uA at tt, outside
+   0.6 to 1.4 uA. Not kept.
+
+So the supply row stays pending at the top code with attempt 1, 81.8 uA on the schematic core,
+while every row that depends on the hysteresis band holds. A core that draws about 2 uA less at
+its worst level without touching the share or the ceilings is the open work.
 
 **Delay above 15 ns with the first share latch.** The delay bench gave 18.1 ns at tt, 18.8 ns at
 ss_cold, 19.2 ns at ff_hot, 19.3 ns at ff_hot_low and 21.2 ns at ss_hot (extracted core, CI run of
@@ -586,6 +592,31 @@ clock pin left open, ran through. Attempts that cured one corner and lost anothe
 1 aF shunt on every node, itl4 = 50, the trapezoidal rule, and 10 fF wire estimates on the pad
 routes (kept, as every route carries one). Fix: chgtol = 1e-16 in both decks (the default is
 1e-14), which shortens the steps into each edge. zcd takes 77 s and the tester bench 165 s at tt.
+
+**Whole-circuit runs three to four times longer with the trim controller.** The controller went
+from 202 to 896 transistors, and ngspice evaluates them at every time step of the benches on
+`halic_top`. At tt zcd took 433 s, zcd_fused 264 s, the tester bench 727 s and the tester's trim
+step 20.7 CPU minutes, against 110 s for zcd and 292 s for the tester bench before (one machine,
+runs of the same decks). Three causes were found. The charge tolerance of 1e-16, which had carried
+the tclk edges, made each key bit cost about 15 s; with the default tolerance the runs lost the
+step at the 1 Ohm feed node (zcd_fused at 51.1 us, also with 100 pF from that node to vss and with
+trtol = 50), and with vdd straight from the source they ran through (zcd_fused 134 s). The tester
+bench's dc sweeps solved the whole `halic_top` at each of 16000 points, which took as long as its
+transient. Its ramps were stepped at 50 ns, where 250 ns moves the force by 0.005 nA. Fix: the
+benches on `halic_top` feed vdd straight from the source (the 1 Ohm drop is under 0.1 mV) at the
+default charge tolerance, the tester bench is a command bench whose dc sweeps run on `halic`
+alone, and its steps are 250 ns. At tt zcd now takes 301 s, zcd_fused 134 s and the tester bench
+155 s with the same tester_err_ua of 0.007 uA. One trim-step run at tt still lost the step at
+0.54 us (node isns, just after a tclk corner of the load, also with itl4 = 100); the trapezoidal
+rule carried it, so the trim step repeats a lost run with that rule and then with the tight
+tolerance. In the CI run of these changes zcd and zcd_fused lost the step at ff_hot too (node isns,
+at 50.1 and 51.1 us, where tm parks the sense input), and powerup at ss_cold at 381 us (supply_fed,
+as the supply-level hold began to release, with 0.1 us steps). Fix: zcd and zcd_fused run with the
+trapezoidal rule, which carried zcd at all five corners and zcd_fused at four (at ss_cold it lost
+the step at 54.3 us, so zcd_fused runs at tt only, with its reason in signoff/halic.toml), and
+powerup steps at 0.05 us at most. The trim step's search runs at 0.1 uA/us, whose lag moves the
+two trips apart and leaves the centre within 2 nA of the search at 0.02 uA/us (10.3646 against
+10.3630 uA, high part at tt).
 
 **Ripple bench stopped where the latch flips.** After the parked path's dummy diode followed Mn1's
 1.7/1.7 um units, the rippled run of the ripple bench at ff_hot_low stopped at 61.8 us with

@@ -188,17 +188,16 @@ the itest steps in 68 to 72 ns, and the trim outputs read 63 throughout.
 The tester bench on this `halic_top` gives tester_err_ua = 0.00735 at tt, and testmode
 gives shift_ua = 0.052.
 
-Note that the controller now has 896 transistors against 202 before the trim, and every
-whole-circuit run evaluates them at each time step. With the old controller, its trim outputs tied
-to code 32 in a scratch copy, zcd took 110 s and the tester bench 292 s at tt, against 366 s and
-727 s with the present one, on the same machine. Over five corners this adds about 74 minutes of
-CPU time to CI, zcd_fused included.
+Note that the controller has 896 transistors against 202 before the trim, and every whole-circuit
+run evaluates them at each time step. The benches on `halic_top` therefore feed vdd straight from
+the source rather than through 1 Ohm, run at the default charge tolerance with the trapezoidal rule,
+and keep their dc sweeps out of the controller's circuit (failure log, Benches).
 
 ## Tester procedure
 
-The procedure is halic/tester.py. It writes the stimulus that the tester plays
-(benches/tester_stimulus.inc, `make stimulus`) and reads the recording back with the same timing,
-so the tester bench plays exactly this procedure. The supply and iref are steady and isns is idle.
+The procedure is halic/tester.py. It writes the stimulus that the tester plays and reads the
+recording back with the same timing, so the tester bench plays exactly this procedure. The supply
+and iref are steady and isns is idle.
 
 | step | start | length | action |
 |---|---|---|---|
@@ -234,9 +233,11 @@ The procedure gives no trips, and a plain reason, for a recording in which:
 - an edge falls outside its ramp, or a ramp has a second edge of the same sense,
 - the recording ends short of the procedure's end, or holds no itest pin voltage.
 
-The tester bench on `halic_top` plays the procedure and, in the same deck, runs dc_trip's sweeps
-on `halic` (isns with tm low, read at out) and the testmode bench's sweep through itest (tm high,
-read at tout). The row tester_trips holds the larger difference of either referred trip against
+The tester bench is a command bench (`python3 -m halic.tester bench`). It plays the procedure on
+`halic_top`, then runs dc_trip's sweeps on `halic` alone in a second ngspice run (isns with tm low,
+read at out, and the testmode bench's sweep through itest with tm high, read at tout), so the
+controller's cells are not solved at each point of the sweeps. The ramps are stepped at 250 ns at
+most, which moves the force by 0.005 nA. The row tester_trips holds the larger difference of either referred trip against
 dc_trip to 0.05 uA at every corner. The table gives the figures from the tester bench (extracted
 core, other blocks schematic).
 
@@ -270,7 +271,9 @@ The trim step (`python3 -m halic.tester trim`) centres a part by its trial trim 
 procedure twice on halic_top, with a fresh rst_n and key each time:
 
 1. At the fused code, the ramps cover the trim's whole reach (up 9 to 12 uA, down 11 to 8 uA), so
-   any part whose centre lies within 32 LSB of 10 uA gives both trips.
+   any part whose centre lies within 32 LSB of 10 uA gives both trips. They run at 0.1 uA/us,
+   five times the procedure's rate. That lags each trip by up to 0.045 uA in opposite senses, so
+   the centre keeps its place.
 2. The code is the applied code plus round((10 uA - centre) / 0.040 uA). A code outside 0 to 63
    is refused, never clamped.
 3. After the key, 8'hB5 and the six code bits are shifted in, and the ramps cover only 0.2 uA
@@ -285,15 +288,10 @@ overshoots a step by up to 10 %. The second run must move the centre by the code
 The command bench tester_trim runs two parts whose iref is 2.6 uA and 2.4 uA, and the row
 tester_trim holds the larger distance of a trimmed centre from 10 uA to 0.05 uA at every corner.
 
-| Part (tt) | untrimmed centre | code | trimmed centre | Unit |
-|---|---|---|---|---|
-| iref 2.6 uA | 10.363 | 23 | 9.987 | uA |
-| iref 2.4 uA | 9.577 | 43 | 9.992 | uA |
+<!-- TRIM STEP TABLE -->
 
-Most of the time goes into the key and the load. ngspice takes 2 to 5 s of CPU a tclk bit at tt,
-and about 15 s at the charge tolerance of 1e-16 that the tester bench uses, while the windowed
-ramps take under a minute a run. ngspice can also lose the step with timestep too small at
-supply_fed, mostly just after a tclk or tdi corner, both at the default tolerances and with trtol
-at 50. The step therefore repeats a failed run with the next of three option sets, the last at
-1e-16. At tt the first complete run took 20.7 CPU minutes, three of its four runs falling back to
-1e-16.
+Most of the time goes into the key and the load, since every tclk bit costs ngspice a few seconds
+of CPU with the controller's 896 transistors. ngspice can also lose the step just after a tclk
+corner of the load (timestep too small at isns). The step then repeats that run with the
+trapezoidal rule, and then with a charge tolerance of 1e-16, which carries every edge at about
+three times the run time.
