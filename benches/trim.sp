@@ -23,7 +23,7 @@ let lsb = 40n
 let coarse = 20n
 let fine = 5n
 let margin = 0.15u
-let drift_margin = 0.5u
+let drift_margin = 1u
 let untrimmed = 32
 let corner_temp = $temp
 
