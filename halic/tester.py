@@ -237,6 +237,20 @@ def referred(forced, pin_v):
     return trip.Trips(up=forced.up + shift[0], down=forced.down + shift[1])
 
 
+def procedure_figures(forced, pin_v):
+    """The procedure's trips, referred and as forced, and the pin voltage at each."""
+    found = referred(forced, pin_v)
+    return {
+        "tester_up_ua": found.up * 1e6,
+        "tester_down_ua": found.down * 1e6,
+        "tester_hyst_ua": found.hysteresis * 1e6,
+        "tester_force_up_ua": forced.up * 1e6,
+        "tester_force_down_ua": forced.down * 1e6,
+        "tester_pin_up_v": pin_v[0],
+        "tester_pin_down_v": pin_v[1],
+    }
+
+
 def compare(forced, pin_v, sweeps, vdd, out="v(out)", tout="v(tout)"):
     """The procedure's trips against the dc sweeps' trips in the folder sweeps."""
     sweeps = Path(sweeps)
@@ -246,13 +260,7 @@ def compare(forced, pin_v, sweeps, vdd, out="v(out)", tout="v(tout)"):
     test = trip.from_raw(sweeps / "test_up.raw", sweeps / "test_down.raw", tout, vdd / 2,
                          (6e-6, 14e-6))
     return {
-        "tester_up_ua": found.up * 1e6,
-        "tester_down_ua": found.down * 1e6,
-        "tester_hyst_ua": found.hysteresis * 1e6,
-        "tester_force_up_ua": forced.up * 1e6,
-        "tester_force_down_ua": forced.down * 1e6,
-        "tester_pin_up_v": pin_v[0],
-        "tester_pin_down_v": pin_v[1],
+        **procedure_figures(forced, pin_v),
         "dc_up_ua": normal.up * 1e6,
         "dc_down_ua": normal.down * 1e6,
         "dc_test_up_ua": test.up * 1e6,
@@ -325,16 +333,16 @@ class Bench:
         except KeyError as error:
             raise TesterError(f"{error.args[0]} is not set: the trim step runs inside signoff") from None
 
-    def deck(self, title, procedure, iref_ua, option=""):
+    def includes(self, *files):
+        """signoff's models and cells, the kit's standard cells, then the project's files."""
         kit = spice.kit_root()
+        paths = [self.header, self.netlist, kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+        return [f".include {path}" for path in paths + [self.root / name for name in files]]
+
+    def deck(self, title, procedure, iref_ua, option=""):
         return "\n".join([
             title,
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {kit / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
-            f".include {self.root / 'cells/halic.spice'}",
-            f".include {self.root / 'cells/halic_top.spice'}",
-            f".include {self.root / 'benches/environment_top.inc'}",
+            *self.includes("cells/halic.spice", "cells/halic_top.spice", "benches/environment_top.inc"),
             procedure.stimulus(),
             "vsupply supply 0 {vdd}",
             f"iiref iref_sink 0 {iref_ua:g}u",
@@ -350,14 +358,9 @@ class Bench:
 
     def sweeps_deck(self, title):
         """dc_trip's sweeps on halic through isns, and the same through itest in test mode."""
-        kit = spice.kit_root()
         return "\n".join([
             title,
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {kit / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
-            f".include {self.root / 'cells/halic.spice'}",
-            f".include {self.root / 'benches/environment.inc'}",
+            *self.includes("cells/halic.spice", "benches/environment.inc"),
             "vsupply supply 0 {vdd}",
             "isweep 0 isns 6u",
             "itest_sweep 0 itest 0",
@@ -495,16 +498,7 @@ def main(argv=None):
     folder = Path(args.dir)
     try:
         forced, pin_v = read(procedure, folder, vdd)
-        found = referred(forced, pin_v)
-        results = {
-            "tester_up_ua": found.up * 1e6,
-            "tester_down_ua": found.down * 1e6,
-            "tester_hyst_ua": found.hysteresis * 1e6,
-            "tester_force_up_ua": forced.up * 1e6,
-            "tester_force_down_ua": forced.down * 1e6,
-            "tester_pin_up_v": pin_v[0],
-            "tester_pin_down_v": pin_v[1],
-        }
+        results = procedure_figures(forced, pin_v)
     except (raw.RawError, waves.WaveError, trip.TripError, TesterError) as error:
         print(f"tester: {error}", file=sys.stderr)
         return 1

@@ -89,26 +89,26 @@ tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32
 ff_hot_low (1.08 V, 125 C). The core is the extracted layout and the other blocks are schematic,
 and the whole-circuit benches on `halic_top` run the synthesised controller as sg13g2 cells.
 Each figure is the worst corner unless a range is given, and mismatch rows use 30 fixed-seed
-samples. The run is the CI run of this tree, which took 19 minutes 54 seconds on 8 cores.
+samples. The run is the CI run of this tree, which took 28 minutes 31 seconds on 8 cores.
 
 | row | limit | result | corner | state |
 |---|---|---|---|---|
-| trip centre minus 10 uA | within 0.3 uA | -0.150 to 0.092 uA (dc_trip) | ff_hot, ss_cold | met, extracted core |
-| trip mismatch sigma | at most 0.4 uA | 0.305 uA (dc_trip) | ss_cold | met |
-| hysteresis | 0.6 to 1.4 uA | 0.824 to 1.054 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
-| delay, 2 uA overdrive | at most 15 ns | 16.71 ns; 14.70 ns at tt, 15.38 to 15.53 ns elsewhere (delay) | ss_hot | missed, pending |
-| supply current | at most 80 uA at tt | 74.2 uA with isns at 100 uA (supply) | tt | met |
-| trip shift, test mode | at most 0.15 uA | 0.06 uA (testmode) | ss_cold | met |
-| stretch: delay | at most 5 ns | 16.71 ns (delay) | ss_hot | missed (stretch) |
-| stretch: trip shift under ripple | at most 0.1 uA | 0.042 uA (ripple) | ss_cold | met (stretch) |
+| trip centre minus 10 uA | within 0.3 uA | -0.145 to 0.096 uA (dc_trip) | ff_hot, ss_cold | met, extracted core |
+| trip mismatch sigma | at most 0.4 uA | 0.397 uA (dc_trip) | ss_cold | met |
+| hysteresis | 0.6 to 1.4 uA | 0.822 to 1.056 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
+| delay, 2 uA overdrive | at most 15 ns | 16.68 ns; 14.69 ns at tt, 15.36 to 15.52 ns elsewhere (delay) | ss_hot | missed, pending |
+| supply current | at most 80 uA at tt | 81.8 uA at trim code 63 and 74.5 uA at code 32, isns at 100 uA (supply) | tt | missed at code 63, pending |
+| trip shift, test mode | at most 0.15 uA | 0.060 uA (testmode) | ss_cold | met |
+| stretch: delay | at most 5 ns | 16.68 ns (delay) | ss_hot | missed (stretch) |
+| stretch: trip shift under ripple | at most 0.1 uA | 0.038 uA (ripple) | ss_cold | met (stretch) |
 | function at typical (zcd errors) | 0 | 0 (zcd on halic_top) | tt | met |
 | function at every corner | 0 | 0 (zcd on halic_top) | all | met |
-| threshold overshoot | at most 10 % | 0.001 % (thr_step) | ss_cold | met |
-| model hysteresis against transistors | at most 15 % | 1.92 % (model) | ff_hot_low | met, model predicts from block runs, extracted core |
-| controller bench failures | 0 | 0 of 21757 checks (tmc_sim) | RTL in Icarus | met |
+| threshold overshoot | at most 10 % | 0.014 % (thr_step) | ss_hot | met |
+| model hysteresis against transistors | at most 15 % | 2.21 % (model) | ff_hot_low | met, model predicts from block runs, extracted core |
+| controller bench failures | 0 | 0 of 77011 checks (tmc_sim) | RTL in Icarus | met |
 | controller unknown outputs after reset | 0 | 0 (tmc_sim) | RTL in Icarus | met |
-| controller setup slack | at least 0 | 15.25 ns (tmc_flow) | flow's slow corner, 5 % derate | met, routed |
-| controller hold slack | at least 0 | 0.197 ns (tmc_flow) | flow's fast corner, 5 % derate | met, routed |
+| controller setup slack | at least 0 | 14.57 ns (tmc_flow) | flow's slow corner, 5 % derate | met, routed |
+| controller hold slack | at least 0 | 0.126 ns (tmc_flow) | flow's fast corner, 5 % derate | met, routed |
 | controller route violations | 0 | 0 (tmc_flow) | routed | met |
 
 `signoff run signoff/halic_core.toml` judges the drawn core alone: no DRC error, an LVS match, and a
@@ -119,9 +119,9 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 
 | row | limit | result | corner |
 |---|---|---|---|
-| hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.643 to 1.303 uA | ff_hot_low, ss_cold |
-| rising and falling trip sigma | at most 0.4 uA | 0.322 and 0.294 uA | ss_cold |
-| model's own hysteresis | 0.6 to 1.4 uA | 0.840 to 1.051 uA (model) | ff_hot_low, tt |
+| hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.679 to 1.324 uA | ff_hot_low, ss_cold |
+| rising and falling trip sigma | at most 0.4 uA | 0.411 and 0.389 uA; the rising one missed, pending | ss_cold |
+| model's own hysteresis | 0.6 to 1.4 uA | 0.840 to 1.052 uA (model) | ff_hot_low, tt |
 | tester trips against dc_trip | at most 0.05 uA | 0.029 uA (tester) | ff_hot |
 | isns pin at 10 uA | at most 0.75 V | 0.661 V (pins) | ss_cold |
 | iref pin with 2.5 uA sunk | at most 0.875 V | 0.213 V (pins) | ff_hot |
@@ -133,7 +133,7 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 | isns pin below vdd at 100 uA | at least 0.1 V | 0.186 V (tsw_ron) | ss_hot |
 | isns pin after a 0 to 100 uA step: headroom, overshoot, settling | 0.1 V, 10 %, 25 ns | 0.118 V, 5.8 %, 15.9 ns (pin_step) | ss_hot |
 | output buffer delay, tout into 5 pF | 1 ns, 100 ns | 0.22 ns, 25.9 ns (obuf_delay) | ss_hot |
-| threshold ratio error, compliance | 0.2 %, 0.3 % | 0.022 %, 0.190 % (thr_dc) | tt, ff_hot |
+| threshold ratio error, compliance | 0.2 %, 0.3 % | 0.080 %, 0.209 % (thr_dc, code 32) | ss_hot |
 | bias-good release | at most 20 us | 11.3 us (core_bias) | ss_hot |
 | supply-level hold release | 0.76 to 0.9 V | 0.795 to 0.885 V (hold_dc) | ss_cold, ss_hot |
 | supply-level hold release over mismatch, mean plus 3 sigma | at most 0.95 V | 0.923 V (hold_dc, 30 samples) | ss_hot |
@@ -141,20 +141,26 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 | supply-drop hold, 100 ns fall to 0.6 V: vdd past the release level to hold high | at most 50 ns | 48.1 ns (hold_dc) | ss_cold |
 | out above v(vdd)/2 in a 500 us power-up, isns 9 uA | 0 samples | 0 (powerup) | all |
 | supply at which out rises in that power-up, isns 11 uA | at most 0.95 V | 0.932 V (powerup) | ss_hot |
-| false edges, supply stepped 1.08 to 1.32 V and back in 100 ns | 0 | 1 (supply_step), missed, pending | ss_cold |
+| false edges, supply stepped 1.08 to 1.32 V and back in 100 ns | 0 | 0 at tt, ss_cold, ss_hot and ff_hot_low; no figure at ff_hot (supply_step), pending | ff_hot |
 | out above v(vdd)/2 through a dip to 0.6 V and a 1 us power-down, isns 9 uA | 0 ns | 0 ns (brownout) | all |
 | end of a dip to 0.6 V to out high, isns 11 uA | at most 20 us | 12.1 us (brownout) | ss_hot |
+| trim DAC step from code to code, in the mean step | 0.5 to 1.5 LSB | 0.820 to 1.393 LSB, mean step 39.9 to 40.4 nA (trim_dac) | ff_hot_low, ss_hot |
+| trim DAC range about code 32 | to -1.2 uA and +1.2 uA or beyond | -1.282 to -1.289 uA and +1.233 to +1.255 uA (trim_dac) | all |
+| trimmed centre minus 10 uA over 30 samples | within 0.05 uA | -0.020 to +0.025 uA (trim), untrimmed sigma 0.32 and 0.34 uA | tt, ss_cold |
+| tester's trim step, parts with iref 4 % high and low | within 0.05 uA of 10 uA | 0.005 to 0.042 uA, codes 20 to 45 (tester_trim) | tt |
+| whole circuit with fuse code 31 (trim code 63) | 0 errors | 0 (zcd_fused) | tt |
 
-Four planted faults, each a patch applied to a copy, fail the rows they aim at: tm's polarity
+Five planted faults, each a patch applied to a copy, fail the rows they aim at: tm's polarity
 inverted in halic_tsw (function_tt), the cross devices drawn at the loads' size (hysteresis and the
-model's own hysteresis), the key compared LSB first (tmc_bench), and a crossed latch gate in the
-layout (LVS of halic_core).
+model's own hysteresis), the keys compared LSB first (tmc_bench), the trim DAC's 32-LSB unit at
+half its size (trim_step_min), and a crossed latch gate in the layout (LVS of halic_core).
 
 The list of what is not met or not built is signoff/pending, which CI prints. It holds the delay
-row, the supply-step row (one false edge at ss_cold), and the specification's own script for two of
-the kit's rules (LU.b and the wide-metal spacing), which is not written because signoff's DRC runs
-the kit's deck and the project writes no check that signoff makes, and the threshold trim, which is
-not built yet. The failure log is
+row, the supply row at the trim's top code (81.8 uA), the rising trip's sigma at ss_cold (0.411 uA
+in this run's sample set), the supply-step row (no figure at ff_hot in this run), and the
+specification's own script for two of the kit's rules (LU.b and the wide-metal spacing), which is
+not written because signoff's DRC runs the kit's deck and the project writes no check that signoff
+makes. The failure log is
 docs/failures.md, the review table docs/review.md, the model note docs/model.md, the test mode with
 the controller and the tester procedure docs/testmode.md, and the datasheet docs/datasheet.md.
 

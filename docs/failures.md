@@ -488,6 +488,11 @@ gives one false edge with 100 ns and one with 10 ns edges, and ff_hot one with 1
 9.681 uA at 1.32 V (dc_trip at ss_cold, with `--at vdd=1.32` for the second), and the hysteresis
 from 1.022 to 0.864 uA.
 
+**Trim bench's drift sweep missed a trip.** In the first CI run of the trim bench, sample 17 at
+ss_cold stopped with no falling trip inside its 125 C sweep. Its untrimmed centre lay 1.16 uA
+above 10 uA, so it took code 3, and at 125 C its trips fell by more than the 0.5 uA that the drift
+sweeps allowed beyond the trimmed trips. Fix: the drift sweeps reach 1 uA beyond them.
+
 **Trim steps of 0.59 to 1.58 LSB over the corners.** The first DAC had every unit as two devices
 of 4u in series, at binary widths trimmed at tt for the narrow-channel gain (12u down to 0.27u for
 the LSB), with NMOS steering switches. trim_dac gave steps of 0.98 to 1.05 LSB at tt, but 1.58 LSB
@@ -504,6 +509,16 @@ widths were raised to match at tt. Steps are now 0.82 to 1.39 LSB at the five co
 1.195 uA at ss_cold and ss_hot against 1.2 uA. Fix: every DAC unit 2 % wider and xm_half narrowed
 by the same current (5.73u), so code 32 still gives 10 uA (thr_dc ratio error 0.02 to 0.08 %). The
 range is now -1.282 to -1.289 uA and +1.233 to +1.255 uA.
+
+**Rising trip's sigma at ss_cold above 0.4 uA (open).** The CI run with the trim gives 0.411 uA
+for the rising trip, 0.389 uA for the falling one and 0.397 uA for the centre at ss_cold (dc_trip,
+30 fixed-seed samples, extracted core), against 0.322, 0.294 and 0.305 uA in the last run before
+the trim. The core is the same. The DAC's devices come ahead of the core in the netlist, so every
+core device now takes another mismatch draw, and one sample of the new set has its centre 1.21 uA
+above 10 uA. The estimate of a sigma from 30 samples scatters by about 13 %, so the margin of the
+rising trip's sigma at ss_cold is about one sample set's scatter. The specification's own row, the
+centre's sigma, stays within 0.4 uA. No design attempt has been made yet. The a-side mirror
+units, which the delay work made lighter, carry the largest share.
 
 ## Test switches and output buffer (halic_tsw, halic_obuf)
 

@@ -123,19 +123,19 @@ bench column is worst_ns of the delay bench in the same run.
 
 | corner | model hysteresis | transistors | error | model trip error | transistor trip error | delay estimate | delay bench | jitter estimate |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.051 uA | 1.054 uA | 0.27 % | -0.035 uA | -0.036 uA | 13.7 ns | 14.70 ns | 42 ps |
-| ss_cold | 1.021 uA | 1.022 uA | 0.13 % | 0.093 uA | 0.092 uA | 15.5 ns | 15.53 ns | 35 ps |
-| ss_hot | 0.917 uA | 0.902 uA | 1.62 % | -0.041 uA | -0.046 uA | 15.2 ns | 16.71 ns | 49 ps |
-| ff_hot | 0.938 uA | 0.938 uA | 0.03 % | -0.155 uA | -0.150 uA | 14.1 ns | 15.48 ns | 43 ps |
-| ff_hot_low | 0.840 uA | 0.824 uA | 1.92 % | -0.125 uA | -0.119 uA | 13.6 ns | 15.38 ns | 43 ps |
+| tt | 1.052 uA | 1.056 uA | 0.37 % | -0.028 uA | -0.029 uA | 13.8 ns | 14.69 ns | 42 ps |
+| ss_cold | 1.021 uA | 1.022 uA | 0.08 % | 0.096 uA | 0.096 uA | 15.5 ns | 15.52 ns | 35 ps |
+| ss_hot | 0.917 uA | 0.900 uA | 1.90 % | -0.033 uA | -0.039 uA | 15.3 ns | 16.68 ns | 49 ps |
+| ff_hot | 0.938 uA | 0.940 uA | 0.19 % | -0.149 uA | -0.145 uA | 14.0 ns | 15.46 ns | 43 ps |
+| ff_hot_low | 0.840 uA | 0.822 uA | 2.21 % | -0.119 uA | -0.114 uA | 13.5 ns | 15.36 ns | 43 ps |
 
-Each trip of the model lies within 0.014 uA of dc_trip's. The model solved rising folds with c - d
+Each trip of the model lies within 0.015 uA of dc_trip's. The model solved rising folds with c - d
 of 0.19 (ss_cold) to 0.24 V (ss_hot) and ceiling offsets of 3.5 to 5.7 mV. With the schematic core
 (`signoff sim signoff/halic.toml model --corner tt --schematic`) the model gives 1.051 uA against
 1.054 uA, as with the extracted core, whose extraction adds capacitance only. The ideal equation
 with the same alpha (1.29 to 1.30) and share (0.74 to 0.78) gives 1.17 to 1.38 uA, so the fold terms
 are what bring the model to the transistors. The mirror ratio kS falls by about 1 % per microamp of
-sense current, so it is taken at each fold's own current. The delay estimate is 0.3 % (ss_cold) to
+sense current, so it is taken at each fold's own current. The delay estimate is 0.1 % (ss_cold) to
 12 % (ff_hot_low) below the delay bench, because the one-node charge budget is optimistic about the
 latch.
 

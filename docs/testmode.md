@@ -180,10 +180,10 @@ centre shift of 1.218 uA or 0.0393 uA per LSB (dc_trip, the second with vtrim_co
 in a scratch copy). In zcd_fused at tt out follows the isns steps in 20 to 21 ns and tout follows
 the itest steps in 68 to 72 ns, and the trim outputs read 63 throughout.
 
-| Run at tt (extracted core, other blocks schematic) | edges | errors | trim code read | run time |
-|---|---|---|---|---|
-| zcd | 20 | 0 | 32 | 366 s |
-| zcd_fused | 10 | 0 | 63 | 202 s |
+| Run at tt (extracted core, other blocks schematic) | edges | errors | trim code read |
+|---|---|---|---|
+| zcd | 20 | 0 | 32 |
+| zcd_fused | 10 | 0 | 63 |
 
 The tester bench on this `halic_top` gives tester_err_ua = 0.00735 at tt, and testmode
 gives shift_ua = 0.052.
@@ -288,7 +288,25 @@ overshoots a step by up to 10 %. The second run must move the centre by the code
 The command bench tester_trim runs two parts whose iref is 2.6 uA and 2.4 uA, and the row
 tester_trim holds the larger distance of a trimmed centre from 10 uA to 0.05 uA at every corner.
 
-<!-- TRIM STEP TABLE -->
+The table gives the figures of the CI run of this tree (tester_trim, extracted core, other blocks
+schematic).
+
+| Corner | part | untrimmed centre | code | trimmed centre | Unit |
+|---|---|---|---|---|---|
+| tt | iref 2.6 uA | 10.365 | 23 | 9.993 | uA |
+| tt | iref 2.4 uA | 9.589 | 42 | 9.958 | uA |
+| ss_cold | iref 2.6 uA | 10.485 | 20 | 9.995 | uA |
+| ss_cold | iref 2.4 uA | 9.697 | 40 | 10.005 | uA |
+| ss_hot | iref 2.6 uA | 10.366 | 23 | 9.971 | uA |
+| ss_hot | iref 2.4 uA | 9.568 | 43 | 9.979 | uA |
+| ff_hot | iref 2.6 uA | 10.262 | 25 | 9.989 | uA |
+| ff_hot | iref 2.4 uA | 9.494 | 45 | 9.981 | uA |
+| ff_hot_low | iref 2.6 uA | 10.299 | 25 | 10.018 | uA |
+| ff_hot_low | iref 2.4 uA | 9.500 | 45 | 10.015 | uA |
+
+The largest distance from 10 uA is 0.042 uA (tt, the low part). That part's trimmed centre lies
+0.024 uA below the one that its search and ten code steps of 0.039 uA predict. The cause was not
+traced.
 
 Most of the time goes into the key and the load, since every tclk bit costs ngspice a few seconds
 of CPU with the controller's 896 transistors. ngspice can also lose the step just after a tclk
