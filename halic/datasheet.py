@@ -120,6 +120,7 @@ class Characteristic:
     source: str
     corners: tuple = CORNERS
     digits: int = 3
+    may_lack: bool = False       # a run that gave no figure at a corner, as signoff/pending says
 
 
 CHARACTERISTICS = (
@@ -150,9 +151,9 @@ CHARACTERISTICS = (
     Characteristic("Supply-drop hold after a 100 ns fall, from the release level", "hold_dc",
                    "hold_assert_ns", "ns", "halic_hold schematic", digits=1),
     Characteristic("False edges, supply step 1.08 to 1.32 V in 100 ns", "supply_step",
-                   "false_edges", "edges", WHOLE, digits=0),
+                   "false_edges", "edges", WHOLE, digits=0, may_lack=True),
     Characteristic("False edges, supply step 1.08 to 1.32 V in 10 ns", "supply_step",
-                   "false_edges_10ns", "edges", WHOLE, digits=0),
+                   "false_edges_10ns", "edges", WHOLE, digits=0, may_lack=True),
 )
 
 # mismatch rows of the run: (label, row, unit, statistic, bench and netlist)
@@ -177,7 +178,15 @@ def spread(values):
 
 
 def characteristic_values(run, item):
-    return {corner: figure(run, item.bench, item.name, corner) for corner in item.corners}
+    """{corner: value}; an item that may lack a figure leaves out the corners that printed none."""
+    values = {}
+    for corner in item.corners:
+        try:
+            values[corner] = figure(run, item.bench, item.name, corner)
+        except DatasheetError:
+            if not item.may_lack:
+                raise
+    return values
 
 
 def mismatch_values(rows, row):
@@ -201,8 +210,12 @@ def characteristics_table(run, rows):
     lines = ["| Characteristic | Min | Typ | Max | Unit | Corners | Bench, netlist |",
              "|---|---|---|---|---|---|---|"]
     for item in CHARACTERISTICS:
-        least, typical, greatest = spread(characteristic_values(run, item))
+        values = characteristic_values(run, item)
+        least, typical, greatest = spread(values)
         where = "tt" if item.corners == ("tt",) else "five"
+        lacking = [corner for corner in item.corners if corner not in values]
+        if lacking:
+            where = f"{len(values)} of five, no figure at {', '.join(lacking)}"
         lines.append(f"| {item.label} | {number(least, item.digits)} | {number(typical, item.digits)} | "
                      f"{number(greatest, item.digits)} | {item.unit} | {where} | {item.bench}, {item.source} |")
     for label, row, unit, statistic, source in MISMATCH:

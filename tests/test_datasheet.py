@@ -190,3 +190,17 @@ def test_trim_sections_name_their_runs(tmp_path):
     assert sections["trim"].startswith("From the trim run (trim bench, extracted core")
     assert "trim_dac.raw of the DAC run (trim_dac bench" in sections["trim_curves"]
     assert "from the trim run (trim bench" in sections["trim_curves"]
+
+
+def test_lacking_corner_left_out_only_where_allowed(tmp_path):
+    logs = {("supply_step", corner, "post.log"): f"false_edges = {edges}\n"
+            for corner, edges in (("tt", 0), ("ss_cold", 1), ("ss_hot", 0), ("ff_hot_low", 2))}
+    logs[("supply_step", "ff_hot", "post.log")] = "supply_step: timestep too small\n"
+    write_run(tmp_path, logs, "row,where,value,unit,netlist\n")
+    allowed = datasheet.Characteristic("edges", "supply_step", "false_edges", "edges", "x", may_lack=True)
+    values = datasheet.characteristic_values(tmp_path, allowed)
+    assert sorted(values) == ["ff_hot_low", "ss_cold", "ss_hot", "tt"]
+    assert datasheet.spread(values) == (0, 0, 2)
+    strict = datasheet.Characteristic("edges", "supply_step", "false_edges", "edges", "x")
+    with pytest.raises(datasheet.DatasheetError, match="ff_hot printed no false_edges"):
+        datasheet.characteristic_values(tmp_path, strict)

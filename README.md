@@ -89,7 +89,7 @@ tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32
 ff_hot_low (1.08 V, 125 C). The core is the extracted layout and the other blocks are schematic,
 and the whole-circuit benches on `halic_top` run the synthesised controller as sg13g2 cells.
 Each figure is the worst corner unless a range is given, and mismatch rows use 30 fixed-seed
-samples. The run is the CI run of this tree, which took 28 minutes 31 seconds on 8 cores.
+samples. The run is the CI run of this tree, which took 27 minutes 29 seconds on 8 cores.
 
 | row | limit | result | corner | state |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 | hysteresis, mean plus and minus 3 sigma | 0.6 to 1.4 uA | 0.679 to 1.324 uA | ff_hot_low, ss_cold |
 | rising and falling trip sigma | at most 0.4 uA | 0.411 and 0.389 uA; the rising one missed, pending | ss_cold |
 | model's own hysteresis | 0.6 to 1.4 uA | 0.840 to 1.052 uA (model) | ff_hot_low, tt |
-| tester trips against dc_trip | at most 0.05 uA | 0.029 uA (tester) | ff_hot |
+| tester trips against dc_trip | at most 0.05 uA | 0.029 uA (tester) | ff_hot_low |
 | isns pin at 10 uA | at most 0.75 V | 0.661 V (pins) | ss_cold |
 | iref pin with 2.5 uA sunk | at most 0.875 V | 0.213 V (pins) | ff_hot |
 | iref pin above vss, so a cascoded sink stays saturated | at least 0.15 V | 0.191 V (pins) | ff_hot_low |
@@ -146,7 +146,7 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 | end of a dip to 0.6 V to out high, isns 11 uA | at most 20 us | 12.1 us (brownout) | ss_hot |
 | trim DAC step from code to code, in the mean step | 0.5 to 1.5 LSB | 0.820 to 1.393 LSB, mean step 39.9 to 40.4 nA (trim_dac) | ff_hot_low, ss_hot |
 | trim DAC range about code 32 | to -1.2 uA and +1.2 uA or beyond | -1.282 to -1.289 uA and +1.233 to +1.255 uA (trim_dac) | all |
-| trimmed centre minus 10 uA over 30 samples | within 0.05 uA | -0.020 to +0.025 uA (trim), untrimmed sigma 0.32 and 0.34 uA | tt, ss_cold |
+| trimmed centre minus 10 uA over 30 samples | within 0.05 uA | -0.020 to +0.025 uA (trim), untrimmed sigma 0.32 and 0.39 uA | tt, ss_cold |
 | tester's trim step, parts with iref 4 % high and low | within 0.05 uA of 10 uA | 0.005 to 0.042 uA, codes 20 to 45 (tester_trim) | tt |
 | whole circuit with fuse code 31 (trim code 63) | 0 errors | 0 (zcd_fused) | tt |
 

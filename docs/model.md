@@ -131,8 +131,8 @@ bench column is worst_ns of the delay bench in the same run.
 
 Each trip of the model lies within 0.015 uA of dc_trip's. The model solved rising folds with c - d
 of 0.19 (ss_cold) to 0.24 V (ss_hot) and ceiling offsets of 3.5 to 5.7 mV. With the schematic core
-(`signoff sim signoff/halic.toml model --corner tt --schematic`) the model gives 1.051 uA against
-1.054 uA, as with the extracted core, whose extraction adds capacitance only. The ideal equation
+(`signoff sim signoff/halic.toml model --corner tt --schematic`) the model gives 1.052 uA against
+1.056 uA, as with the extracted core, whose extraction adds capacitance only. The ideal equation
 with the same alpha (1.29 to 1.30) and share (0.74 to 0.78) gives 1.17 to 1.38 uA, so the fold terms
 are what bring the model to the transistors. The mirror ratio kS falls by about 1 % per microamp of
 sense current, so it is taken at each fold's own current. The delay estimate is 0.1 % (ss_cold) to

@@ -53,7 +53,7 @@ another run is named.
 | R21 | In a slow power-up out goes high below the falling trip, because the supply-level hold released at about two thresholds, below the supply at which the core decides | powerup bench at every corner (500 us ramp, isns 9.0 and 11.0 uA), rows powerup_false_high and powerup_release; halic_hold's replica of one core stack, rows hold_supply (0.76 to 0.9 V) and hold_supply_mismatch (hold_dc, 30 samples a corner); tests/test_measure.py for the power-up figures | fixed: no sample of out high at any corner, out rises at 0.842 V (ss_cold) to 0.932 V (ss_hot); the hold releases at 0.795 to 0.885 V, 0.923 V at most at mean plus three sigma. The bench as specified gave no false high with the old hold; it fails with the supply-level hold removed and with the old hold at isns 9.3 uA (failure log). The first replica compared at 89 % of its unit and did not release at all in one mismatch sample of 30 at ss_cold; it now compares at 60 % |
 | R22 | A supply step flips the latch falsely | supply_step bench at every corner (100 ns and 10 ns edges, both trip states), row supply_step; the threshold pin's common gate in halic_thr; row reference_pin_low (pins) | open at ss_cold: the path was the source's capacitance on the iref pin, charged through the input diode on every supply edge, which moved ith by 0.37 to 0.52 uA; the common gate holds the pin at 0.19 to 0.21 V. No false edge with 100 ns edges at tt, ss_hot, ff_hot and ff_hot_low; one at ss_cold, where the falling trip itself moves by 0.10 uA between 1.08 and 1.32 V; row pending after three recorded attempts. With 10 ns edges: one at ss_cold and one at ff_hot |
 | R23 | The model's agreement row cannot fail, because its block runs took the folds from sweeps that close the latch | halic/model.py with every latch node held in its block runs and the folds as roots of its equations; rows model_hysteresis and model_own_hysteresis at every corner; planted fault latch_ratio_model; tests/test_model.py (known trips, a change of alpha and of s, a parameter file without its held runs refused) | fixed: the prediction lies within 2.21 % of dc_trip at every corner (ff_hot_low worst), and the latch-ratio fault fails both the hysteresis row and the model's own hysteresis row |
-| R24 | The delay's parts, measured: a1 about 4 ns, the latch about 10 ns and the stage 4.5 ns of the 19.9 ns falling edge at ss_hot | core_delay at every corner prints input_ns, latch_ns and stage_ns for each edge; delay bench at every corner, extracted core; the a1-side mirror units at 1.7/1.7 um, the d-side steering copy at twice the c side's current, the redrawn core; hysteresis, hyst_mismatch and trip_sigma rows | open: core_delay at ss_hot gives 14.60 ns rising and 15.48 ns falling on the extracted core (input 2.99 and 3.17, latch 8.21 and 9.33, stage 3.40 and 2.97 ns), 12.10 and 12.94 ns on the schematic (`signoff sim signoff/halic.toml core_delay --corner ss_hot --schematic`; input 3.03 and 3.22, latch 6.46 and 7.36, stage 2.61 and 2.36 ns), against a schematic budget of 3, 5.5 and 2 ns. The delay bench gives 14.69 ns at tt to 16.68 ns at ss_hot against 15 ns, so the row stays pending after the three recorded attempts (input, stage, latch) in the failure log. The latch is the part over budget: every lighter latch spent the hysteresis band first. The band is 0.679 to 1.324 uA and the trip sigma 0.397 uA at ss_cold |
+| R24 | The delay's parts, measured: a1 about 4 ns, the latch about 10 ns and the stage 4.5 ns of the 19.9 ns falling edge at ss_hot | core_delay at every corner prints input_ns, latch_ns and stage_ns for each edge; delay bench at every corner, extracted core; the a1-side mirror units at 1.7/1.7 um, the d-side steering copy at twice the c side's current, the redrawn core; hysteresis, hyst_mismatch and trip_sigma rows | open: core_delay at ss_hot gives 14.60 ns rising and 15.48 ns falling on the extracted core (input 2.99 and 3.17, latch 8.21 and 9.33, stage 3.40 and 2.97 ns), 12.17 and 12.99 ns on the schematic (`signoff sim signoff/halic.toml core_delay --corner ss_hot --schematic`; input 3.03 and 3.22, latch 6.43 and 7.37, stage 2.71 and 2.40 ns), against a schematic budget of 3, 5.5 and 2 ns. The delay bench gives 14.69 ns at tt to 16.68 ns at ss_hot against 15 ns, so the row stays pending after the three recorded attempts (input, stage, latch) in the failure log. The latch is the part over budget: every lighter latch spent the hysteresis band first. The band is 0.679 to 1.324 uA and the trip sigma 0.397 uA at ss_cold |
 
 ## Review of the plan's changes
 
@@ -62,7 +62,7 @@ another run is named.
 | R25 | A trial code applied whenever tm is high puts the DAC at code 0 in every test, so the fused code is never seen at tout | tmc_sim (tb/halic_tmc_tb.sv): at fuse codes 0, 31, 32, 63, 12 and 52, trim stays at the decoded fuse code until the sixth code bit of a load and follows the trial code from it on, and a blank array gives 32; zcd reads trim 32 on halic_top with a blank array; zcd_fused with fuse code 31 (trim code 63) | fixed: 0 failures in 77011 checks, and zcd_fused gives 0 errors at tt with its isns and itest steps 1.2 uA either side of the moved threshold, which a part ignoring its fuses misses |
 | R26 | A second key that begins with 0 stops a single 0 bit from ending test mode | the second key 8'hB5 begins with 1 and parts from 8'hB2 at its sixth bit; tmc_sim cases of the single 0 bit after a load, a wrong seventh and eighth bit of 8'hB5, and 8'hB5 outside test mode; zcd's exit by one tdi-low edge | fixed: tmc_sim passes, and zcd gives 0 errors at every corner |
 | R27 | The supply is measured only at the middle code | supply bench at codes 32 and 63, figure idd_ua the worse of the two (idd_middle_ua and idd_top_ua printed) | open: 74.5 uA at code 32 and 81.8 uA at code 63 against 80 uA at tt; row pending after three recorded attempts (lower ceilings, a half-current share reference, one replica for the ceilings and the cascode bias, which is kept) in the failure log |
-| R28 | The DAC's range and step fit only today's spread | six bits in offset binary with a 40 nA LSB; trim_dac at every corner, rows trim_step_min, trim_step_max, trim_range_low and trim_range_high; trim bench over 30 samples at tt and ss_cold, row trimmed_centre, which measures the computed code and its two neighbours; planted fault thr_dac_msb_half | fixed: steps 0.820 (ff_hot_low) to 1.393 LSB (ss_hot), range -1.282 to -1.289 uA and +1.233 to +1.255 uA; trimmed centres -0.020 to +0.025 uA from untrimmed sigmas of 0.32 (tt) and 0.34 uA (ss_cold); the half-size 32-LSB unit fails trim_step_min |
+| R28 | The DAC's range and step fit only today's spread | six bits in offset binary with a 40 nA LSB; trim_dac at every corner, rows trim_step_min, trim_step_max, trim_range_low and trim_range_high; trim bench over 30 samples at tt and ss_cold, row trimmed_centre, which measures the computed code and its two neighbours; planted fault thr_dac_msb_half | fixed: steps 0.820 (ff_hot_low) to 1.393 LSB (ss_hot), range -1.282 to -1.289 uA and +1.233 to +1.255 uA; trimmed centres -0.020 to +0.025 uA from untrimmed sigmas of 0.32 (tt) and 0.39 uA (ss_cold), codes 3 to 46; the half-size 32-LSB unit fails trim_step_min |
 | R29 | The tester's trim row cannot fail on a nominal part | command bench tester_trim on halic_top, two parts with iref 2.6 and 2.4 uA, measured at the fused code, loaded through the test port and measured again; tests/test_tester_trim.py (recorded good part, refused load, code out of range) | fixed: codes 20 to 45, trimmed centres within 0.005 (ss_cold) to 0.042 uA (tt) of 10 uA at every corner |
 
 ## Review of the safe start and the predictive model
