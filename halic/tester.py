@@ -7,7 +7,6 @@ timing, so the tester bench plays exactly this procedure.
     python3 -m halic.tester measure --dir RUN              (a recording alone)
     python3 -m halic.tester bench                          (command bench, in $SIGNOFF_DIR)
     python3 -m halic.tester trim                           (command bench, in $SIGNOFF_DIR)
-    python3 -m halic.tester trim                           (command bench, in $SIGNOFF_DIR)
 """
 
 import argparse
