@@ -9,9 +9,10 @@ vtm tm_drive 0 0
 
 * The point just past each fold has no DC path from the state before it, so ngspice may reach
 * it through its transient fallback. Only one latch state is left there, so the fallback settles.
-* With the default 50 iterations a sweep step, one mismatch sample at ss_cold sent the rising
-* fold to that fallback, which stopped on a step too small; 200 let Newton reach the one state.
-.options itl1=500 itl2=200
+* Newton gets 500 iterations a sweep step, so that it reaches that state itself. With fewer,
+* mismatch samples at ss_cold sent the rising fold to the fallback, which stopped on a step too
+* small.
+.options itl1=500 itl2=500
 .control
 save v(out)
 dc isweep 6u 14u 2n

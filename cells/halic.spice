@@ -1,12 +1,9 @@
 .subckt halic vdd vss isns itest iref tm trim5 trim4 trim3 trim2 trim1 trim0 out tout
-xthr vdd vss iref trim5 trim4 trim3 trim2 trim1 trim0 ith_dac halic_thr
+xthr vdd vss iref trim5 trim4 trim3 trim2 trim1 trim0 ith halic_thr
 xtsw vdd vss isns itest tm a halic_tsw
 xhold vdd vss ith hold halic_hold
 xcore vdd vss a ith hold cmp halic_core
 xobuf vdd vss cmp tm out tout halic_obuf
-
-* ith meter for the trim_dac bench
-vith ith_dac ith 0
 
 * ROUTING ESTIMATES
 xwire_a a vss cparasitic c=20f

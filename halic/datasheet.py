@@ -292,7 +292,7 @@ TESTER_FIGURES = (
 TRIM_CORNERS = ("tt", "ss_cold")
 TRIM_BITS = 6
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)_sample_(?P<sample>\d+)$")
-DAC_METER = "i(v.xdut.vith)"
+DAC_METER = "i(vith)"
 TRIM_SOURCE = "`signoff run signoff/halic.toml` in {folder}"
 
 

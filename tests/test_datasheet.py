@@ -156,7 +156,7 @@ def write_trim_dac(root, corner, ith_ua, codes=None):
     folder = root / "spec" / "trim_dac" / corner
     folder.mkdir(parents=True)
     codes = np.arange(len(ith_ua), dtype=float) if codes is None else codes
-    rawfile.write(folder / "trim_dac.raw", {"v(v-sweep)": codes, "i(v.xdut.vith)": np.asarray(ith_ua) * 1e-6},
+    rawfile.write(folder / "trim_dac.raw", {"v(v-sweep)": codes, "i(vith)": np.asarray(ith_ua) * 1e-6},
                   kinds=["voltage", "current"])
 
 

@@ -683,7 +683,7 @@ def test_brownout_command(tmp_path, capsys):
 
 def trim_dac_plot(tmp_path, ith_ua, codes=None, name="trim_dac.raw"):
     codes = np.arange(len(ith_ua), dtype=float) if codes is None else np.asarray(codes, dtype=float)
-    rawfile.write(tmp_path / name, {"v(v-sweep)": codes, "i(v.xdut.vith)": np.asarray(ith_ua) * 1e-6},
+    rawfile.write(tmp_path / name, {"v(v-sweep)": codes, "i(vith)": np.asarray(ith_ua) * 1e-6},
                   kinds=["voltage", "current"])
     return raw.read_one(tmp_path / name)
 

@@ -651,6 +651,19 @@ and refers the force to the datasheet's 10 MOhm source (I_force - V_pin / 100 MO
 and 0.029 uA (ff_hot, ff_hot_low) of dc_trip's, and the forced trips are still reported beside
 them (signoff run).
 
+**Zero-volt meter in the analog top.** The trim_dac bench read the threshold current through a
+0 V source placed in cells/halic.spice between halic_thr's output and the ith net of halic_core
+and halic_hold. It was electrically a wire, but it put an ideal source between two analog blocks
+of the shipped netlist, which the specification does not allow, and no check looked for one. Fix:
+halic_thr drives ith directly, trim_dac wires halic_thr, halic_hold and halic_core itself with the
+meter between them (as thr_step does), and tests/test_cells.py fails on any source or XSPICE
+element in cells/. trim_dac gives the same steps and range as before at all five corners (signoff
+sim trim_dac, extracted core). Without the source, dc_trip's mismatch sample 1 at ss_cold lost the
+step at 10.684 uA on its rising sweep, in the transient fallback at the fold (node supply_fed).
+Fix: Newton gets 500 iterations a sweep step in dc_trip, in place of 200, and the 30 samples at
+tt and at ss_cold then give the same trips as before, to the sweep's 2 nA step (signoff sim
+dc_trip --samples 30, extracted core).
+
 ## Tables
 
 **gm/ID rows folded into leakage at ss_hot.** Five rows at gm/ID 21 to 23 for L = 0.13 and 0.26 um

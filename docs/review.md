@@ -2,7 +2,7 @@
 
 One line for each finding of the design review of the plan, for each case of the second review, and
 for each finding of the reviews of the first circuit, of the drawn circuit, of the plan's changes
-and of the safe start.
+and of the safe start, and for each later finding on the built circuit.
 Figures are from the benches of `signoff run signoff/halic.toml` at tt, ss_cold, ss_hot, ff_hot and
 ff_hot_low, with the core extracted from its drawing and the other blocks on the schematic, unless
 another run is named.
@@ -70,3 +70,9 @@ another run is named.
 | ID | finding | shown by | state |
 |---|---|---|---|
 | R30 | A fast supply loss gives a false high before the supply-level hold acts | brownout bench on `halic` at every corner (dip to 0.6 V in 100 ns for 1 us and back, a 1 us power-down to 0 V and a 10 us power-up with isns 9 uA, then the dip with isns 11 uA), rows brownout_false_high and brownout_recovery; halic_hold's supply-drop detector, row hold_assert (hold_dc); the d-side steering copy in halic_core that resolves the starved state low; tests/test_measure.py for the brown-out figures | fixed: no time of out above v(vdd)/2 at any corner, recovery 7.1 us (ff_hot_low) to 12.1 us (ss_hot) against 20 us; the hold asserts 31.9 ns (ff_hot) to 48.1 ns (ss_cold) after vdd passes its release level, where the old cell took 533 to 623 ns. Over 30 mismatch samples at ss_cold the assert time spreads from 42.1 to 56.2 ns (hold_dc deck, schematic), so some samples exceed 50 ns; the brown-out over mismatch was not run. zcd, powerup, hold_supply and hold_supply_mismatch stay met |
+
+## Later findings
+
+| ID | finding | shown by | state |
+|---|---|---|---|
+| F1 | A zero-volt meter stood between halic_thr and the core in the analog top | tests/test_cells.py refuses any source or XSPICE element in cells/; trim_dac meters ith in its own deck | fixed: trim_dac's steps and range unchanged at every corner |
