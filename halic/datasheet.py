@@ -128,7 +128,7 @@ CHARACTERISTICS = (
     Characteristic("Falling trip", "dc_trip", "trip_down_ua", "uA", WHOLE),
     Characteristic("Trip centre minus 10 uA", "dc_trip", "centre_err_ua", "uA", WHOLE),
     Characteristic("Hysteresis", "dc_trip", "hyst_ua", "uA", WHOLE),
-    Characteristic("Delay, 2 uA overdrive, worse edge", "delay", "worst_ns", "ns", WHOLE, digits=1),
+    Characteristic("Delay, step from 8 to 12 uA and back (2 uA either side of 10 uA), worse edge", "delay", "worst_ns", "ns", WHOLE, digits=1),
     Characteristic("Supply current, isns at 100 uA", "supply", "idd_ua", "uA", WHOLE,
                    corners=("tt",), digits=1),
     Characteristic("Trip shift, test mode against normal", "testmode", "shift_ua", "uA", WHOLE),

@@ -96,7 +96,7 @@ samples. The run is the CI run of this tree, which took 27 minutes 29 seconds on
 | trip centre minus 10 uA | within 0.3 uA | -0.145 to 0.096 uA (dc_trip) | ff_hot, ss_cold | met, extracted core |
 | trip mismatch sigma | at most 0.4 uA | 0.397 uA (dc_trip) | ss_cold | met |
 | hysteresis | 0.6 to 1.4 uA | 0.822 to 1.056 uA (dc_trip) | ff_hot_low, tt | met, extracted core |
-| delay, 2 uA overdrive | at most 15 ns | 16.68 ns; 14.69 ns at tt, 15.36 to 15.52 ns elsewhere (delay) | ss_hot | missed, pending |
+| delay, step from 8 to 12 uA and back (2 uA either side of 10 uA), worse edge | at most 15 ns | 16.68 ns; 14.69 ns at tt, 15.36 to 15.52 ns elsewhere (delay) | ss_hot | missed, pending |
 | supply current | at most 80 uA at tt | 81.8 uA at trim code 63 and 74.5 uA at code 32, isns at 100 uA (supply) | tt | missed at code 63, pending |
 | trip shift, test mode | at most 0.15 uA | 0.060 uA (testmode) | ss_cold | met |
 | stretch: delay | at most 5 ns | 16.68 ns (delay) | ss_hot | missed (stretch) |

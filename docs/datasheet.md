@@ -20,7 +20,7 @@ an 8-bit key, lets a production tester force a current into `itest` and read the
 | itest | current input | tester force current, active in test mode only, parked to vss otherwise |
 | tclk | digital input | test-mode key clock, rising edge, up to 50 MHz |
 | tdi | digital input | test-mode key data, MSB first |
-| rst_n | digital input | test-mode reset, asynchronous, active low |
+| rst_n | digital input | test-mode reset, asynchronous, active low. Must be held low through power-up until vdd is within its range, since the controller has no power-on reset. |
 | out | digital output | decision, high while isns is above the threshold |
 | tout | digital output | the decision in test mode, low otherwise |
 
@@ -64,7 +64,7 @@ Typical is tt.
 | Falling trip | 9.385 | 9.443 | 9.585 | uA | five | dc_trip, extracted core, other blocks schematic |
 | Trip centre minus 10 uA | -0.145 | -0.029 | 0.096 | uA | five | dc_trip, extracted core, other blocks schematic |
 | Hysteresis | 0.822 | 1.056 | 1.056 | uA | five | dc_trip, extracted core, other blocks schematic |
-| Delay, 2 uA overdrive, worse edge | 14.7 | 14.7 | 16.7 | ns | five | delay, extracted core, other blocks schematic |
+| Delay, step from 8 to 12 uA and back (2 uA either side of 10 uA), worse edge | 14.7 | 14.7 | 16.7 | ns | five | delay, extracted core, other blocks schematic |
 | Supply current, isns at 100 uA | 81.8 | 81.8 | 81.8 | uA | tt | supply, extracted core, other blocks schematic |
 | Trip shift, test mode against normal | 0.020 | 0.052 | 0.060 | uA | five | testmode, extracted core, other blocks schematic |
 | Trip shift, 50 mV 1 MHz supply ripple | 0.014 | 0.028 | 0.038 | uA | five | ripple, extracted core, other blocks schematic |
@@ -93,6 +93,9 @@ failure log. Of the 15.5 ns falling edge at ss_hot in core_delay (core alone, ex
 takes 3.2 ns, the latch 9.3 ns and the steering stage 3.0 ns; the test switch and the output buffer
 add about 1.2 ns in the delay bench. The supply-step row is also open (section Power-up and supply
 steps).
+
+The delay curve counts its overdrive past the corner's own trip. A step that starts at either end of
+the sense range (0 or 100 uA) is slower, and exceeds 15 ns.
 
 ### Pin voltages
 
@@ -319,7 +322,10 @@ After reset, the key 8'hB2 shifted into tdi on rising edges of tclk, MSB first, 
 halic_tsw then connects itest to the input and parks isns in a dummy diode, and tout follows the
 decision. Any wrong bit clears test mode. A single mistaken key, or a stray tclk edge with tdi
 high, can leave the controller part-way along the key, so that a later correct key ends short of
-test mode. rst_n must therefore be pulsed low before every key.
+test mode. rst_n must therefore be pulsed low before every key. The flip-flops have no power-on
+reset, so rst_n must be held low through every power-up (from the chip's power-on reset). A part
+powered up with rst_n high can come up in test mode, or outside it with a trim code other than the
+fuse code.
 
 | key | value |
 |---|---|

@@ -571,6 +571,18 @@ were. Seven bits of 8'hB2 followed by a 1 therefore passed as 8'hB5 in the model
 run gave 713 failures from the first such sequence (tmc_sim at tt). The RTL was right. Fix: the
 model keeps, for each key, whether every bit so far has fitted it.
 
+**No reset at power-up with rst_n high.** The datasheet called rst_n a test-mode reset and asked
+only that it be pulsed low before every key, so an integrator could tie it high. The controller's
+18 flip-flops have no power-on reset. Powered up with rst_n following the supply (halic_tmc as its
+sg13g2 cells, supply ramps of 10 ns and 1 us, tclk and tdi low, blank fuses, 20 fixed-seed
+mismatch samples at tt), 4 samples came up in test mode and 5 outside it at trim codes 0, 2, 8, 16
+and 20 with the 10 ns ramp, and 1 and 1 with the 1 us ramp. Code 0 moves the blank part's trip
+centre by about -1.28 uA (trim_dac). With rst_n held low until vdd was up, the five corners, six
+others and 40 samples at tt all came up with tm low and code 32. These power-up runs are not a
+bench of the project. Every whole-circuit bench holds rst_n low from the start, so none saw the
+fault. Fix: the datasheet (pin table and section Test mode) and the test-mode note (section
+Controller) require rst_n low through every power-up. The circuit is unchanged.
+
 ## Benches
 
 **zcd expected edges too early for a slow ramp.** The last isns ramp (8 to 12 uA in 500 ns) crossed
@@ -650,6 +662,14 @@ and refers the force to the datasheet's 10 MOhm source (I_force - V_pin / 100 MO
 10 MOhm). The referred trips lie within 0.006 uA (tt), 0.007 uA (ss_cold), 0.010 uA (ss_hot)
 and 0.029 uA (ff_hot, ff_hot_low) of dc_trip's, and the forced trips are still reported beside
 them (signoff run).
+
+**Delay row without its step.** The datasheet's characteristics table and the README's results
+table named the delay bench's figure "2 uA overdrive" without its step, while the datasheet's
+delay curve counts its overdrive past the corner's own trip. The delay bench steps isns from 8 to
+12 uA and back. A step that starts at either end of the sense range (from 0 uA up, or from 100 uA
+down, to 2 uA past the trip, 1 ns edges) is about twice as slow and exceeds 15 ns at every corner
+tried, in runs that are not a bench of the project. Fix: both tables name the step, and the
+datasheet says that a step from either end of the range is slower.
 
 **Zero-volt meter in the analog top.** The trim_dac bench read the threshold current through a
 0 V source placed in cells/halic.spice between halic_thr's output and the ith net of halic_core

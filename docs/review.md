@@ -76,3 +76,4 @@ another run is named.
 | ID | finding | shown by | state |
 |---|---|---|---|
 | F1 | A zero-volt meter stood between halic_thr and the core in the analog top | tests/test_cells.py refuses any source or XSPICE element in cells/; trim_dac meters ith in its own deck | fixed: trim_dac's steps and range unchanged at every corner |
+| F2 | With rst_n tied high at power-up, the controller can come up in test mode or off code 32 | datasheet pin table and section Test mode; test-mode note, section Controller | documented: rst_n held low through every power-up |

@@ -9,8 +9,11 @@ halic_obuf drives tout with cmp. Outside test mode tout is held low and itest is
 The controller (rtl/halic_tmc.sv) takes the key 8'hB2 on tdi, MSB first, on the rising edge of
 tclk. A pointer counts the matched bits, and on the eighth, tm rises and holds. In test mode the key
 is checked again from its first bit. A right bit keeps tm, and a wrong bit clears tm and the pointer
-and is not taken as a first bit. rst_n is asynchronous and active low, and clears every register. tm
-comes straight from a flip-flop, so it never glitches into the switches.
+and is not taken as a first bit. rst_n is asynchronous and active low, and clears every register.
+The flip-flops have no power-on reset, so rst_n must be held low through every power-up (from the
+chip's power-on reset). A part powered up with rst_n high can come up in test mode, or outside it
+with a trim code other than the fuse code. tm comes straight from a flip-flop, so it never glitches
+into the switches.
 
 The controller also sets the code of the threshold trim DAC on trim[5:0]. The code is offset binary,
 so code 32 is the untrimmed threshold and code N adds N - 32 LSB. Outside test mode trim is the
