@@ -9,10 +9,9 @@ vtm tm_drive 0 0
 
 * The point just past each fold has no DC path from the state before it, so ngspice may reach
 * it through its transient fallback. Only one latch state is left there, so the fallback settles.
-* Newton gets 500 iterations a sweep step, so that it reaches that state itself. With fewer,
-* mismatch samples at ss_cold sent the rising fold to the fallback, which stopped on a step too
-* small.
-.options itl1=500 itl2=500
+* Newton gets 1000 iterations a sweep step, so that it reaches that state itself. With 200 or 500,
+* the rising fold of some runs went to the fallback, which stopped on a step too small.
+.options itl1=500 itl2=1000
 .control
 save v(out)
 dc isweep 6u 14u 2n

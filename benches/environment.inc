@@ -26,6 +26,6 @@ cout_wire out 0 5f
 ctout_pad tout 0 5p
 
 * TRIM CODE
-.include $ROOT/benches/trim_code.inc
+.include trim_code.inc
 
 xdut vdd 0 isns itest iref tm trim5 trim4 trim3 trim2 trim1 trim0 out tout halic

@@ -45,9 +45,10 @@ viwave iwave 0 pwl(0 8 {t_a-2.5u} 8 {t_a-0.5u} {hold_up}
 iiref iref_sink 0 2.5u
 vtm tm_drive 0 0
 
-* With the default 50 iterations a sweep step, the rising fold at ff_hot_low went to the transient
-* fallback, which stopped on a step too small; 200 let Newton reach the one state, as in dc_trip.
-.options itl1=500 itl2=200
+* Newton gets 1000 iterations a sweep step, as in dc_trip, so that it reaches the one state past
+* each fold itself. With 200 or 500, the rising fold at ss_cold or ff_hot_low went to the transient
+* fallback, which stopped on a step too small.
+.options itl1=500 itl2=1000
 
 .control
 save v(out) v(vdd)

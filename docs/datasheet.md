@@ -91,8 +91,7 @@ The delay meets the specification's 15 ns at tt only (14.7 ns) and misses it at 
 corners, by up to 1.7 ns at ss_hot. It is an open row of the project, with its attempts in the
 failure log. Of the 15.5 ns falling edge at ss_hot in core_delay (core alone, extracted), the input
 takes 3.2 ns, the latch 9.3 ns and the steering stage 3.0 ns; the test switch and the output buffer
-add about 1.2 ns in the delay bench. The supply-step row is also open (section Power-up and supply
-steps).
+add about 1.2 ns in the delay bench.
 
 The delay curve counts its overdrive past the corner's own trip. A step that starts at either end of
 the sense range (0 or 100 uA) is slower, and exceeds 15 ns.
@@ -119,12 +118,10 @@ minus and plus three sigma of 30 mismatch samples at each corner (hold_dc, halic
 
 With vdd stepped from the corner's supply to the other end of the range (1.08 or 1.32 V) and back,
 and the sense current held 0.2 uA inside a trip in each state, `out` gives no false edge with 100 ns
-supply edges at tt, ss_cold, ss_hot and ff_hot_low, and with 10 ns edges one at ff_hot_low and none
-at the other three (supply_step in the CI run with the trim, extracted core, other blocks
-schematic). At ff_hot that run gave no figure, because its transient operating point failed with
-timestep too small. The runs before the trim gave one false edge at ss_cold with either edge. At ss_cold the falling trip itself moves from 9.581 uA at 1.08 V to
-9.681 uA at 1.32 V (dc_trip at ss_cold, with `--at vdd=1.32` for the second), so a sense current
-within about 0.2 uA of a trip during a fast supply step can flip `out` there. That row is open.
+supply edges at any corner, and with 10 ns edges one at ff_hot and one at ff_hot_low (supply_step,
+extracted core, other blocks schematic). At ss_cold the falling trip itself moves from 9.581 uA at
+1.08 V to 9.681 uA at 1.32 V (dc_trip at ss_cold, with `--at vdd=1.32` for the second), so a sense
+current within about 0.1 uA of a trip during a fast supply step can flip `out` there.
 
 With vdd falling from the corner's supply to 0.6 V in 100 ns, held there for 1 us and restored in
 100 ns, then cut to 0 V in 1 us and restored over 10 us, and the sense current at 9 uA, below

@@ -425,7 +425,7 @@ The iref pin sits at 0.769 V at ff_hot (0.797 V before). thr_step still shows no
 corner, and dc_trip gives a centre error of 0.090 uA at tt and 0.106 uA at ff_hot (0.084 and
 0.098 uA before, schematic).
 
-**A supply step moved the threshold (open after three attempts, supply_step missed at ss_cold).** With vdd stepped
+**A supply step moved the threshold.** With vdd stepped
 from the corner's supply to the other end of the range and back in 100 ns, and the sense current
 0.2 uA inside a trip, out rose falsely on the down-step and fell falsely on the up-step (supply_step,
 extracted core, other blocks schematic). False edges with 100 ns and 10 ns edges: tt 0 and 1,
@@ -486,7 +486,11 @@ The core of the budgeted delay (entry in Core) does not close it either: supply_
 gives one false edge with 100 ns and one with 10 ns edges, and ff_hot one with 10 ns edges
 (signoff run, extracted core). The falling trip at ss_cold moves from 9.581 uA at 1.08 V to
 9.681 uA at 1.32 V (dc_trip at ss_cold, with `--at vdd=1.32` for the second), and the hysteresis
-from 1.022 to 0.864 uA.
+from 1.022 to 0.864 uA. The trim's CI run gave no false edge at ss_cold and no figure at ff_hot.
+Once supply_step gave a figure at every corner (entry on the analog top's meter), it showed no
+false edge with 100 ns edges at any corner, and one with 10 ns edges at ff_hot and at ff_hot_low
+(signoff sim supply_step, extracted core), so the row is met with the margin at ss_cold described
+above, and it left the pending list.
 
 **Trim bench's drift sweep missed a trip.** In the first CI run of the trim bench, sample 17 at
 ss_cold stopped with no falling trip inside its 125 C sweep. Its untrimmed centre lay 1.16 uA
@@ -678,11 +682,14 @@ of the shipped netlist, which the specification does not allow, and no check loo
 halic_thr drives ith directly, trim_dac wires halic_thr, halic_hold and halic_core itself with the
 meter between them (as thr_step does), and tests/test_cells.py fails on any source or XSPICE
 element in cells/. trim_dac gives the same steps and range as before at all five corners (signoff
-sim trim_dac, extracted core). Without the source, dc_trip's mismatch sample 1 at ss_cold lost the
-step at 10.684 uA on its rising sweep, in the transient fallback at the fold (node supply_fed).
-Fix: Newton gets 500 iterations a sweep step in dc_trip, in place of 200, and the 30 samples at
-tt and at ss_cold then give the same trips as before, to the sweep's 2 nA step (signoff sim
-dc_trip --samples 30, extracted core).
+sim trim_dac, extracted core). Without the source, the rising sweeps of dc_trip's mismatch sample 1
+at ss_cold (at 10.684 uA) and of supply_step at ss_cold and ff_hot_low lost the step in the
+transient fallback at the fold (node supply_fed, CI run). With 500 iterations a sweep step
+supply_step at ff_hot_low still lost it. Fix: Newton gets 1000 iterations a sweep step in dc_trip
+and supply_step, in place of 200. dc_trip's 30 samples at tt and ss_cold then give the same trips
+as before, to the sweep's 2 nA step, those at ff_hot and ff_hot_low run through with the same
+mismatch figures as the trim's CI run, and supply_step gives a figure at every corner (signoff sim,
+extracted core).
 
 ## Tables
 

@@ -51,7 +51,7 @@ another run is named.
 | ID | finding | shown by | state |
 |---|---|---|---|
 | R21 | In a slow power-up out goes high below the falling trip, because the supply-level hold released at about two thresholds, below the supply at which the core decides | powerup bench at every corner (500 us ramp, isns 9.0 and 11.0 uA), rows powerup_false_high and powerup_release; halic_hold's replica of one core stack, rows hold_supply (0.76 to 0.9 V) and hold_supply_mismatch (hold_dc, 30 samples a corner); tests/test_measure.py for the power-up figures | fixed: no sample of out high at any corner, out rises at 0.842 V (ss_cold) to 0.932 V (ss_hot); the hold releases at 0.795 to 0.885 V, 0.923 V at most at mean plus three sigma. The bench as specified gave no false high with the old hold; it fails with the supply-level hold removed and with the old hold at isns 9.3 uA (failure log). The first replica compared at 89 % of its unit and did not release at all in one mismatch sample of 30 at ss_cold; it now compares at 60 % |
-| R22 | A supply step flips the latch falsely | supply_step bench at every corner (100 ns and 10 ns edges, both trip states), row supply_step; the threshold pin's common gate in halic_thr; row reference_pin_low (pins) | open at ss_cold: the path was the source's capacitance on the iref pin, charged through the input diode on every supply edge, which moved ith by 0.37 to 0.52 uA; the common gate holds the pin at 0.19 to 0.21 V. No false edge with 100 ns edges at tt, ss_hot, ff_hot and ff_hot_low; one at ss_cold, where the falling trip itself moves by 0.10 uA between 1.08 and 1.32 V; row pending after three recorded attempts. With 10 ns edges: one at ss_cold and one at ff_hot |
+| R22 | A supply step flips the latch falsely | supply_step bench at every corner (100 ns and 10 ns edges, both trip states), row supply_step; the threshold pin's common gate in halic_thr; row reference_pin_low (pins) | met: the path was the source's capacitance on the iref pin, charged through the input diode on every supply edge, which moved ith by 0.37 to 0.52 uA; the common gate holds the pin at 0.19 to 0.21 V. No false edge with 100 ns edges at any corner, and with 10 ns edges one at ff_hot and one at ff_hot_low. At ss_cold the falling trip itself moves by 0.10 uA between 1.08 and 1.32 V, which is the row's margin there |
 | R23 | The model's agreement row cannot fail, because its block runs took the folds from sweeps that close the latch | halic/model.py with every latch node held in its block runs and the folds as roots of its equations; rows model_hysteresis and model_own_hysteresis at every corner; planted fault latch_ratio_model; tests/test_model.py (known trips, a change of alpha and of s, a parameter file without its held runs refused) | fixed: the prediction lies within 2.21 % of dc_trip at every corner (ff_hot_low worst), and the latch-ratio fault fails both the hysteresis row and the model's own hysteresis row |
 | R24 | The delay's parts, measured: a1 about 4 ns, the latch about 10 ns and the stage 4.5 ns of the 19.9 ns falling edge at ss_hot | core_delay at every corner prints input_ns, latch_ns and stage_ns for each edge; delay bench at every corner, extracted core; the a1-side mirror units at 1.7/1.7 um, the d-side steering copy at twice the c side's current, the redrawn core; hysteresis, hyst_mismatch and trip_sigma rows | open: core_delay at ss_hot gives 14.60 ns rising and 15.48 ns falling on the extracted core (input 2.99 and 3.17, latch 8.21 and 9.33, stage 3.40 and 2.97 ns), 12.17 and 12.99 ns on the schematic (`signoff sim signoff/halic.toml core_delay --corner ss_hot --schematic`; input 3.03 and 3.22, latch 6.43 and 7.37, stage 2.71 and 2.40 ns), against a schematic budget of 3, 5.5 and 2 ns. The delay bench gives 14.69 ns at tt to 16.68 ns at ss_hot against 15 ns, so the row stays pending after the three recorded attempts (input, stage, latch) in the failure log. The latch is the part over budget: every lighter latch spent the hysteresis band first. The band is 0.679 to 1.324 uA and the trip sigma 0.397 uA at ss_cold |
 
