@@ -89,7 +89,7 @@ tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32
 ff_hot_low (1.08 V, 125 C). The core is the extracted layout and the other blocks are schematic,
 and the whole-circuit benches on `halic_top` run the synthesised controller as sg13g2 cells.
 Each figure is the worst corner unless a range is given, and mismatch rows use 30 fixed-seed
-samples. The run is the CI run of this tree, which took 27 minutes 29 seconds on 8 cores.
+samples. The run is the CI run of this tree, which took 43 minutes 40 seconds on 8 cores.
 
 | row | limit | result | corner | state |
 |---|---|---|---|---|
@@ -147,7 +147,7 @@ The project adds rows of its own in signoff/halic.toml, from the same run:
 | trim DAC step from code to code, in the mean step | 0.5 to 1.5 LSB | 0.820 to 1.393 LSB, mean step 39.9 to 40.4 nA (trim_dac) | ff_hot_low, ss_hot |
 | trim DAC range about code 32 | to -1.2 uA and +1.2 uA or beyond | -1.282 to -1.289 uA and +1.233 to +1.255 uA (trim_dac) | all |
 | trimmed centre minus 10 uA over 30 samples | within 0.05 uA | -0.020 to +0.025 uA (trim), untrimmed sigma 0.32 and 0.39 uA | tt, ss_cold |
-| tester's trim step, parts with iref 4 % high and low | within 0.05 uA of 10 uA | 0.005 to 0.042 uA, codes 20 to 45 (tester_trim) | tt |
+| tester's trim step, parts with iref 4 % high and low | within 0.05 uA of 10 uA | 0.005 to 0.029 uA, codes 20 to 45 (tester_trim) | ss_hot |
 | whole circuit with fuse code 31 (trim code 63) | 0 errors | 0 (zcd_fused) | tt |
 
 Five planted faults, each a patch applied to a copy, fail the rows they aim at: tm's polarity

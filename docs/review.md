@@ -63,7 +63,7 @@ another run is named.
 | R26 | A second key that begins with 0 stops a single 0 bit from ending test mode | the second key 8'hB5 begins with 1 and parts from 8'hB2 at its sixth bit; tmc_sim cases of the single 0 bit after a load, a wrong seventh and eighth bit of 8'hB5, and 8'hB5 outside test mode; zcd's exit by one tdi-low edge | fixed: tmc_sim passes, and zcd gives 0 errors at every corner |
 | R27 | The supply is measured only at the middle code | supply bench at codes 32 and 63, figure idd_ua the worse of the two (idd_middle_ua and idd_top_ua printed) | open: 74.5 uA at code 32 and 81.8 uA at code 63 against 80 uA at tt; row pending after three recorded attempts (lower ceilings, a half-current share reference, one replica for the ceilings and the cascode bias, which is kept) in the failure log |
 | R28 | The DAC's range and step fit only today's spread | six bits in offset binary with a 40 nA LSB; trim_dac at every corner, rows trim_step_min, trim_step_max, trim_range_low and trim_range_high; trim bench over 30 samples at tt and ss_cold, row trimmed_centre, which measures the computed code and its two neighbours; planted fault thr_dac_msb_half | fixed: steps 0.820 (ff_hot_low) to 1.393 LSB (ss_hot), range -1.282 to -1.289 uA and +1.233 to +1.255 uA; trimmed centres -0.020 to +0.025 uA from untrimmed sigmas of 0.32 (tt) and 0.39 uA (ss_cold), codes 3 to 46; the half-size 32-LSB unit fails trim_step_min |
-| R29 | The tester's trim row cannot fail on a nominal part | command bench tester_trim on halic_top, two parts with iref 2.6 and 2.4 uA, measured at the fused code, loaded through the test port and measured again; tests/test_tester_trim.py (recorded good part, refused load, code out of range) | fixed: codes 20 to 45, trimmed centres within 0.005 (ss_cold) to 0.042 uA (tt) of 10 uA at every corner |
+| R29 | The tester's trim row cannot fail on a nominal part | command bench tester_trim on halic_top, two parts with iref 2.6 and 2.4 uA, measured at the fused code, loaded through the test port and measured again; tests/test_tester_trim.py (recorded good part, refused load, code out of range) | fixed: codes 20 to 45, trimmed centres within 0.005 (ss_cold) to 0.029 uA (ss_hot) of 10 uA at every corner |
 
 ## Review of the safe start and the predictive model
 
