@@ -684,12 +684,13 @@ meter between them (as thr_step does), and tests/test_cells.py fails on any sour
 element in cells/. trim_dac gives the same steps and range as before at all five corners (signoff
 sim trim_dac, extracted core). Without the source, the rising sweeps of dc_trip's mismatch sample 1
 at ss_cold (at 10.684 uA) and of supply_step at ss_cold and ff_hot_low lost the step in the
-transient fallback at the fold (node supply_fed, CI run). With 500 iterations a sweep step
+transient fallback at the fold (node supply_fed; dc_trip in signoff sim with 30 samples, supply_step
+in the CI run). With 500 iterations a sweep step
 supply_step at ff_hot_low still lost it. Fix: Newton gets 1000 iterations a sweep step in dc_trip
 and supply_step, in place of 200. dc_trip's 30 samples at tt and ss_cold then give the same trips
-as before, to the sweep's 2 nA step, those at ff_hot and ff_hot_low run through with the same
-mismatch figures as the trim's CI run, and supply_step gives a figure at every corner (signoff sim,
-extracted core).
+as before, to the sweep's 2 nA step, those at ff_hot and ff_hot_low run through (the hysteresis's
+mean minus three sigma at ff_hot_low is 0.679 uA, as in the trim's CI run), and supply_step gives a
+figure at every corner (signoff sim, extracted core).
 
 ## Tables
 
