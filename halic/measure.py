@@ -43,7 +43,7 @@ BROWNOUT_PARTS = 3               # dip, power-down and up, dip with the sense cu
 TRIM_CODES = 64
 TRIM_MIDDLE = 32                 # the untrimmed threshold
 CODE_TOLERANCE = 1e-6
-ITH_METER = "i(vith)"     # from the DAC into the core
+ITH_METER = "i(vith)"            # from the DAC into the core
 
 
 def edge_delays(time, wave, out, wave_level, out_level):
