@@ -675,6 +675,13 @@ down, to 2 uA past the trip, 1 ns edges) is about twice as slow and exceeds 15 n
 tried, in runs that are not a bench of the project. Fix: both tables name the step, and the
 datasheet says that a step from either end of the range is slower.
 
+**Command benches lost the trim code.** Once environment.inc took the trim code from
+benches/trim_code.inc by `.include $ROOT/benches/trim_code.inc`, the model and tester benches
+stopped at every corner with "Cannot read environmental variable ROOT" (CI run). signoff replaces
+$ROOT in the decks it writes, but those command benches include environment.inc by its absolute
+path, and ngspice read the nested $ROOT as an environment variable. Fix: environment.inc includes
+trim_code.inc by a relative path, which ngspice and signoff both resolve beside the including file.
+
 **Zero-volt meter in the analog top.** The trim_dac bench read the threshold current through a
 0 V source placed in cells/halic.spice between halic_thr's output and the ith net of halic_core
 and halic_hold. It was electrically a wire, but it put an ideal source between two analog blocks

@@ -22,8 +22,8 @@ another run is named.
 | R9 | Test mode never ran on transistors | zcd test segment with tout into 5 pF; planted fault tsw_tm_polarity fails function_tt | handled: zcd runs on `halic_top` and enters test mode by shifting the key into the synthesised controller at every corner |
 | R10 | A .dc bench cannot shift the key | .dc benches use `halic` with tm driven through sg13g2_buf_1 | handled |
 | R11 | Non-physical iref at power-up, out undefined | zcd first power-up (iref rising with vdd) and second power-up (iref 5 us late); bias-good and supply-level holds in halic_hold | handled: zcd 0 errors at every corner |
-| R12 | Ripple through the iref pin | RC gate filter in halic_thr; ripple bench; thr_step | handled: ripple shift 0.018 to 0.042 uA (stretch 0.1 uA); overshoot at most 0.001 % |
-| R13 | Systematic centre budget | trip_centre at every corner | handled on the extracted core: -0.150 (ff_hot) to 0.092 uA (ss_cold) |
+| R12 | Ripple through the iref pin | RC gate filter in halic_thr; ripple bench; thr_step | handled: ripple shift 0.014 to 0.038 uA (stretch 0.1 uA); overshoot at most 0.014 % |
+| R13 | Systematic centre budget | trip_centre at every corner | handled on the extracted core: -0.145 (ff_hot) to 0.096 uA (ss_cold) |
 | R14 | Switch Ron only specified at 100 uA | rows sense_ron, sense_ron_peak, test_ron (tsw_ron) | handled: at most 1.20 kOhm (ss_cold) |
 
 ## Second review
