@@ -89,7 +89,7 @@ tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 125 C), ff_hot (1.32
 ff_hot_low (1.08 V, 125 C). The core is the extracted layout and the other blocks are schematic,
 and the whole-circuit benches on `halic_top` run the synthesised controller as sg13g2 cells.
 Each figure is the worst corner unless a range is given, and mismatch rows use 30 fixed-seed
-samples. The run is the CI run of this tree, which took 43 minutes 40 seconds on 8 cores.
+samples. The run is the CI run of this tree, which took 42 minutes 47 seconds on 8 cores.
 
 | row | limit | result | corner | state |
 |---|---|---|---|---|
